@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks clean
+.PHONY: deps test typical signoff blocks layout clean
 
 # Python packages the project imports
 deps:
@@ -25,6 +25,17 @@ signoff:
 blocks:
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner | head -n 1 || exit 1; done; done
+
+# Drawn blocks: one KLayout script each writes build/gds/CELL.gds
+DRAWN := bandgap_core error_amp
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -r $< -rd output=$@
 
 clean:
 	rm -rf build

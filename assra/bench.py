@@ -4,7 +4,10 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy
 
 from . import measure, spice, trim
 
@@ -12,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 READ_FROM_S = 600e-6
 READ_UNTIL_S = 1.2e-3
 TRIM_TEMP_C = 27
-TEMPS_C = list(range(0, 75, 5))
+TEMPS_C = [0, 15, 27, 40, 55, 70]
+TEMPCO_PROCESSES = 3
 OP_STEPS = ("0.25u", "0.1u", "0.4u")
 
 
@@ -38,7 +42,7 @@ RSUP VSUPPLY VDD 1
 XASSRA VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra
 CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
-.save v(VREF) v(REF_OK) i(VSUP)
+.save v(VREF) v(REF_OK) i(VSUP) v(VDD) v(XASSRA.XPRE.KICKEN)
 """
 
 
@@ -48,6 +52,7 @@ class NgspiceReader:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.last = {}
+        self.kicks = []
 
     def read(self, code, attempt):
         until = READ_UNTIL_S * (1 + attempt)
@@ -56,15 +61,19 @@ class NgspiceReader:
         lines += [f"meas tran h{k} find v(REF_OK) at={time:.6g}" for k, time in enumerate(times)]
         lines += [f"meas tran refok_s when v(REF_OK)={self.vdd / 2} rise=1",
                   f"meas tran idd avg i(VSUP) from={until - 100e-6:.6g} to={until:.6g}"]
+        name = f"read_code{code}_try{attempt}"
         deck = circuit(self.header, self.netlist, code, self.vdd) + f""".control
 tran 1u {until:.6g} 0 0.5u
 {chr(10).join(lines)}
+wrdata {name}_kick.txt v(VDD) v(XASSRA.XPRE.KICKEN)
 .endc
 .end
 """
         wanted = [f"r{k}" for k in range(len(times))] + [f"h{k}" for k in range(len(times))] + ["refok_s", "idd"]
-        values = spice.run(deck, f"read_code{code}_try{attempt}", self.folder, wanted)
+        values = spice.run(deck, name, self.folder, wanted)
         self.last = values
+        columns = numpy.loadtxt(Path(self.folder) / f"{name}_kick.txt")
+        self.kicks.append(measure.kicks(columns[:, 0], columns[:, 3], columns[:, 1]))
         return [trim.Reading(time, values[f"r{k}"]) for k, time in enumerate(times) if values[f"h{k}"] > self.vdd / 2]
 
 
@@ -106,36 +115,38 @@ def run_trim(header, netlist, folder, vdd):
     print(f"error_mv = {result.error_mv:.4f}")
     print(f"refok_us = {reader.last['refok_s'] * 1e6:.2f}")
     print(f"idd_ua = {-reader.last['idd'] * 1e6:.4f}")
+    print(f"kicks = {max(reader.kicks)}")
+    print(f"margin_mv = {trim.window_margin_v(result.midscale_v) * 1e3:.3f}")
+
+
+def power_up_at(header, netlist, folder, vdd, code, temp):
+    """VREF of a power-up at temp, read twice 100 us apart once REF_OK is high."""
+    deck = circuit(header, netlist, code, vdd).replace(f".temp {TRIM_TEMP_C}", f".temp {temp}") + """.control
+tran 1u 1.1m 0 0.5u
+meas tran vref find v(VREF) at=1.1m
+meas tran early find v(VREF) at=1m
+meas tran refok find v(REF_OK) at=1.1m
+.endc
+.end
+"""
+    values = spice.run(deck, f"tempco_{temp}", folder, ["vref", "early", "refok"])
+    if values["refok"] < vdd / 2:
+        raise spice.SimulationError(f"REF_OK is low 1.1 ms after power-up at {temp} C")
+    if abs(values["vref"] - values["early"]) > trim.TOLERANCE_V:
+        raise spice.SimulationError(f"VREF still moves {abs(values['vref'] - values['early']) * 1e6:.0f} uV at {temp} C")
+    return values["vref"]
 
 
 def run_tempco(header, netlist, folder, vdd):
     result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
-    # Each temperature gets its own power-up, read like the trim readings once settled. Operating
-    # points by Newton's method or by ngspice's transient start did not converge at every corner.
-    lines = []
-    for temp in TEMPS_C:
-        lines += [f"option temp={temp}", "tran 1u 1.1m 0 0.25u",
-                  f"meas tran vref_{temp} find v(VREF) at=1.1m", f"meas tran early_{temp} find v(VREF) at=1m",
-                  f"meas tran refok_{temp} find v(REF_OK) at=1.1m", "destroy all"]
-    deck = circuit(header, netlist, result.code, vdd) + """.control
-{}
-.endc
-.end
-""".format("\n".join(lines))
-    wanted = [f"{name}_{temp}" for temp in TEMPS_C for name in ("vref", "early", "refok")]
-    values = spice.run(deck, "tempco", folder, wanted)
-    if any(values[f"refok_{temp}"] < vdd / 2 for temp in TEMPS_C):
-        raise spice.SimulationError("REF_OK is low 1.1 ms after power-up in the temperature sweep")
-    drift = max(abs(values[f"vref_{temp}"] - values[f"early_{temp}"]) for temp in TEMPS_C)
-    if drift > trim.TOLERANCE_V:
-        raise spice.SimulationError(f"VREF still moves {drift * 1e6:.0f} uV over the last 100 us at some temperature")
-    volts = [values[f"vref_{temp}"] for temp in TEMPS_C]
+    # Each temperature gets its own power-up. A DC sweep from a running operating point fell
+    # back to the dead state, so the points are few and run side by side, one thread each.
+    with ThreadPoolExecutor(TEMPCO_PROCESSES) as pool:
+        volts = list(pool.map(lambda temp: power_up_at(header, netlist, folder, vdd, result.code, temp), TEMPS_C))
     print(f"code = {result.code}")
     print(f"tc_ppm = {measure.box_tc_ppm(TEMPS_C, volts):.3f}")
-    print(f"vref_0_mv = {volts[0] * 1e3:.4f}")
-    print(f"vref_70_mv = {volts[-1] * 1e3:.4f}")
-    print(f"vref_min_mv = {min(volts) * 1e3:.4f}")
-    print(f"vref_max_mv = {max(volts) * 1e3:.4f}")
+    for temp, volt in zip(TEMPS_C, volts):
+        print(f"vref_{temp}_mv = {volt * 1e3:.4f}")
 
 
 def main(argv=None):

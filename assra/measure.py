@@ -65,6 +65,46 @@ def _overshoot(vref, high, final):
     return max(0.0, (peak - final) / abs(final) * 100)
 
 
+# Below this a CMOS output of VDD drives no hv gate, so it counts as low however small VDD is.
+LOGIC_FLOOR_V = 0.3
+
+
+def _high(signal, vdd):
+    return (signal > vdd / 2) & (signal > LOGIC_FLOOR_V)
+
+
+def kicks(times, kicken, vdd):
+    """Number of rises of the kick's enable, each a separate start attempt of the core."""
+    times, kicken, vdd = _vectors(times, kicken, vdd)
+    if numpy.any(numpy.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    high = _high(kicken, vdd)
+    return int(numpy.count_nonzero(high[1:] & ~high[:-1]) + int(high[0]))
+
+
+def refok_invalid_us(times, vdd, ref_ok, vref, final, band=0.01):
+    """Time in us during which REF_OK is high (above the instantaneous VDD/2) while VREF is
+    outside band of final. Each sample interval counts in full when both ends are bad and by
+    half when one is."""
+    times, vdd, ref_ok, vref = _vectors(times, vdd, ref_ok, vref)
+    if numpy.any(numpy.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    if not (isinstance(final, (int, float, numpy.floating)) and math.isfinite(final) and final > 0):
+        raise MeasureError("final VREF must be a positive number")
+    bad = (_high(ref_ok, vdd) & (numpy.abs(vref - final) > band * final)).astype(float)
+    return float(numpy.sum(numpy.diff(times) * (bad[1:] + bad[:-1]) / 2) * 1e6)
+
+
+def peak_current(times, current, level):
+    """Peak of |current| in A, and the total time in us it spends above level."""
+    times, current = _vectors(times, current)
+    if numpy.any(numpy.diff(times) <= 0):
+        raise MeasureError("times must increase")
+    magnitude = numpy.abs(current)
+    above = (magnitude > level).astype(float)
+    return float(magnitude.max()), float(numpy.sum(numpy.diff(times) * (above[1:] + above[:-1]) / 2) * 1e6)
+
+
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

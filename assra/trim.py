@@ -83,14 +83,22 @@ def ladder_ratio(code):
 
 
 def code_for(midscale_v):
-    """The code that brings VREF nearest TARGET_V, from the settled reading at midscale."""
+    """The code that brings VREF nearest TARGET_V, from the settled reading at midscale.
+
+    A die whose ideal code lies past either end gets that end: the verified reading then
+    decides whether it is within the limit, since code 0 or 31 still trims some of them.
+    """
     if not (isinstance(midscale_v, (int, float)) and math.isfinite(midscale_v)) or midscale_v <= 0:
         raise TrimError(f"midscale reading {midscale_v!r} is not a voltage")
     ideal = TARGET_V / midscale_v * (BASE_UNITS + MIDSCALE) - BASE_UNITS
-    code = int(math.floor(ideal + 0.5))
-    if not 0 <= code < CODES:
-        raise TrimError(f"midscale VREF {midscale_v * 1e3:.2f} mV needs code {ideal:.1f}, outside 0 to {CODES - 1}")
-    return code
+    return min(CODES - 1, max(0, int(math.floor(ideal + 0.5))))
+
+
+def window_margin_v(midscale_v):
+    """Distance of a midscale reading to the nearer end of the range the codes correct exactly."""
+    low = TARGET_V * (BASE_UNITS + MIDSCALE) / (BASE_UNITS + CODES - 1)
+    high = TARGET_V * (BASE_UNITS + MIDSCALE) / BASE_UNITS
+    return min(midscale_v - low, high - midscale_v)
 
 
 def trim(reader, attempts=3):

@@ -16,9 +16,10 @@ CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
 .tran 1u {ramp+1.5m} 0 0.5u
+.save v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP)
 
 .control
 run
-wrdata startup.txt v(VREF) v(REF_OK)
+wrdata startup.txt v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP)
 .endc
 .end

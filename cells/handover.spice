@@ -57,46 +57,47 @@ XE1N3 e1n latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 XE1P1 run1b CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1P2 e1p cmp VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1P3 run1b latch e1p VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XD1I1 d1a pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units in series, 2.5 nA
-XD1I2 d1b pbias d1a VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second half of the 2.5 nA source
+XD1I1 d1a pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units in series, 1.25 nA
+XD1I2 d1c pbias d1a VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
+XD1I3 d1d pbias d1c VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
+XD1I4 d1b pbias d1d VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
 XD1S delay1 run1b d1b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD1R delay1 run1b d1k VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD1K d1k NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA unwind
 XD1Z delay1 okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while CORE_OK is low
-XD1C delay1 VSS cap_cmim w=8.7u l=8.7u $ 114 fF, with 44 fF of gates 120 us at 2.5 nA
+XD1C delay1 VSS cap_cmim w=8.7u l=8.7u $ 114 fF, about 100 us to 0.6 V at 1.25 nA
 * The latch is this capacitor. The loop through the latch only steers nA
 * currents, so no single time step can flip it. A plain cross-coupled latch
 * here changed state in transient runs with nothing driving it.
 
-* Schmitt trigger on the first delay, its output is the latch
-XT1N1 t1b delay1 t1n VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits crossbar on the slow ramp
-XT1N2 t1n delay1 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT1N3a VDD t1b t1m VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak feedback, trips near 0.54 VDD
-XT1N3b t1m t1b t1n VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second half of the feedback
-XT1P1 t1b delay1 t1p VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT1P2 t1p delay1 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT1P3a VSS t1b t1q VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak feedback
-XT1P3b t1q t1b t1p VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second half of the feedback
+* Threshold on the first delay, its output is the latch
+* The delay ends where the capacitor reaches an NMOS threshold against a 5 nA load, not
+* a fraction of VDD, so it is as long at 1.2 V as at 3.6 V. Once the latch rises XT1H
+* pulls t1b down hard, which snaps the edge.
+XT1N t1b delay1 VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V
+XT1L t1b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+XT1H t1b latch t1h VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ snap
+XT1E t1h CORE_OK VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset, which would hold the latch
+XT1R t1b CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ held high in reset, also before the bias runs
 XLN latch t1b VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLP latch t1b VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLIN latchb latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLIP latchb latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
 * second delay, runs while the latch is set
-XD2I d2b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 5 nA so the cap outweighs the gates
+XD2I1 d2a pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series, 1.7 nA
+XD2I2 d2c pbias d2a VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
+XD2I3 d2b pbias d2c VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
 XD2S delay2 latchb d2b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD2R delay2 latchb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the latch is low
-XD2C delay2 VSS cap_cmim w=7.7u l=7.7u $ 89 fF, with 44 fF of gates gives 50 us at 5 nA
+XD2C delay2 VSS cap_cmim w=7.7u l=7.7u $ 89 fF, about 50 us to 0.6 V at 1.7 nA
 
-* Schmitt trigger on the second delay
-XT2N1 t2b delay2 t2n VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the first Schmitt trigger
-XT2N2 t2n delay2 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT2N3a VDD t2b t2m VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak feedback
-XT2N3b t2m t2b t2n VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second half of the feedback
-XT2P1 t2b delay2 t2p VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT2P2 t2p delay2 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long
-XT2P3a VSS t2b t2q VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak feedback
-XT2P3b t2q t2b t2p VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second half of the feedback
+* Threshold on the second delay, as on the first
+XT2N t2b delay2 VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V
+XT2L t2b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+XT2H t2b done t2h VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ snap
+XT2E t2h latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset
+XT2R t2b latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ held high in reset
 XT2IN done t2b VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XT2IP done t2b VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
@@ -114,16 +115,55 @@ XGTP2 gtap gpre gt1 VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS above 2.2 V when on, fA when off
 XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
-* REF_OK = CORE_OK and latch and comparator and second delay done
+* supply monitor
+* VDD/5 from five equal rhigh units against VTAP. The pair is three units on VTAP against
+* one, so the supply reads good above 5 (VTAP - n Vt ln 3), near 2.82 V, and the switched
+* 0.35 unit adds about 50 mV of hysteresis at VDD, so it turns good near 2.87 V.
+XRV1 VDD sv4 VSS rhigh w=0.5u l=4044u $ 11 MOhm, 60 nA at 3.3 V
+XRV2 sv4 sv3 VSS rhigh w=0.5u l=4044u $ unit
+XRV3 sv3 sv2 VSS rhigh w=0.5u l=4044u $ unit
+XRV4 sv2 vdiv VSS rhigh w=0.5u l=4044u $ unit
+XRV5 vdiv VSS VSS rhigh w=0.5u l=4044u $ unit
+XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
+XSR sdiode vdiv stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+XSI1 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
+XSI2 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI3 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSD sdiode sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit
+XSO sout sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XSD
+XSH sout sdiode shyst VSS sg13_hv_nmos w=0.35u l=4u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 0.35 unit while the supply reads low
+XSS shyst supply_bad VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+XS2N sstage sout VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second stage
+XS2P sstage pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+XS3N supply_ok sstage VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, sstage moves slowly
+XS3P supply_ok sstage VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits crossbar current
+XS4N supply_bad supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
+XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
+
+* REF_OK = CORE_OK and latch and comparator and second delay done and supply good
 XON1 okn CORE_OK on1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XON2 on1 latch on2 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XON3 on2 cmp on3 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XON4 on3 done VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XON4 on3 done on4 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XON5 on4 supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP1 okn CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP2 okn latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP3 okn cmp VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP4 okn done VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XOP5 okn supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOUN REF_OK okn VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 100 fF in about 10 ns
 XOUP REF_OK okn VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS width for the weaker PMOS
+
+* Node loads
+* The slow logic nodes carry 100 fF. With only device capacitance a threshold edge ran
+* through the following inverter in a few nanoseconds, and the transient stopped with a
+* time step too small at the core's npn.
+XC1 t1b VSS cap_cmim w=8u l=8u $ 100 fF
+XC2 t2b VSS cap_cmim w=8u l=8u $ 100 fF
+XC3 sstage VSS cap_cmim w=8u l=8u $ 100 fF
+XC4 supply_ok VSS cap_cmim w=8u l=8u $ 100 fF
+XC5 supply_bad VSS cap_cmim w=8u l=8u $ 100 fF
+XC6 latch VSS cap_cmim w=8u l=8u $ 100 fF
+XC7 done VSS cap_cmim w=8u l=8u $ 100 fF
 
 .ends handover

@@ -42,14 +42,12 @@ XPRI RUN STARTING VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u
 XNRI RUN STARTING VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPRI
 
 * Sense resistor
-XRS1 ISENSE RS1 VSS rhigh w=0.5u l=1544u $ 8 x 5 MOhm, 4 x R2 of the core
-XRS2 RS1 RS2 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS3 RS2 RS3 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS4 RS3 RS4 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS5 RS4 RS5 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS6 RS5 RS6 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS7 RS6 RS7 VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
-XRS8 RS7 VSS VSS rhigh w=0.5u l=1544u $ 5 MOhm unit
+XRS1 ISENSE RS1 VSS rhigh w=0.5u l=1800u $ 6 x 4.9 MOhm, three times R2 of the core
+XRS2 RS1 RS2 VSS rhigh w=0.5u l=1800u $ unit
+XRS3 RS2 RS3 VSS rhigh w=0.5u l=1800u $ unit
+XRS4 RS3 RS4 VSS rhigh w=0.5u l=1800u $ unit
+XRS5 RS4 RS5 VSS rhigh w=0.5u l=1800u $ unit
+XRS6 RS5 VSS VSS rhigh w=0.5u l=1800u $ unit
 
 * Core-state detector
 * The input stack runs near moderate inversion on a PTAT-over-rhigh load current. There the
@@ -73,11 +71,31 @@ XNG2 NAND RUN VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1
 XPO CORE_OK CORE_OKB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XNO CORE_OK CORE_OKB VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 
+* KICKEN = RUN and not ABOVE
+* The kick ends on the core's own state. Gated by CORE_OK it also waited for RUN, and the
+* core ran 25 us past its limit at ten times its current before the amplifier took over.
+XPW BELOW ABOVE VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNW BELOW ABOVE VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPK1 KICKENB BELOW VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPK2 KICKENB RUN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNK1 KICKENB BELOW KNAND VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNK2 KNAND RUN VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPKO KICKEN KICKENB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNKO KICKEN KICKENB VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+
 * Kick
-* The sink copies the VPRE diode rather than NBIAS. That narrow diode sits nearer strong
-* inversion, which narrows the corner spread of the kick current to 35..80 nA.
-XKM KICK VPRE KICKS VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ about 5x the VPRE diode, 50 nA at tt
-XKS KICKS CORE_OKB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch at the source, small drop
+* While KICKEN is high PG is tied to a half-size diode copy of the core's PMOS sources
+* that carries four NBIAS units, so the core is parked near 90% of its running current
+* whatever the corner, since both currents scale with rhigh. The detector's lag then no
+* longer lets the core run far past its limit before the amplifier takes over.
+XKA KICKR KICKR KICKM VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of a core source
+XKB KICKM KICKR VDD VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XKA
+XKN1 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four NBIAS units
+XKN2 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN3 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN4 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKS KICKS KICKEN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch at the source, small drop
+XKT KICK KICKENB KICKR VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties PG to the copy
 
 * Node loads
 * Every internal switching node carries 100 fF, DET only 13.5 fF so that the detector stays
@@ -95,4 +113,8 @@ XC8 HYS VSS cap_cmim w=8u l=8u $ 100 fF
 XC9 DS1 VSS cap_cmim w=8u l=8u $ 100 fF
 XC10 DS2 VSS cap_cmim w=8u l=8u $ 100 fF
 XC11 DS3 VSS cap_cmim w=8u l=8u $ 100 fF
+XC12 BELOW VSS cap_cmim w=8u l=8u $ 100 fF
+XC13 KICKENB VSS cap_cmim w=8u l=8u $ 100 fF
+XC14 KNAND VSS cap_cmim w=8u l=8u $ 100 fF
+XC15 KICKEN VSS cap_cmim w=8u l=8u $ 100 fF
 .ends prereference

@@ -26,7 +26,8 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - One npn13G2 instance for Q1 gives 10% area sigma, which alone moves VREF by about 16 mV and
        leaves parts outside the trim window.
      - blocker
-     - Q1 is four unit instances and Q8 is 32, each its own instance with no m.
+     - Q1 is nine unit instances and Q8 is 72 (first four and 32), each its own instance with no
+       m, in a 9 x 9 common-centroid array inside a ring of dummies.
      - vref_trimmed_mismatch over 30 samples; vref_pretrim_spread is printed. The 500-draw yield
        on the model is open.
    * - R3
@@ -80,23 +81,25 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
    * - R10
      - R2/R1 taken from the textbook gives hundreds of ppm/C with this kit's npn.
      - minor
-     - R2/R1 = 8.75, found on the core bench with the kit's npn13G2 and rhigh.
+     - R2/R1 = 9 with Q1 of nine units (8.75 with four), found on the core with the kit's
+       npn13G2 and rhigh.
      - tempco row at every corner.
    * - C1
      - A kick limit set as an absolute current from the MOS pre-reference cannot track the false
        state and the running current, which both scale with 1/rhigh; crossed corners never start.
      - major
-     - The limit is a voltage: ISENSE, a quarter of the branch current, flows into 40 MOhm of
-       rhigh of the same width as R2, so V(ISENSE) = I R2 is about 1 V running and below 0.58 V in
-       the false state. The detector trips at 0.73 to 0.84 V over the three corners and 0 to 70 C.
+     - The limit is a voltage: ISENSE, half the branch current, flows into six 1800 um units of
+       rhigh of the same width as R2 (three times R2), so V(ISENSE) is about 1.5 V running and
+       below 0.7 V in the false state, and the detector trips near 1 V.
      - prereference block bench (thr_rise_v, thr_fall_v at 0, 27 and 70 C); start-up rows. The
        crossed corners (fast MOS with high rhigh, slow MOS with low rhigh) were not run.
    * - C2
      - With an adverse offset the amplifier's second stage pulls PG up against the kick, and no
        bench powers up a mismatched sample.
      - major
-     - While CORE_OK is low a PMOS holds the first stage's output at VDD, so the second stage is
-       off during the kick.
+     - While CORE_OK is low a PMOS ties the first stage's output to a diode copy of the second
+       stage on the sink's current, so the second stage is neutral during the kick (first
+       landing: held at VDD, which caused R11).
      - The trim bench powers every one of the 30 mismatch samples up in transient and takes
        readings only while REF_OK is high.
    * - C3
@@ -115,3 +118,79 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - The model's code law and level must come from block benches of the core, trim_ladder and
        buffer; the whole-circuit ladder bench serves the trim rows only.
      - Open: the rule is written into the model's entry in signoff/pending.
+
+Review of the first landing
+---------------------------
+
+The landed netlists were read and the whole circuit was powered up at the locked corners and at
+crossings of process, passives, supply and temperature with its inner nodes plotted. The six cases
+below came out of that, and each is closed or open as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Double start. The kick ended only when CORE_OK (RUN and ABOVE) rose, about 25 us after the
+       core passed its limit, so the core ran at ten times its current. Released, the amplifier
+       had to slew its first-stage output half a volt from VDD, PG ran past the running point, and
+       the core fell into its false state and needed a second kick.
+     - major
+     - The kick enable is RUN and not ABOVE, so it ends on the core's own state. During the kick
+       PG is tied to a half-size diode copy of the core's PMOS sources carrying four NBIAS units,
+       which parks the core near 90% of its running current at every corner, because both currents
+       scale with 1/rhigh. The amplifier's first-stage output is tied to a diode copy of its second
+       stage while CORE_OK is low, so the hand-over starts at the working point. The sense copy is
+       half the branch current into three R2 of rhigh, and the detector now trips near 66% of the
+       running current.
+     - Own rows startup_single_kick (both ramps, three corners) and trim_single_kick (30 mismatch
+       power-ups); kicks counted by the startup bench and every trim power-up. Crossings in
+       doc/crossings.rst.
+   * - R12
+     - REF_OK high while VREF is wrong. The handover's delays ended at a fraction of VDD, so they
+       were short at low supply, and nothing in REF_OK looked at the supply.
+     - major
+     - REF_OK also needs supply_ok: VDD/5 from five equal rhigh units against VTAP with a 3:1 pair,
+       good above about 2.87 V and bad below about 2.82 V. Both delays end where their capacitor
+       reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
+     - Own row startup_refok_valid (refok_invalid_us = 0, both ramps, three corners); pytest cases
+       of refok_invalid_us (REF_OK high at low supply, both orders of two bad intervals, garbled
+       input). The brown-out bench is open.
+   * - R13
+     - Fragile, slow simulation: NaN at Q1's VBIC in optran, a retry ladder of step sizes, tempco
+       as 15 serial power-ups per corner, CI far past its stated time.
+     - major
+     - The NaN came from fast logic edges on nodes with only device capacitance and from the
+       kick's overdrive: the new slow logic nodes carry 100 fF and the overdrive is bounded.
+       tempco uses six temperatures run three at a time. Partly open: psrr and loop still take
+       their operating point from optran with the step-size retries, and tempco is not one
+       power-up continued across temperatures.
+     - .ci/run prints the time of each configuration and of the whole run.
+   * - R14
+     - Pre-trim spread 15.6 mV sigma with midscale at 595.5 mV; dies just outside the window were
+       rejected although code 0 or 31 trims them.
+     - major
+     - Q1 of nine units, the core's PMOS sources at W/L 1/80, the amplifier's pair at 16/16 and
+       every amplifier mirror device on 5 MOhm of source degeneration; midscale raised to about
+       603 mV with the ladder units scaled by 5%. The code is clamped to 0 to 31 and the verified
+       reading judges the part. Contributions are in doc/mismatch.rst.
+     - vref_pretrim_spread (30 samples); own row trim_window_margin at every corner; pytest cases
+       of the clamp and of dies just outside the window.
+   * - R15
+     - The core block bench used behavioural stand-ins for the pre-reference, and the loop bench
+       keeps its own copy of the top level.
+     - minor
+     - Open. The drawn core and amplifier have their own block rows with real loads
+       (core_alone, amp_alone); the older block benches and the loop bench are unchanged.
+     - Not covered yet.
+   * - R16
+     - Supply current peaks of 35 to 70 uA at logic edges and about 10 uA during the kick.
+     - minor
+     - The kick no longer overdrives the core. The startup bench prints the peak and the time
+       spent above 5 uA; the edges themselves are not reworked.
+     - startup bench figures idd_peak_ua and idd_above_5ua_us.

@@ -80,3 +80,58 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_numbers_fail(text):
     with pytest.raises(measure.MeasureError):
         measure.spice_number(text)
+
+
+def test_refok_invalid_time_of_a_known_dip():
+    data = table("refok_brownout.csv")
+    invalid = measure.refok_invalid_us(data["time_s"], data["vdd_v"], data["ref_ok_v"], data["vref_v"], 0.6)
+    assert invalid == pytest.approx(30.0)
+
+
+def test_refok_invalid_time_does_not_depend_on_the_order_of_the_bad_intervals():
+    data = table("refok_brownout.csv")
+    mirrored = data["time_s"][-1] - data["time_s"][::-1]
+    invalid = measure.refok_invalid_us(mirrored, data["vdd_v"][::-1], data["ref_ok_v"][::-1], data["vref_v"][::-1], 0.6)
+    assert invalid == pytest.approx(30.0)
+
+
+def test_refok_high_at_low_supply_counts_against_the_instantaneous_supply():
+    data = table("refok_brownout.csv")
+    # judged against the final 3.3 V alone, REF_OK at 1.2 V would not count as high
+    late = data["time_s"] >= 30e-6
+    invalid = measure.refok_invalid_us(data["time_s"], data["vdd_v"], data["ref_ok_v"], data["vref_v"], 0.6)
+    assert invalid - measure.refok_invalid_us(data["time_s"][late], data["vdd_v"][late], data["ref_ok_v"][late],
+                                              data["vref_v"][late], 0.6) == pytest.approx(20.0)
+
+
+def test_refok_valid_run_gives_zero():
+    data = table("refok_brownout.csv")
+    assert measure.refok_invalid_us(data["time_s"], data["vdd_v"], data["ref_ok_v"], numpy.full(11, 0.6), 0.6) == 0
+
+
+@pytest.mark.parametrize("final", [float("nan"), 0, -0.6, "0.6", None])
+def test_refok_invalid_time_refuses_a_bad_final_value(final):
+    data = table("refok_brownout.csv")
+    with pytest.raises(measure.MeasureError):
+        measure.refok_invalid_us(data["time_s"], data["vdd_v"], data["ref_ok_v"], data["vref_v"], final)
+
+
+def test_kicks_of_a_known_run():
+    data = table("refok_brownout.csv")
+    assert measure.kicks(data["time_s"], data["kicken_v"], data["vdd_v"]) == 2
+
+
+def test_kicks_refuse_garbled_input():
+    data = table("refok_brownout.csv")
+    with pytest.raises(measure.MeasureError):
+        measure.kicks(data["time_s"][::-1], data["kicken_v"], data["vdd_v"])
+    with pytest.raises(measure.MeasureError):
+        measure.kicks(data["time_s"], data["kicken_v"][:-1], data["vdd_v"])
+
+
+def test_peak_current_and_its_duration():
+    times = numpy.array([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    current = numpy.array([0, -10e-6, -10e-6, -1e-6, 0])
+    peak, above = measure.peak_current(times, current, 5e-6)
+    assert peak == pytest.approx(10e-6)
+    assert above == pytest.approx(2.0)

@@ -34,11 +34,24 @@ def test_code_for_known_values():
     assert trim.code_for(0.605) == 14
 
 
-def test_code_outside_the_ladder_fails():
-    with pytest.raises(trim.TrimError):
-        trim.code_for(0.50)
-    with pytest.raises(trim.TrimError):
-        trim.code_for(0.70)
+def test_code_past_the_ladder_is_clamped_and_the_verified_reading_judges():
+    assert trim.code_for(0.50) == 31
+    assert trim.code_for(0.70) == 0
+    assert trim.trim(Part(0.50)).error_mv > 30
+    assert trim.trim(Part(0.70)).error_mv > 30
+
+
+@pytest.mark.parametrize("midscale_v, code", [(0.5545, 31), (0.6565, 0)])
+def test_dies_just_outside_the_window_still_trim(midscale_v, code):
+    result = trim.trim(Part(midscale_v))
+    assert result.code == code
+    assert result.error_mv < 3
+
+
+def test_window_margin_of_known_readings():
+    assert trim.window_margin_v(0.600) == pytest.approx(0.600 - 0.600 * 191 / 206)
+    assert trim.window_margin_v(0.650) == pytest.approx(0.600 * 191 / 175 - 0.650)
+    assert trim.window_margin_v(0.550) < 0
 
 
 @pytest.mark.parametrize("first, second", [(0.598, 0.602), (0.602, 0.598)])
