@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout clean
+.PHONY: deps test typical signoff blocks layout brownout clean
 
 # Python packages the project imports
 deps:
@@ -25,6 +25,10 @@ signoff:
 blocks:
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner | head -n 1 || exit 1; done; done
+
+# Brown-out at the three corners (minutes); doc/brownout.rst records a run
+brownout: deps layout
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) brownout --corner $$corner || exit 1; done
 
 # Drawn blocks: one KLayout script each writes build/gds/CELL.gds
 DRAWN := bandgap_core error_amp

@@ -1,10 +1,8 @@
-"""Command benches: the production trim procedure on the transistors, and the op benches' runner."""
+"""Command benches: the production trim procedure on the transistors, and the benches that start from its settled state."""
 
 import argparse
 import os
-import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -15,35 +13,69 @@ ROOT = Path(__file__).resolve().parent.parent
 READ_FROM_S = 600e-6
 READ_UNTIL_S = 1.2e-3
 TRIM_TEMP_C = 27
-TEMPS_C = [0, 15, 27, 40, 55, 70]
-TEMPCO_PROCESSES = 3
-OP_STEPS = ("0.25u", "0.1u", "0.4u")
+TEMPS_C = [0, 70]
 
 
-def _pins(code, vdd):
+def _level(value, steady):
+    return f"DC {value}" if steady else f"PWL(0 0 1u {value})"
+
+
+def _pins(code, vdd, steady=False):
     """Code pins driven through 10 kOhm, rising with the supply."""
     lines = []
     for bit in range(5):
         level = vdd if code >> bit & 1 else 0
-        lines += [f"VTRIM{bit} PIN{bit} 0 PWL(0 0 1u {level})", f"RTRIM{bit} PIN{bit} TRIM{bit} 10k"]
+        lines += [f"VTRIM{bit} PIN{bit} 0 {_level(level, steady)}", f"RTRIM{bit} PIN{bit} TRIM{bit} 10k"]
     return "\n".join(lines)
 
 
-def circuit(header, netlist, code, vdd):
-    """The macro on its tester load at the code, powered up by a 1 us ramp at 27 C."""
-    return f"""* ASSRA power-up at code {code}
+def circuit(header, netlist, code, vdd, steady=False, saves=".save v(VREF) v(REF_OK) i(VSUP) v(VDD) v(XASSRA.XPRE.KICKEN)"):
+    """The macro on its tester load at the code at 27 C, powered up by a 1 us ramp, or with
+    steady sources for an operating point."""
+    return f"""* ASSRA at code {code}
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/assra.spice
 .temp {TRIM_TEMP_C}
-VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
+VSUP VSUPPLY 0 {_level(vdd, steady)}
 RSUP VSUPPLY VDD 1
-{_pins(code, vdd)}
+{_pins(code, vdd, steady)}
 XASSRA VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra
 CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
-.save v(VREF) v(REF_OK) i(VSUP) v(VDD) v(XASSRA.XPRE.KICKEN)
+{saves}
 """
+
+
+# Operating points start from the end of a power-up. Newton's method from every node's value
+# there converges in a few iterations at every corner and crossing tried, where optran stopped
+# at Q1 at some corners and nodesets on a few nodes fell into the dead state. rshunt puts 1 TOhm
+# on every node, because the rhigh bodies hang on 1e15 Ohm and leave the DC matrix near singular.
+SETTLE_S = 1e-3
+OP_OPTIONS = ".option rshunt=1e12"
+_TOP_NETS = {"vdd", "vref", "ref_ok", "trim0", "trim1", "trim2", "trim3", "trim4"}
+
+
+def settled_nodesets(header, netlist, folder, vdd, code, name):
+    """.nodeset cards of every net of the macro at the end of a power-up at the code."""
+    deck = circuit(header, netlist, code, vdd, saves="") + f""".control
+set filetype=ascii
+tran 1u {SETTLE_S:.6g} {SETTLE_S - 10e-6:.6g} 0.5u
+write {name}.raw
+.endc
+.end
+"""
+    spice.run(deck, name, folder)
+    nets = spice.last_values(Path(folder) / f"{name}.raw")
+    if nets.get("ref_ok", 0) < vdd / 2:
+        raise spice.SimulationError(f"REF_OK is low {SETTLE_S * 1e3:g} ms after power-up in {name}")
+    chosen = {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
+    return chosen
+
+
+def nodeset_cards(nets):
+    items = [f"v({net})={volts:.9g}" for net, volts in sorted(nets.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
 
 
 class NgspiceReader:
@@ -77,33 +109,39 @@ wrdata {name}_kick.txt v(VDD) v(XASSRA.XPRE.KICKEN)
         return [trim.Reading(time, values[f"r{k}"]) for k, time in enumerate(times) if values[f"h{k}"] > self.vdd / 2]
 
 
-def run_op_deck(name, header, netlist, folder, vdd):
-    """Run benches/NAME.sp, whose operating point is a transient from a supply ramp (optran).
+PROBES = {
+    "XAMP VDD VSS VB VA PG IBIAS NBIAS CORE_OK error_amp": "XAMP VDD VSS VB VA PGA IBIAS NBIAS CORE_OK error_amp",
+    "XBUF VDD VSS VSEL VREF VREF NBIAS buffer": "XBUF VDD VSS VSEL INN VREF NBIAS buffer",
+}
+PROBE_SOURCES = """VPROBEPG PGA PG DC 0 AC 1
+IPROBEPG VSS PGA DC 0 AC 0
+VPROBEBUF VREF INN DC 0 AC 0
+IPROBEBUF VSS VREF DC 0 AC 0
+"""
 
-    ngspice's transient operating point of this circuit stops now and then with NaN at a logic
-    edge, at one step size and not at another. The deck is run with up to three step sizes, each
-    in its own deck and log, and the first run that converges gives the figures; the deck itself
-    still checks the running state.
-    """
+
+def probed_top():
+    """cells/assra.spice as assra_probed, with the two loops opened by 0 V probes."""
+    text = (ROOT / "cells" / "assra.spice").read_text()
+    for old, new in {".subckt assra ": ".subckt assra_probed ", **PROBES, ".ends assra": PROBE_SOURCES + ".ends assra_probed"}.items():
+        if text.count(old) != 1:
+            raise spice.SimulationError(f"cells/assra.spice no longer has exactly one '{old}' to probe")
+        text = text.replace(old, new)
+    return text
+
+
+def run_ac_bench(name, header, netlist, folder, vdd, wanted):
+    """benches/NAME.sp at the operating point of a settled power-up at midscale."""
+    nets = settled_nodesets(header, netlist, folder, vdd, trim.MIDSCALE, f"{name}_settle")
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    problems = []
-    for step in OP_STEPS:
-        body = []
-        for line in lines[1:]:
-            if line.strip() == ".include ../cells/assra.spice":
-                line = f".include {ROOT}/cells/assra.spice"
-            body.append(re.sub(r"^optran 0 0 0 \S+ ", f"optran 0 0 0 {step} ", line))
-        deck = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
-        try:
-            values = spice.run(deck, f"{name}_step_{step}", folder)
-        except spice.SimulationError as problem:
-            problems.append(f"step {step}: {problem}")
-            continue
-        print(f"op_step_us = {measure.spice_number(step) * 1e6:g}")
-        for key, value in values.items():
-            print(f"{key} = {value:.6g}")
-        return
-    raise spice.SimulationError("; ".join(problems))
+    top = [f".include {ROOT}/cells/assra.spice"]
+    if name == "loop":
+        nets.update({"xassra.pga": nets["xassra.pg"], "xassra.inn": nets["vref"]})
+        top = [probed_top()]
+    body = [line for line in lines[1:] if line.strip() != ".include ../cells/assra.spice"]
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}", *top, OP_OPTIONS, nodeset_cards(nets), *body])
+    for key, value in spice.run(deck + "\n", name, folder, wanted).items():
+        print(f"{key} = {value:.6g}")
 
 
 def run_trim(header, netlist, folder, vdd):
@@ -119,34 +157,35 @@ def run_trim(header, netlist, folder, vdd):
     print(f"margin_mv = {trim.window_margin_v(result.midscale_v) * 1e3:.3f}")
 
 
-def power_up_at(header, netlist, folder, vdd, code, temp):
-    """VREF of a power-up at temp, read twice 100 us apart once REF_OK is high."""
-    deck = circuit(header, netlist, code, vdd).replace(f".temp {TRIM_TEMP_C}", f".temp {temp}") + """.control
-tran 1u 1.1m 0 0.5u
-meas tran vref find v(VREF) at=1.1m
-meas tran early find v(VREF) at=1m
-meas tran refok find v(REF_OK) at=1.1m
+def run_tempco(header, netlist, folder, vdd):
+    result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
+    nets = settled_nodesets(header, netlist, folder, vdd, result.code, "tempco_settle")
+    # Both sweeps start from the running state at 27 C and follow it step by step.
+    deck = circuit(header, netlist, result.code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
+{nodeset_cards(nets)}
+.control
+op
+dc temp {TRIM_TEMP_C} {TEMPS_C[-1]} 1
+wrdata tempco_warm.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
+dc temp {TRIM_TEMP_C} {TEMPS_C[0]} -1
+wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
 .endc
 .end
 """
-    values = spice.run(deck, f"tempco_{temp}", folder, ["vref", "early", "refok"])
-    if values["refok"] < vdd / 2:
-        raise spice.SimulationError(f"REF_OK is low 1.1 ms after power-up at {temp} C")
-    if abs(values["vref"] - values["early"]) > trim.TOLERANCE_V:
-        raise spice.SimulationError(f"VREF still moves {abs(values['vref'] - values['early']) * 1e6:.0f} uV at {temp} C")
-    return values["vref"]
-
-
-def run_tempco(header, netlist, folder, vdd):
-    result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
-    # Each temperature gets its own power-up. A DC sweep from a running operating point fell
-    # back to the dead state, so the points are few and run side by side, one thread each.
-    with ThreadPoolExecutor(TEMPCO_PROCESSES) as pool:
-        volts = list(pool.map(lambda temp: power_up_at(header, netlist, folder, vdd, result.code, temp), TEMPS_C))
+    spice.run(deck, "tempco", folder)
+    temps, volts = [], []
+    for part in ("cold", "warm"):
+        columns = numpy.loadtxt(Path(folder) / f"tempco_{part}.txt", ndmin=2)
+        lost = (columns[:, 3] < vdd / 2) | (numpy.abs(columns[:, 5] - columns[:, 7]) > 1e-3)
+        if lost.any():
+            raise spice.SimulationError(f"the temperature sweep left the running state at {columns[lost, 0][0]:g} C")
+        temps += list(columns[:, 0]); volts += list(columns[:, 1])
+    if min(temps) > TEMPS_C[0] or max(temps) < TEMPS_C[-1]:
+        raise spice.SimulationError(f"the temperature sweep covers {min(temps):g} to {max(temps):g} C only")
     print(f"code = {result.code}")
-    print(f"tc_ppm = {measure.box_tc_ppm(TEMPS_C, volts):.3f}")
-    for temp, volt in zip(TEMPS_C, volts):
-        print(f"vref_{temp}_mv = {volt * 1e3:.4f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.3f}")
+    for temp in (0, 27, 70):
+        print(f"vref_{temp}_mv = {numpy.interp(temp, sorted(temps), [v for _, v in sorted(zip(temps, volts))]) * 1e3:.4f}")
 
 
 def main(argv=None):
@@ -156,8 +195,10 @@ def main(argv=None):
     header, netlist, folder = spice.environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
-        if args.bench in ("psrr", "loop"):
-            run_op_deck(args.bench, header, netlist, folder, vdd)
+        if args.bench == "psrr":
+            run_ac_bench("psrr", header, netlist, folder, vdd, ["state_ok", "psrr_db"])
+        elif args.bench == "loop":
+            run_ac_bench("loop", header, netlist, folder, vdd, ["state_ok", "pm_bandgap_deg", "pm_buffer_deg"])
         else:
             (run_trim if args.bench == "trim" else run_tempco)(header, netlist, folder, vdd)
     except (trim.TrimError, spice.SimulationError, measure.MeasureError) as problem:

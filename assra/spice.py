@@ -47,3 +47,20 @@ def run(deck, name, folder, wanted=(), minutes=30):
     if missing:
         raise SimulationError(f"{path} printed no {', '.join(missing)}")
     return values
+
+
+def last_values(path):
+    """Node voltages at the last point of an ngspice ASCII raw file, by lower-case net name."""
+    try:
+        text = Path(path).read_text()
+        head, values = text.split("Values:\n", 1)
+        names = [line.split()[1] for line in head.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+        numbers = values.split()
+        points = len(numbers) // (len(names) + 1)
+        last = numbers[(points - 1) * (len(names) + 1) + 1:points * (len(names) + 1)]
+        table = dict(zip(names, (float(number) for number in last)))
+    except (OSError, ValueError, IndexError) as problem:
+        raise SimulationError(f"{path}: unreadable raw file ({problem})") from None
+    if not names or points < 1 or len(table) != len(names):
+        raise SimulationError(f"{path}: no complete point in the raw file")
+    return {name[2:-1].lower(): value for name, value in table.items() if name.startswith("v(") and "#" not in name}

@@ -1,40 +1,8 @@
 ASSRA loop gain of the bandgap loop and of the buffer loop, Tian's method
-* Nodesets of the running state at typical. The operating point itself comes from
-* a 1 ms transient from a 1 us supply ramp (optran below), polished by Newton's
-* method, because no set of nodesets let Newton's method start this circuit at
-* every corner; the state is checked before anything is measured.
-.nodeset v(XASSRA.PG)={vdd-0.88} v(XASSRA.VA)=0.545 v(XASSRA.VB)=0.545 v(XASSRA.VSEL)=0.595
-+ v(XASSRA.XHAND.LATCH)={vdd}
-
-* The top level again, with a 0 V probe between the error amplifier and PG
-* and between the buffer output and INN (shorts at DC)
-.subckt assra_probed VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK
-XPRE VDD VSS VPRE NBIAS PG ISENSE CORE_OK prereference
-XCORE VDD VSS PG VA VB IOUT ISENSE IBIAS bandgap_core
-XAMP VDD VSS VB VA PGA IBIAS NBIAS CORE_OK error_amp
-XLADDER VDD VSS IOUT VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_ladder
-XHAND VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK handover
-XBUF VDD VSS VSEL INN VREF NBIAS buffer
-XWPG PG VSS cparasitic c=20f
-XWVA VA VSS cparasitic c=5f
-XWVB VB VSS cparasitic c=5f
-XWIBIAS IBIAS VSS cparasitic c=5f
-XWISENSE ISENSE VSS cparasitic c=10f
-XWIOUT IOUT VSS cparasitic c=5f
-XWVTAP VTAP VSS cparasitic c=10f
-XWVPRE VPRE VSS cparasitic c=10f
-XWNBIAS NBIAS VSS cparasitic c=15f
-XWCOREOK CORE_OK VSS cparasitic c=10f
-XWVSEL VSEL VSS cparasitic c=5f
-XWVREF VREF VSS cparasitic c=10f
-XWREFOK REF_OK VSS cparasitic c=10f
-VPROBEPG PGA PG DC 0 AC 1
-IPROBEPG VSS PGA DC 0 AC 0
-VPROBEBUF VREF INN DC 0 AC 0
-IPROBEBUF VSS VREF DC 0 AC 0
-.ends assra_probed
-
-.nodeset v(XASSRA.PGA)={vdd-0.8801} v(XASSRA.INN)=0.595
+* The probed top level, assra_probed, is cells/assra.spice with a 0 V probe between
+* the error amplifier and PG and between the buffer output and INN (shorts at DC);
+* assra/bench.py writes it in front of this deck, with the nodesets of every net
+* from a settled power-up; the state is checked before anything is measured.
 
 VSUP VSUPPLY 0 {vdd}
 RSUP VSUPPLY VDD 1
@@ -51,7 +19,6 @@ CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
 .control
-optran 0 0 0 0.25u 1m 1u
 op
 let state_ok = v(REF_OK) gt v(VDD) / 2 and v(XASSRA.CORE_OK) gt v(VDD) / 2 and abs(v(XASSRA.VSEL) - v(XASSRA.VTAP)) lt 1m
 echo "state_ok = $&state_ok"

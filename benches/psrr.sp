@@ -1,11 +1,7 @@
 ASSRA supply rejection at 100 Hz from the running state
 .include ../cells/assra.spice
-* Nodesets of the running state at typical. The operating point itself comes from
-* a 1 ms transient from a 1 us supply ramp (optran below), polished by Newton's
-* method, because no set of nodesets let Newton's method start this circuit at
-* every corner; the state is checked before anything is measured.
-.nodeset v(XASSRA.PG)={vdd-0.88} v(XASSRA.VA)=0.545 v(XASSRA.VB)=0.545 v(XASSRA.VSEL)=0.595
-+ v(XASSRA.XHAND.LATCH)={vdd}
+* assra/bench.py adds the nodesets of every net from a settled power-up, so op
+* starts at the running state; the state is checked before anything is measured.
 
 VSUP VSUPPLY 0 DC {vdd} AC 1
 RSUP VSUPPLY VDD 1
@@ -22,7 +18,6 @@ CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
 .control
-optran 0 0 0 0.25u 1m 1u
 op
 let state_ok = v(REF_OK) gt v(VDD) / 2 and v(XASSRA.CORE_OK) gt v(VDD) / 2 and abs(v(XASSRA.VSEL) - v(XASSRA.VTAP)) lt 1m
 echo "state_ok = $&state_ok"

@@ -14,11 +14,11 @@ XP2B P2 PG VDD VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.
 XP3A IOUT PG P3 VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u
 XP3B P3 PG VDD VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u
 
-* Half copies: false-state sense and the error amplifier's tail
+* Half copy for the false-state sense, quarter copy for the error amplifier's tail
 XP4A ISENSE PG P4 VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP4B P4 PG VDD VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP5A IBIAS PG P5 VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP5B P5 PG VDD VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP5A IBIAS PG P5 VDD sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP5B P5 PG VDD VDD sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Q1, nine unit npn at the centre of a 9 x 9 array, each its own instance so that
 * each draws its own area. Self-heating is off: at a few nA per device it is far

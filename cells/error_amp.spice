@@ -37,9 +37,10 @@ XM10A OUT NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 XM10B OUT NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10C OUT NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Miller capacitor with a series resistor past 1/gm9 to move the zero
-XCC OUT1 CZ cap_cmim w=26u l=26u
-XRZ CZ OUT VSS rhigh w=0.5u l=200u
+* Miller capacitor with a series resistor past 1/gm9 to move the zero. 1.5 pF and
+* 2.2 MOhm keep 61 degrees at slow_cold with the keep-alive tail.
+XCC OUT1 CZ cap_cmim w=32u l=32u
+XRZ CZ OUT VSS rhigh w=0.5u l=800u
 
 * Hold while the kick runs (EN low). OUT1 is tied to HOLD, a diode copy of XM9 on the
 * sink's current, so the second stage carries exactly the sink current and leaves PG
@@ -51,5 +52,11 @@ XM12 HOLD HOLD VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XM13A HOLD NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13B HOLD NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13C HOLD NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Keep-alive tail: one NBIAS unit from the pre-reference, so the first stage is biased
+* before the core runs.
+XM14 PKA PKA VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM15 PKA NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM16 IBIAS PKA VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends error_amp

@@ -46,15 +46,24 @@ XC3P cmpb cstage VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u 
 XC4N cmp cmpb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XC4P cmp cmpb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
-* CORE_OK inverted
-XRN okb CORE_OK VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XRP okb CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+* enable = CORE_OK and supply good and no fast supply drop
+* Everything below is held reset while enable is low.
+XFI fdropb fdrop VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
+XFIP fdropb fdrop VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
+XEN1 okb CORE_OK en1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEN2 en1 supply_ok en2 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEN3 en2 fdropb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEP1 okb CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEP2 okb supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEP3 okb fdropb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XENN enable okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XENP enable okb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
-* first delay, runs while CORE_OK and either the comparator or the latch are high
-XE1N1 run1b CORE_OK e1n VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+* first delay, runs while enabled and either the comparator or the latch are high
+XE1N1 run1b enable e1n VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1N2 e1n cmp VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1N3 e1n latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XE1P1 run1b CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XE1P1 run1b enable VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1P2 e1p cmp VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XE1P3 run1b latch e1p VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XD1I1 d1a pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units in series, 1.25 nA
@@ -64,8 +73,8 @@ XD1I4 d1b pbias d1d VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 XD1S delay1 run1b d1b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD1R delay1 run1b d1k VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD1K d1k NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA unwind
-XD1Z delay1 okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while CORE_OK is low
-XD1C delay1 VSS cap_cmim w=8.7u l=8.7u $ 114 fF, about 100 us to 0.6 V at 1.25 nA
+XD1Z delay1 okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while not enabled
+XD1C delay1 VSS cap_cmim w=9.5u l=9.5u $ 135 fF, covers the core's settling after the kick
 * The latch is this capacitor. The loop through the latch only steers nA
 * currents, so no single time step can flip it. A plain cross-coupled latch
 * here changed state in transient runs with nothing driving it.
@@ -77,8 +86,8 @@ XD1C delay1 VSS cap_cmim w=8.7u l=8.7u $ 114 fF, about 100 us to 0.6 V at 1.25 n
 XT1N t1b delay1 VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V
 XT1L t1b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
 XT1H t1b latch t1h VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ snap
-XT1E t1h CORE_OK VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset, which would hold the latch
-XT1R t1b CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ held high in reset, also before the bias runs
+XT1E t1h enable VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset, which would hold the latch
+XT1R t1b enable VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ held high in reset, also before the bias runs
 XLN latch t1b VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLP latch t1b VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLIN latchb latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
@@ -90,7 +99,7 @@ XD2I2 d2c pbias d2a VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 XD2I3 d2b pbias d2c VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
 XD2S delay2 latchb d2b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD2R delay2 latchb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the latch is low
-XD2C delay2 VSS cap_cmim w=7.7u l=7.7u $ 89 fF, about 50 us to 0.6 V at 1.7 nA
+XD2C delay2 VSS cap_cmim w=8.4u l=8.4u $ 106 fF, three times the buffer's 1% settling
 
 * Threshold on the second delay, as on the first
 XT2N t2b delay2 VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V
@@ -140,17 +149,27 @@ XS3P supply_ok sstage VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1
 XS4N supply_bad supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
 XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
 
-* REF_OK = CORE_OK and latch and comparator and second delay done and supply good
-XON1 okn CORE_OK on1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+* fast supply drop
+* vmem follows VDD through 5 MOhm onto 0.49 pF. When VDD falls a PMOS threshold below it within
+* a few microseconds, XFD charges fdrop from vmem, which pulls REF_OK low at once and resets
+* the handover. The supply monitor alone takes tens of microseconds to decide, and at 1.2 V it
+* cannot decide at all, while VREF leaves its 1% band within a microsecond of a 1 us supply step.
+XRM VDD vmem VSS rhigh w=0.5u l=1838u $ 5 MOhm
+XCM vmem VSS cap_cmim w=18u l=18u $ 0.49 pF
+XFD fdrop VDD vmem vmem sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ own well on vmem
+XFK fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA bleed
+XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ outweighs XOUP
+XC8 fdrop VSS cap_cmim w=3u l=3u $ 13.5 fF
+
+* REF_OK = enable and latch and comparator and second delay done
+XON1 okn enable on1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XON2 on1 latch on2 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XON3 on2 cmp on3 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XON4 on3 done on4 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XON5 on4 supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XOP1 okn CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XON4 on3 done VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XOP1 okn enable VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP2 okn latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP3 okn cmp VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOP4 okn done VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XOP5 okn supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XOUN REF_OK okn VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 100 fF in about 10 ns
 XOUP REF_OK okn VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS width for the weaker PMOS
 
@@ -160,9 +179,10 @@ XOUP REF_OK okn VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * time step too small at the core's npn.
 XC1 t1b VSS cap_cmim w=8u l=8u $ 100 fF
 XC2 t2b VSS cap_cmim w=8u l=8u $ 100 fF
-XC3 sstage VSS cap_cmim w=8u l=8u $ 100 fF
-XC4 supply_ok VSS cap_cmim w=8u l=8u $ 100 fF
-XC5 supply_bad VSS cap_cmim w=8u l=8u $ 100 fF
+XC3 sstage VSS cap_cmim w=3u l=3u $ 13.5 fF, the supply monitor must decide in microseconds
+XC4 supply_ok VSS cap_cmim w=3u l=3u $ 13.5 fF
+XC5 supply_bad VSS cap_cmim w=3u l=3u $ 13.5 fF
+XC9 okb VSS cap_cmim w=3u l=3u $ 13.5 fF
 XC6 latch VSS cap_cmim w=8u l=8u $ 100 fF
 XC7 done VSS cap_cmim w=8u l=8u $ 100 fF
 

@@ -61,39 +61,53 @@ XDL DET PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XDH HYS PBIAS VDD VDD sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ extra load while CORE_OK is low, about 50 mV of hysteresis
 XDHS DET CORE_OK HYS VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 
-* CORE_OK = RUN and ABOVE
+* ABOVE, and ABOVED that rises about 15 us after it and falls with it
+* The kick keeps PG on its copy of the core's sources until ABOVED rises, so the core has come
+* to the parked current before the amplifier takes over. Released at the detector's first trip,
+* near 70% of the running current, the amplifier took 80 us to settle at the fast corner.
 XPA ABOVE DET VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits crowbar on the slow edge
 XNA ABOVE DET VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPA
-XPG1 CORE_OKB ABOVE VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPW BELOW ABOVE VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNW BELOW ABOVE VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPDL ABOVEDS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit current, slow rise
+XPD ABOVED BELOW ABOVEDS VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XND ABOVED BELOW VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ fast fall
+XPB BELOWD ABOVED VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, ABOVED rises slowly
+XNB BELOWD ABOVED VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPB
+
+* CORE_OK = RUN and ABOVED
+XPG1 CORE_OKB ABOVED VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XPG2 CORE_OKB RUN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-XNG1 CORE_OKB ABOVE NAND VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNG1 CORE_OKB ABOVED NAND VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XNG2 NAND RUN VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XPO CORE_OK CORE_OKB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XNO CORE_OK CORE_OKB VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 
-* KICKEN = RUN and not ABOVE
+* KICKEN = RUN and not ABOVED
 * The kick ends on the core's own state. Gated by CORE_OK it also waited for RUN, and the
 * core ran 25 us past its limit at ten times its current before the amplifier took over.
-XPW BELOW ABOVE VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-XNW BELOW ABOVE VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-XPK1 KICKENB BELOW VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XPK1 KICKENB BELOWD VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XPK2 KICKENB RUN VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
-XNK1 KICKENB BELOW KNAND VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XNK1 KICKENB BELOWD KNAND VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XNK2 KNAND RUN VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XPKO KICKEN KICKENB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XNKO KICKEN KICKENB VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 
 * Kick
-* While KICKEN is high PG is tied to a half-size diode copy of the core's PMOS sources
-* that carries four NBIAS units, so the core is parked near 90% of its running current
+* While KICKEN is high PG is tied to a diode copy of one of the core's PMOS sources that
+* carries eight NBIAS units, so the core is parked near 90% of its running current
 * whatever the corner, since both currents scale with rhigh. The detector's lag then no
 * longer lets the core run far past its limit before the amplifier takes over.
-XKA KICKR KICKR KICKM VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of a core source
-XKB KICKM KICKR VDD VDD sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XKA
+XKA KICKR KICKR KICKM VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u $ same as a core source
+XKB KICKM KICKR VDD VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u $ as XKA
 XKN1 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four NBIAS units
 XKN2 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XKN3 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XKN4 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN5 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN6 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN7 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XKN8 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XKS KICKS KICKEN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch at the source, small drop
 XKT KICK KICKENB KICKR VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties PG to the copy
 
@@ -114,6 +128,9 @@ XC9 DS1 VSS cap_cmim w=8u l=8u $ 100 fF
 XC10 DS2 VSS cap_cmim w=8u l=8u $ 100 fF
 XC11 DS3 VSS cap_cmim w=8u l=8u $ 100 fF
 XC12 BELOW VSS cap_cmim w=8u l=8u $ 100 fF
+XC16 ABOVED VSS cap_cmim w=8u l=8u $ 100 fF, with one unit about 15 us
+XC17 BELOWD VSS cap_cmim w=8u l=8u $ 100 fF
+XC18 ABOVEDS VSS cap_cmim w=3u l=3u $ 13.5 fF
 XC13 KICKENB VSS cap_cmim w=8u l=8u $ 100 fF
 XC14 KNAND VSS cap_cmim w=8u l=8u $ 100 fF
 XC15 KICKEN VSS cap_cmim w=8u l=8u $ 100 fF

@@ -54,3 +54,39 @@ Pre-trim spread of 25 mV and three untrimmable samples
   30 samples needed codes outside 0 to 31. The loads and the pair are now 100 and 80 um2; the
   spread fell to about 16 mV sigma and every sample trims within 1.6 mV. The spread is still above
   the 8 mV at which the plan moves Q1 to nine units.
+
+Core started twice
+  The kick ended only when CORE_OK rose, and CORE_OK also waited for the pre-reference's running
+  flag, so the core ran at ten times its current for 25 us. Ending the kick on ABOVE alone was not
+  enough: the detector's lag still let the current pass its running value, and the amplifier,
+  released from a first-stage output held at VDD, slewed PG past the running point. The kick now
+  ties PG to a diode copy of the core's sources on four NBIAS units, which parks the core near 90%
+  of its running current, and the amplifier's first-stage output is held at a diode copy of its
+  second stage instead of VDD.
+
+Current limit on the amplifier's second stage made start-up worse
+  A PMOS limiter in series with the second stage, meant to let the kick win against an adverse
+  offset, turned the kick and the amplifier into a relaxation oscillator at tt and left slow_cold
+  in the dead state. It was not kept.
+
+Strong-inversion amplifier loads latched into a high-current state
+  NMOS loads of W/L 1/50 in the first stage raised the pair's drains so far that the pair ran out of
+  headroom once the core current grew, and the loop settled with PG near 1.4 V and VTAP at 2.9 V.
+  The loads are now 6/30 with 5 MOhm of rhigh in every source, which gives most of the matching
+  gain with the drains near 0.9 V.
+
+Delay threshold latched at power-up
+  The snap transistor that speeds the second delay's threshold was driven by its own output, so at
+  power-up it held t2b low and REF_OK rose together with VSEL. The snap now runs only while the
+  latch is set, and the first delay's snap only while CORE_OK is high.
+
+Supply monitor read backwards
+  The first supply comparator took its output from the wrong side of the mirror and reported a good
+  supply as bad, so REF_OK never rose. The output now comes one inversion later, and the hysteresis
+  switch follows the bad state.
+
+Time step too small at Q1 after the delays were redrawn
+  The new threshold detectors switched nodes with only device capacitance, and the transient
+  stopped at fast_hot with ngspice naming Q1's VBIC instance, as in the first landing. The slow logic
+  nodes of the handover now carry 100 fF. The collector-base straps of Q1 and Q8 were removed: with
+  them the same run still failed, and without the bounded kick they had only moved the failure.

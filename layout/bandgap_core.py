@@ -182,9 +182,9 @@ wire(1, VSS_LEFT, NPN_BOTTOM + 0.5, VSS_RIGHT, NPN_BOTTOM + 0.5, 0.8)
 wire(1, VSS_LEFT, NPN_TOP - 0.5, VSS_RIGHT, NPN_TOP - 0.5, 0.8)
 wire(1, BANK_RIGHT - 0.5, 40.0, VSS_LEFT, 40.0, 2.0)
 
-# PMOS sources: eight rows, the matched branches in the order 1A 2A 3A 3B 2B 1B
+# PMOS sources: nine rows, the matched branches in the order 1A 2A 3A 3B 2B 1B
 
-PMOS_Y = 122.0
+PMOS_Y = 125.6
 ROW_PITCH = 3.6
 contact_x = [0.15, 40.53, 80.91]
 spine = {"P1": 30.0, "P2": 31.5, "P3": 33.0, "IOUT": 75.5, "VB": 77.0, "VA": 78.5,
@@ -199,17 +199,23 @@ rows = [("half", "ISENSE", None, "VDD"),
         ("full", "VDD", "P3", "VDD"),
         ("full", "VDD", "P2", "VDD"),
         ("full", "VDD", "P1", "VDD"),
-        ("half", "IBIAS", None, "VDD")]
+        ("long", "IBIAS", None, "P5"),
+        ("long", "VDD", None, "P5")]
 first_row = {}
 last_row = {}
 for number, (kind, outer_left, middle, outer_right) in enumerate(rows):
     y0 = PMOS_Y - number * ROW_PITCH
+    contacts = contact_x
     if kind == "full":
         place("pmosHV", {"w": "1u", "l": "40u", "ng": 2}, PMOS_X, y0)
-    else:
+    elif kind == "half":
         # Two ng=1 devices that share their middle diffusion, the series node
         place("pmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, PMOS_X, y0)
         place("pmosHV", {"w": "0.5u", "l": "40u", "ng": 1}, PMOS_X + 40.38, y0)
+    else:
+        # One l=80u device a row, so the row is as long as the others
+        place("pmosHV", {"w": "0.5u", "l": "80u", "ng": 1}, PMOS_X, y0)
+        contacts = [contact_x[0], None, 80.53]
 
     # Gate contacts on poly beyond the channel, one strip to the PG spine
     for start, stop in ((2.0, 38.0), (43.0, 79.0)):
@@ -226,32 +232,27 @@ for number, (kind, outer_left, middle, outer_right) in enumerate(rows):
     level_a = y0 - 0.9
     level_b = y0 - 1.8
     nets = [outer_left, middle, outer_right]
+    joined = outer_left == outer_right and outer_left != "VDD"
     for position, net in enumerate(nets):
-        if net is None:
+        if net is None or net == "P5":
             continue
-        x = PMOS_X + contact_x[position]
-        joined = position != 1 and outer_left == outer_right
-        y = level_a if (joined or net == "VDD") else level_b
+        x = PMOS_X + contacts[position]
+        on_pair = joined and position != 1
+        y = level_a if (on_pair or net == "VDD") else level_b
         wire(1, x, y0 + 0.4, x, y)
         via(1, 2, x, y)
-    if outer_left == outer_right:
-        stop = VDD_X if outer_left == "VDD" else contact_x[2]
-        wire(2, PMOS_X + contact_x[0], level_a, PMOS_X + stop, level_a)
-        if outer_left != "VDD":
-            via(2, 3, PMOS_X + spine[outer_left], level_a)
-            first_row.setdefault(outer_left, level_a)
-            last_row[outer_left] = level_a
-    else:
-        wire(2, PMOS_X + contact_x[2], level_a, PMOS_X + VDD_X, level_a)
-        wire(2, PMOS_X + contact_x[0], level_b, PMOS_X + spine[outer_left], level_b)
-        via(2, 3, PMOS_X + spine[outer_left], level_b)
-        first_row.setdefault(outer_left, level_b)
-        last_row[outer_left] = level_b
-    if middle is not None:
-        wire(2, PMOS_X + contact_x[1], level_b, PMOS_X + spine[middle], level_b)
-        via(2, 3, PMOS_X + spine[middle], level_b)
-        first_row.setdefault(middle, level_b)
-        last_row[middle] = level_b
+        if net == "VDD":
+            wire(2, x, y, PMOS_X + VDD_X, y)
+        elif not on_pair:
+            wire(2, x, y, PMOS_X + spine[net], y)
+            via(2, 3, PMOS_X + spine[net], y)
+            first_row.setdefault(net, y)
+            last_row[net] = y
+    if joined:
+        wire(2, PMOS_X + contacts[0], level_a, PMOS_X + contacts[2], level_a)
+        via(2, 3, PMOS_X + spine[outer_left], level_a)
+        first_row.setdefault(outer_left, level_a)
+        last_row[outer_left] = level_a
 
 LAST_ROW = PMOS_Y - (len(rows) - 1) * ROW_PITCH
 PMOS_BOTTOM = LAST_ROW - 4.6
@@ -262,6 +263,9 @@ for net in ("P1", "P2", "P3"):
 for net in ("IOUT", "ISENSE", "IBIAS"):
     wire(3, PMOS_X + spine[net], first_row[net], PMOS_X + spine[net], PMOS_BOTTOM, 0.5)
 rect(METAL[1], PMOS_X + PG_X - 0.15, LAST_ROW + 0.75, PMOS_X + PG_X + 0.15, PMOS_Y + 1.01)
+
+# P5, the middle node of the two long rows, joined on Metal1 at their right ends
+wire(1, PMOS_X + 80.53, LAST_ROW + ROW_PITCH + 0.25, PMOS_X + 80.53, LAST_ROW + 0.25)
 
 # One NWell, tied above and below the rows (every P+ within 20 um of a tie) and
 # at the right end under the VDD spine

@@ -138,28 +138,31 @@ def mos_row(kind, units, x0, y0, pitch, gate_end, taps, channel_below, channel_a
 
 # Resistor array
 # XR3 to XR8 (A to F) as eight straight 229.75 um units each, in the order
-# ABCDEF FEDCBA four times, a shorted dummy at each end, and XRZ past the right dummy.
-# Both ends of every resistor come out at the bottom.
+# ABCDEF FEDCBA four times, a shorted dummy at each end, and XRZ past the right dummy
+# as four 200 um units. Both ends of XR3 to XR8 come out at the bottom, both ends of
+# XRZ at the top.
 R_PITCH = 1.2
 R_UNIT = 229.75
 R_ZERO = 200.0
 resistors = {"A": ("S3", "VSS"), "B": ("S4", "VSS"), "C": ("S5", "VSS"),
              "D": ("S6", "VSS"), "E": ("VDD", "S7"), "F": ("VDD", "S8")}
-sequence = ["DUMMY"] + list(("ABCDEF" + "FEDCBA") * 4) + ["DUMMY", "RZ"]
+sequence = ["DUMMY"] + list(("ABCDEF" + "FEDCBA") * 4) + ["DUMMY"] + ["RZ"] * 4
+lengths = [R_ZERO if name == "RZ" else R_UNIT for name in sequence]
 
 
 def r_center(index):
     return index * R_PITCH + 0.25
 
 
-for index, name in enumerate(sequence):
-    length = R_ZERO if name == "RZ" else R_UNIT
+for index, length in enumerate(lengths):
     place("rhigh", {"w": "0.5u", "l": f"{length}u", "b": 0}, index * R_PITCH, 0)
 
 # One implant and block shape over the whole array, because the units sit closer
 # than the spacing rules of their own pSD, nSD, EXTBlock and SalBlock
-last_unit = (len(sequence) - 2) * R_PITCH
-rz_x = (len(sequence) - 1) * R_PITCH
+rz_first = sequence.index("RZ")
+rz_last = len(sequence) - 1
+last_unit = (rz_first - 1) * R_PITCH
+rz_x = rz_last * R_PITCH
 for layer_index in (PSD, NSD, EXTBLOCK):
     box(layer_index, -0.18, -0.61, last_unit + 0.68, R_UNIT + 0.61)
     box(layer_index, last_unit + 0.5, -0.61, rz_x + 0.68, R_ZERO + 0.61)
@@ -176,6 +179,9 @@ for name, (first_net, last_net) in resistors.items():
     for step in range(len(positions) - 1):
         end = "top" if step % 2 == 0 else "bottom"
         joins[end].append((positions[step], positions[step + 1]))
+for index in range(rz_first, rz_last):
+    end = "bottom" if (index - rz_first) % 2 == 0 else "top"
+    joins[end].append((index, index + 1))
 
 
 def assign_tracks(intervals):
@@ -196,8 +202,8 @@ def assign_tracks(intervals):
 top_joins, top_count = assign_tracks(joins["top"])
 bottom_joins, bottom_count = assign_tracks(joins["bottom"])
 for start, stop, number in top_joins:
-    head = R_UNIT + 0.28
-    y = R_UNIT + 1.45 + TRACK_PITCH * number
+    head = lengths[start] + 0.28
+    y = lengths[start] + 1.45 + TRACK_PITCH * number
     for index in (start, stop):
         vwire(1, r_center(index), head, y)
         via(1, r_center(index), y)
@@ -216,11 +222,9 @@ for index, name in enumerate(sequence):
         via(1, r_center(index), R_UNIT + 0.28)
         vwire(2, r_center(index), R_BOTTOM_HEAD, R_UNIT + 0.28)
         terminals.append((index, "VSS"))
-rz_index = sequence.index("RZ")
-terminals.append((rz_index, "OUT"))
 
 y_channel = -1.2 - TRACK_PITCH * bottom_count - 0.8
-bottom_nets = ["VSS", "S3", "S4", "S5", "S6", "S7", "S8", "VDD", "OUT"]
+bottom_nets = ["VSS", "S3", "S4", "S5", "S6", "S7", "S8", "VDD"]
 channel("bottom", bottom_nets, y_channel, -TRACK_PITCH)
 for index, net in terminals:
     y = channels["bottom"][net]
@@ -228,16 +232,18 @@ for index, net in terminals:
     via(1, r_center(index), y)
     drop("bottom", net, r_center(index), y)
 
-# XRZ top head to the Miller capacitor's bottom plate
-cz_y = R_UNIT + 1.45 + TRACK_PITCH * top_count + 1.0
-channel("cz", ["CZ"], cz_y, 0)
-vwire(1, r_center(rz_index), R_ZERO + 0.28, cz_y)
-via(1, r_center(rz_index), cz_y)
-drop("cz", "CZ", r_center(rz_index), cz_y)
+# XRZ ends: OUT to its trunk, CZ to the Miller capacitor's bottom plate
+cz_y = R_UNIT + 1.45 + TRACK_PITCH * top_count + 1.8
+channel("cz", ["OUT", "CZ"], cz_y - TRACK_PITCH, TRACK_PITCH)
+for index, net in ((rz_first, "OUT"), (rz_last, "CZ")):
+    y = channels["cz"][net]
+    vwire(1, r_center(index), R_ZERO + 0.28, y)
+    via(1, r_center(index), y)
+    drop("cz", net, r_center(index), y)
 
 # Transistor column
 X_TRUNK = len(sequence) * R_PITCH + 2.0
-TRUNK_NETS = ["VSS", "VDD", "S7", "S8", "OUT", "D1", "D2", "OUT1", "D6", "HOLD"]
+TRUNK_NETS = ["VSS", "VDD", "S7", "S8", "OUT", "D1", "D2", "OUT1", "D6", "HOLD", "IBIAS", "PKA"]
 trunk_x = {net: X_TRUNK + index * 1.0 for index, net in enumerate(TRUNK_NETS)}
 X0 = X_TRUNK + len(TRUNK_NETS) * 1.0 + 3.0
 
@@ -260,30 +266,33 @@ y_top = mos_row("pmosHV", row_b, X0, y_row, 6.0, "top", {"top": "IBIAS"},
                 "b_bottom", "b_top")
 y_last = channel("b_top", ["IBIAS", "INN", "INP"], y_top + 3.6, TRACK_PITCH)
 
-# Row C: PMOS mirror, second stage and hold devices in the VDD well
+# Row C: PMOS mirror, second stage, hold and keep-alive devices in the VDD well
 y_first = y_last + 3.0
 y_last = channel("c_bottom", ["S7", "S8", "VDD", "HOLD"], y_first, TRACK_PITCH)
 y_row = y_last + 3.6
 row_c = [(4, 30, "S7", "D6", "D6"), (4, 30, "S8", "OUT1", "D6"),
          (2, 2, "VDD", "OUT", "OUT1"), (2, 2, "VDD", "HOLD", "HOLD"),
-         (0.5, 0.5, "HOLD", "OUT1", "EN")]
+         (0.5, 0.5, "HOLD", "OUT1", "EN"), (1, 10, "VDD", "PKA", "PKA"),
+         (1, 10, "VDD", "IBIAS", "PKA")]
 y_top = mos_row("pmosHV", row_c, X0, y_row, 6.0, "top", {"bottom": "VDD", "top": "VDD"},
                 "c_bottom", "c_top")
-y_last = channel("c_top", ["VDD", "D6", "OUT1", "OUT", "HOLD", "EN"], y_top + 3.6, TRACK_PITCH)
+y_last = channel("c_top", ["VDD", "D6", "OUT1", "OUT", "HOLD", "EN", "PKA", "IBIAS"], y_top + 3.6,
+                 TRACK_PITCH)
 
-# Row D: second-stage and hold sinks on NBIAS
+# Row D: second-stage, hold and keep-alive sinks on NBIAS
 y_first = y_last + 3.0
 y_last = channel("d_bottom", ["VSS"], y_first, TRACK_PITCH)
 y_row = y_last + 3.0
-row_d = [(1, 10, "VSS", "OUT", "NBIAS")] * 3 + [(1, 10, "VSS", "HOLD", "NBIAS")] * 3
+row_d = ([(1, 10, "VSS", "OUT", "NBIAS")] * 3 + [(1, 10, "VSS", "HOLD", "NBIAS")] * 3
+         + [(1, 10, "VSS", "PKA", "NBIAS")])
 y_top = mos_row("nmosHV", row_d, X0, y_row, 3.0, "top", {"bottom": "VSS"},
                 "d_bottom", "d_top")
-y_last = channel("d_top", ["OUT", "HOLD", "NBIAS"], y_top + 3.2, TRACK_PITCH)
+y_last = channel("d_top", ["OUT", "HOLD", "NBIAS", "PKA"], y_top + 3.2, TRACK_PITCH)
 
 # Miller capacitor: MIM top plate (TopMetal1) is OUT1, bottom plate (Metal5) is CZ
-CAP = 26.0
+CAP = 32.0
 cap_y = cz_y - 1.6 - CAP - 0.6
-place("cmim", {"w": "26u", "l": "26u"}, X0, cap_y)
+place("cmim", {"w": "32u", "l": "32u"}, X0, cap_y)
 plate_x = X0 + 10.0
 box(METAL[5], plate_x - 0.5, cap_y + CAP, plate_x + 0.5, cz_y + 0.5)
 via(4, plate_x, cz_y)
@@ -325,7 +334,7 @@ for net, x in trunk_x.items():
     vwire(4, x, min(ys), max(ys), 0.4)
 
 # Port labels on the Metal3 tracks
-ports = {"VDD": "bottom", "VSS": "bottom", "OUT": "bottom", "INP": "b_top", "INN": "b_top",
+ports = {"VDD": "bottom", "VSS": "bottom", "OUT": "d_top", "INP": "b_top", "INN": "b_top",
          "IBIAS": "b_top", "NBIAS": "d_top", "EN": "c_top"}
 for net, channel_name in ports.items():
     x = track_span[(channel_name, net)][1]

@@ -4,7 +4,7 @@ amp_alone: error amplifier alone, open-loop DC gain and input offset
 Vsupply vdd 0 dc {vdd}
 
 * tail current as the core's half copy gives it, NBIAS as the pre-reference does
-Itail vdd ibias dc 45n
+Itail vdd ibias dc 22n
 Inbias vdd nbias dc 10n
 XMNBIAS nbias nbias 0 0 sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Ven en 0 dc {vdd}

@@ -1,52 +1,66 @@
-ASSRA bandgap core with its error amplifier, loaded by a ladder stand-in
+ASSRA bandgap core with its error amplifier, started by the pre-reference, into the trim ladder
+.include ../../cells/prereference.spice
 .include ../../cells/bandgap_core.spice
 .include ../../cells/error_amp.spice
+.include ../../cells/trim_ladder.spice
 
-VSUP VSUPPLY 0 {vdd}
+VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
 RSUP VSUPPLY VDD 1
 
+* neighbours as in the top level, the ladder at midscale
+XPRE VDD 0 VPRE NBIAS PG ISENSE CORE_OK prereference
 XCORE VDD 0 PG VA VB IOUT ISENSE IBIAS bandgap_core
-XAMP VDD 0 VB VA PG IBIAS NBIAS EN error_amp
+XAMP VDD 0 VB VA PG IBIAS NBIAS CORE_OK error_amp
+XLADDER VDD 0 IOUT VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_ladder
+VPIN PIN 0 PWL(0 0 1u {vdd})
+RT0 0 TRIM0 10k
+RT1 0 TRIM1 10k
+RT2 0 TRIM2 10k
+RT3 0 TRIM3 10k
+RT4 PIN TRIM4 10k
 
-* pre-reference stand-in: 10 nA into a unit NMOS diode, and a kick of
-* 100 nA on PG with CORE_OK (EN) from V(ISENSE) against 0.75 V
-BKICK PG 0 I=100n/(1+exp((v(ISENSE)-0.75)/0.01))
-BEN EN 0 V={vdd}/(1+exp(-(v(ISENSE)-0.75)/0.01))
-INB VDD NBIAS 10n
-XNB NBIAS NBIAS 0 0 sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* loads of the handover and the buffer, and the top level's wire loads
+XCVTAP VTAP 0 cparasitic c=60f
+XCVPRE VPRE 0 cparasitic c=60f
+XCNBIAS NBIAS 0 cparasitic c=60f
+XCCOREOK CORE_OK 0 cparasitic c=30f
+XWPG PG 0 cparasitic c=20f
+XWVA VA 0 cparasitic c=5f
+XWVB VB 0 cparasitic c=5f
+XWIBIAS IBIAS 0 cparasitic c=5f
+XWISENSE ISENSE 0 cparasitic c=10f
+XWIOUT IOUT 0 cparasitic c=5f
 
-* next stages: ladder (6.4 MOhm of rhigh), sense resistor (40 MOhm)
-XRL IOUT 0 0 rhigh w=0.5u l=2160u
-XRS ISENSE 0 0 rhigh w=0.5u l=13500u
-XCPG PG 0 cparasitic c=20f
-XCVA VA 0 cparasitic c=5f
-XCVB VB 0 cparasitic c=5f
-
-.nodeset v(PG)={vdd-0.88} v(VA)=0.545 v(VB)=0.545 v(XCORE.E8)=0.49 v(IOUT)=0.633 v(ISENSE)=0.99 v(IBIAS)=1.175 v(EN)={vdd}
-+ v(XCORE.P1)={vdd-0.053} v(XCORE.P2)={vdd-0.053} v(XCORE.P3)={vdd-0.053} v(XCORE.P4)={vdd-0.053} v(XCORE.P5)={vdd-0.053}
-+ v(XAMP.OUT1)={vdd-0.62} v(XAMP.CZ)={vdd-0.88} v(XAMP.D1)=0.567 v(XAMP.D2)=0.567 v(XAMP.D6)={vdd-0.7}
+.tran 1u 600u 0 0.5u
+.save v(VDD) v(VTAP) v(VA) v(VB) v(PG) v(ISENSE) v(XPRE.KICKEN) i(VSUP)
 
 .control
-op
-let idd = -i(VSUP)
-echo "vtap = $&v(IOUT)"
-echo "va = $&v(VA)"
-echo "vb = $&v(VB)"
-echo "pg = $&v(PG)"
-echo "vsense = $&v(ISENSE)"
-echo "idd_na = $&idd"
-dc temp 27 70 1
-set warm = $curplot
-dc temp 27 0 -1
-let down = v(IOUT)
-let up = {$warm}.v(IOUT)
-let top = (vecmax(up) + vecmax(down) + abs(vecmax(up) - vecmax(down))) / 2
-let bottom = (vecmin(up) + vecmin(down) - abs(vecmin(up) - vecmin(down))) / 2
-let tc_ppm = (top - bottom) / up[0] / 70 * 1e6
-let v0 = down[27]
-echo "v0 = $&v0"
-let v70 = up[43]
-echo "v70 = $&v70"
-echo "tc_ppm = $&tc_ppm"
+run
+meas tran tap_v find v(VTAP) at=600u
+meas tran tap_early_v find v(VTAP) at=550u
+meas tran va_v find v(VA) at=600u
+meas tran vb_v find v(VB) at=600u
+meas tran pg_v find v(PG) at=600u
+meas tran sense_v find v(ISENSE) at=600u
+meas tran idd avg i(VSUP) from=550u to=600u
+let idd_na = -idd * 1e9
+echo "idd_na = $&idd_na"
+let drift_uv = abs(tap_v - tap_early_v) * 1e6
+echo "drift_uv = $&drift_uv"
+
+* the kick: when it ends, and the core's current there and after, from VTAP
+let half = v(VDD)[length(time) - 1] / 2
+meas tran kick_end when v(XPRE.KICKEN)=$&half fall=last
+meas tran release_v find v(VTAP) at=kick_end
+meas tran peak_v max v(VTAP) from=kick_end to=600u
+meas tran dip_v min v(VTAP) from=kick_end to=600u
+let release_pct = 100 * release_v / tap_v
+let peak_pct = 100 * peak_v / tap_v
+let dip_pct = 100 * dip_v / tap_v
+let kick_end_us = kick_end * 1e6
+echo "kick_end_us = $&kick_end_us"
+echo "release_pct = $&release_pct"
+echo "peak_pct = $&peak_pct"
+echo "dip_pct = $&dip_pct"
 .endc
 .end

@@ -12,7 +12,7 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
  VDD ──┬───────────────┬────────────────┬─────────────────┐
   ┌────┴──────┐ KICK ┌──┴──────────┐ IOUT ┌─────────────┐  │
   │prereference├────►│ bandgap_core├─────►│ trim_ladder │◄─┼── TRIM[4:0]
-  │ (VPRE,     │◄────┤ Q1 x4, Q8 x32│      └──────┬──────┘  │
+  │ (VPRE,     │◄────┤ Q1 x9, Q8 x72│      └──────┬──────┘  │
   │  NBIAS,    │ISENSE└─┬───▲──────┘        VTAP │          │
   │  CORE_OK)  │     VA,VB│   │PG                ▼          │
   │            │     ┌────▼───┴──┐        ┌────────────┐    │   ┌────────┐
@@ -24,59 +24,65 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads), run by
-`signoff run signoff/assra.toml` on this tree. Nothing is drawn or extracted yet, so rows that the
-specification states for the extracted layout are shown on the schematic. The limit column is the
-specification's.
+bandgap_core and error_amp are drawn (layout/*.py) and pass DRC and LVS in their own analog
+configurations. Every row of `signoff/assra.toml` simulates those two blocks as extracted
+(capacitance only) and the other four as schematics with estimated wire loads. The limit column is
+the specification's, or ours for the rows marked "own".
 
-| row | limit | worst (where) | range over corners | from |
-|---|---|---|---|---|
-| vref_trimmed_typical | at most 3 mV | 1.41 mV (tt, code 17) | | trim bench, schematic |
-| vref_trimmed | at most 3 mV | 1.41 mV (tt) | 0.22 to 1.41 mV | trim bench, schematic |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.57 mV (sample 20) | 0.02 to 1.57 mV | trim bench, schematic |
-| vref_pretrim_spread (reported) | | 15.6 mV sigma | | trim bench, schematic |
-| tempco | at most 60 ppm/C | 18.3 ppm/C (slow_cold) | 11.9 to 18.3 ppm/C | tempco bench, schematic |
-| supply_current | at most 1.5 uA | 0.708 uA (tt) | | supply bench, schematic |
-| psrr at 100 Hz | at least 40 dB | 66.0 dB (fast_hot) | 66.0 to 67.9 dB | psrr bench, schematic |
-| phase_margin_bandgap | at least 50 deg | 57.5 deg (slow_cold) | 57.5 to 66.7 deg | loop bench, schematic |
-| phase_margin_buffer | at least 50 deg | 74.9 deg (slow_cold) | 74.9 to 82.7 deg | loop bench, schematic |
-| startup_time, ramps of 1 us and 1 ms | at most 500 us | 411 us (slow_cold, 1 us) | 0 to 411 us | startup bench, schematic |
-| startup_overshoot | at most 5% | 0.42% (slow_cold, 1 ms) | 0 to 0.42% | startup bench, schematic |
-| trim_range | at least 8% | 8.12% (slow_cold) | 8.12 to 8.15% | ladder bench, schematic |
-| trim_step | at most 3.2 mV | 3.13 mV (fast_hot) | 3.11 to 3.13 mV | ladder bench, schematic |
-| model_agreement | at most 1 mV | not measured | | the model is not built |
+| row | limit | tt, extracted core and amplifier | from |
+|---|---|---|---|
+| vref_trimmed_typical, vref_trimmed | at most 3 mV | 0.33 mV (code 15, midscale 602.8 mV) | trim bench |
+| trim_window_margin (own) | at least 36 mV | 46.5 mV | trim bench |
+| trim_single_kick (own) | exactly 1 | 1 | trim bench |
+| startup_time, 1 us and 1 ms ramps | at most 500 us | 264.4 us and 6.6 us | startup bench |
+| startup_overshoot | at most 5% | 0.29% and 0.51% | startup bench |
+| startup_single_kick (own) | exactly 1 | 1 and 1 | startup bench |
+| startup_refok_valid (own) | 0 us | 0 and 0 | startup bench |
 
-The run ends SIGNOFF OPEN: every row is met on the schematic but model_agreement, which stands in
-`signoff/pending`. The planted fault (the ladder's LSB select lines swapped) is caught by trim_step.
-At tt the untrimmed midscale VREF is 595.5 mV, REF_OK rises 288 us after power-up and the
-supply current is 0.708 uA (trim bench, schematic).
+These tt figures come from `signoff sim signoff/assra.toml trim --corner tt --samples 0` and
+`signoff sim signoff/assra.toml startup --corner tt` on this tree. The other rows, corners and the
+30 mismatch samples are judged by `signoff run signoff/assra.toml` in CI, whose table
+(build/signoff/assra/spec/table.md) is the record; this README does not restate figures that were
+not seen. Start-up at the locked corners and at crossings of MOS, rhigh, supply and temperature is
+tabulated in doc/crossings.rst (schematic, every case one kick and REF_OK never early; slowest is
+slow_cold at 436 us).
 
-Supply current at tt is split roughly as follows (block benches): pre-reference 47 nA, core and error
-amplifier 380 nA, handover 19 nA, buffer 225 nA plus the 60 nA load.
+The drawn blocks, from their analog configurations:
+
+| block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
+|---|---|---|---|
+| bandgap_core | 165 x 218 um | 1337 fF | core_balance, 87.4, 65.9 and 128.9 nA (60 to 140 nA) |
+| error_amp | 124 x 251 um | 1811 fF | amp_gain, 127.8, 141.1 and 113.6 dB (at least 60 dB) |
+
+Supply current at tt is 0.86 uA (trim bench, extracted core and amplifier). During power-up the
+supply current peaks at 56 uA for a few nanoseconds at each logic edge and spends 6 us above 5 uA
+at tt (startup bench, idd_peak_ua and idd_above_5ua_us); doc/crossings.rst lists the peak at
+every crossing (31 to 76 uA).
 
 ## Blocks
 
 | cell | ports | what it does |
 |---|---|---|
-| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE from a diode NMOS, NBIAS for every sink, a kick on PG while CORE_OK is low, and CORE_OK from V(ISENSE) across 40 MOhm of rhigh gated by a running flag |
-| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 4 unit npn13G2 at VA, Q8 of 32 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a quarter sense copy and the amplifier's tail |
-| `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier; its second stage is a PMOS common source from VDD, so PG follows VDD; EN (CORE_OK) low holds the second stage off during the kick |
+| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE from a diode NMOS, NBIAS for every sink, a kick that ties PG to a diode copy of the core's sources while RUN and not ABOVE, and CORE_OK from V(ISENSE) across three R2 of rhigh gated by a running flag |
+| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, half copies for the sense and the amplifier's tail |
+| `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with degenerated mirrors; its second stage is a PMOS common source from VDD, so PG follows VDD; EN (CORE_OK) low ties the first-stage output to a diode copy of the second stage, so the second stage only carries its sink's current during the kick |
 | `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
-| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK; reset while CORE_OK is low |
+| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK; each delay ends at an NMOS threshold; REF_OK also needs the supply monitor (VDD/5 against VTAP, good above about 2.87 V); reset while CORE_OK is low |
 | `buffer` | VDD VSS INP INN OUT NBIAS | PMOS-input two-stage Miller buffer in unity gain, driving 2 pF and 10 MOhm |
 
 `cells/assra.spice` wires the six blocks and adds the wire loads between them. It is not a listed
 cell, so the benches include it and signoff supplies the leaf cells. Against the plan, the error
 amplifier has two more ports: NBIAS, because a second-stage sink that followed the core current let
 the loop fall back to zero current, and EN, for the kick. The core resistors R1 and R2 and the
-ladder's Rb are one device each in the schematic (drawn as units later), because strings of the
-kit's resistor model stalled the solver.
+ladder's Rb are one device each in the schematic, because strings of the kit's resistor model
+stalled the solver; the layout draws R1 and R2 as 200 um units, which LVS merges.
 
 ## Trim
 
 Test engineering runs `assra/trim.py`. It reads VREF at midscale (code 16) at 27 C, takes the value
 only once two readings at least 100 us apart agree within 50 uV, computes the code from the ladder's
-ratio Rb/Ru = 175 as round(600 mV / V16 x 191 - 175), applies it and reads again. A missing, garbled
+ratio Rb/Ru = 175 as round(600 mV / V16 x 191 - 175), clamped to 0 to 31, applies it and reads
+again; the verified reading judges the part. A missing, garbled
 or unsettled reading fails the trim. The procedure talks to whatever reads VREF through one method,
 `read(code, attempt)`, so the same code drives ngspice now (`assra/bench.py`), the model later and a
 tester channel in production.
@@ -102,13 +108,20 @@ Python packages of requirements.txt (numpy and pytest). scipy is not used yet, s
 
 ## Simulation cost
 
-One whole-circuit operating point, taken as a 1 ms transient from a supply ramp, costs 15 to 40 s;
-a 1.5 ms start-up transient costs about 12 s (both at tt on one core of this machine). A whole
-`signoff run` took 5.5 minutes on 8 cores (28 CPU-minutes), most of it in the 30 mismatch trims.
-`.ci/run` prints its own run time.
+On this 8-core machine a power-up of the whole circuit to 1.5 ms takes 15 to 30 s at tt and about
+80 s at slow_cold with every block as a schematic; with bandgap_core and error_amp extracted it
+takes about three times as long. The op benches (psrr, loop) still take their operating point from
+ngspice's transient start with up to three step sizes, and one such bench took 3.6 minutes at tt on
+the schematic. `.ci/run` prints the time of each configuration and of the whole run; the figure of
+the last clean-clone run is in the closing notes of the work, not here, since it moves with every
+change.
 
 ## Open work
 
 See `signoff/pending`: the Verilog-A model and its bench (model_agreement), the 500-draw trim yield,
-the brown-out bench, the layout of bandgap_core and error_amp, the model and layout faults, and the
-datasheet. `doc/design_review.rst` keeps the review table and `doc/failures.rst` the design failures.
+the brown-out bench, the planted layout fault and the datasheet. Besides those, three repairs of the
+first landing's review are open (doc/design_review.rst): psrr and loop still use the step-size
+retries, tempco powers the part up at six temperatures instead of continuing one power-up, and the
+block benches of the pre-reference and the core still use stand-ins. The pre-trim spread and its
+contributions are in doc/mismatch.rst. `doc/design_review.rst` keeps the review table and
+`doc/failures.rst` the design failures.
