@@ -14,6 +14,9 @@ READ_FROM_S = 600e-6
 READ_UNTIL_S = 1.2e-3
 TRIM_TEMP_C = 27
 TEMPS_C = [0, 70]
+# 5 C steps from 25 C reach both ends exactly; 1 C steps cost 20 minutes a corner extracted
+SWEEP_FROM_C = 25
+SWEEP_STEP_C = 5
 
 
 def _level(value, steady):
@@ -160,14 +163,14 @@ def run_trim(header, netlist, folder, vdd):
 def run_tempco(header, netlist, folder, vdd):
     result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
     nets = settled_nodesets(header, netlist, folder, vdd, result.code, "tempco_settle")
-    # Both sweeps start from the running state at 27 C and follow it step by step.
+    # Both sweeps start next to the running state at 27 C and follow it step by step.
     deck = circuit(header, netlist, result.code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
 {nodeset_cards(nets)}
 .control
 op
-dc temp {TRIM_TEMP_C} {TEMPS_C[-1]} 1
+dc temp {SWEEP_FROM_C} {TEMPS_C[-1]} {SWEEP_STEP_C}
 wrdata tempco_warm.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
-dc temp {TRIM_TEMP_C} {TEMPS_C[0]} -1
+dc temp {SWEEP_FROM_C} {TEMPS_C[0]} -{SWEEP_STEP_C}
 wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
 .endc
 .end

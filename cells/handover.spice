@@ -1,5 +1,5 @@
 * ASSRA handover: comparator, delays, latch and VSEL mux
-.subckt handover VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK
+.subckt handover VDD VSS VPRE VTAP IOUT NBIAS CORE_OK VSEL REF_OK
 
 * PMOS bias line
 XNB1 pbias NBIAS nb1 VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two unit sinks in series, 5 nA
@@ -125,19 +125,24 @@ XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
 * supply monitor
-* VDD/5 from five equal rhigh units against VTAP. The pair is three units on VTAP against
-* one, so the supply reads good above 5 (VTAP - n Vt ln 3), near 2.82 V, and the switched
-* 0.35 unit adds about 50 mV of hysteresis at VDD, so it turns good near 2.87 V.
-XRV1 VDD sv4 VSS rhigh w=0.5u l=4044u $ 11 MOhm, 60 nA at 3.3 V
-XRV2 sv4 sv3 VSS rhigh w=0.5u l=4044u $ unit
-XRV3 sv3 sv2 VSS rhigh w=0.5u l=4044u $ unit
-XRV4 sv2 vdiv VSS rhigh w=0.5u l=4044u $ unit
-XRV5 vdiv VSS VSS rhigh w=0.5u l=4044u $ unit
+* 2/9 of VDD from nine equal rhigh units against IOUT, the top of the trim ladder, which does
+* not move with the code (VTAP does, and at code 31 it took the threshold above 2.97 V). The pair
+* is three units on IOUT against one, so the supply reads good above 4.5 (IOUT - n Vt ln 3), near
+* 2.75 V, and the switched 0.35 unit adds about 45 mV of hysteresis at VDD.
+XRV1 VDD sv8 VSS rhigh w=0.5u l=2244u $ 6.1 MOhm, 60 nA at 3.3 V
+XRV2 sv8 sv7 VSS rhigh w=0.5u l=2244u $ unit
+XRV3 sv7 sv6 VSS rhigh w=0.5u l=2244u $ unit
+XRV4 sv6 sv5 VSS rhigh w=0.5u l=2244u $ unit
+XRV5 sv5 sv4 VSS rhigh w=0.5u l=2244u $ unit
+XRV6 sv4 sv3 VSS rhigh w=0.5u l=2244u $ unit
+XRV7 sv3 vdiv VSS rhigh w=0.5u l=2244u $ unit
+XRV8 vdiv sv1 VSS rhigh w=0.5u l=2244u $ unit
+XRV9 sv1 VSS VSS rhigh w=0.5u l=2244u $ unit
 XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
 XSR sdiode vdiv stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-XSI1 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
-XSI2 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XSI3 sout VTAP stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI1 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
+XSI2 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI3 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
 XSD sdiode sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit
 XSO sout sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XSD
 XSH sout sdiode shyst VSS sg13_hv_nmos w=0.35u l=4u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 0.35 unit while the supply reads low

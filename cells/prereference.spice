@@ -121,7 +121,7 @@ XC2 ABOVE VSS cap_cmim w=8u l=8u $ 100 fF
 XC3 CORE_OKB VSS cap_cmim w=8u l=8u $ 100 fF
 XC4 NAND VSS cap_cmim w=8u l=8u $ 100 fF
 XC5 RUN VSS cap_cmim w=8u l=8u $ 100 fF
-XC6 STARTING VSS cap_cmim w=8u l=8u $ 100 fF
+XC6 STARTING VDD cap_cmim w=8u l=8u $ 100 fF to VDD, so STARTING rises with a fast supply and RUN stays low
 XC7 KICKS VSS cap_cmim w=8u l=8u $ 100 fF
 XC8 HYS VSS cap_cmim w=8u l=8u $ 100 fF
 XC9 DS1 VSS cap_cmim w=8u l=8u $ 100 fF

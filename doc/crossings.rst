@@ -6,8 +6,8 @@ the MOS corner, the rhigh corner, the supply and the temperature at once, so we 
 circuit up at crossings that the specification's ranges allow, besides the three locked corners.
 Every run is one power-up of the schematic (all six blocks as transistors, estimated wire loads)
 at midscale code with the VREF pin load, run with ngspice 45 outside CI from a scratch harness on
-the design machine (8 cores) on 2026-12-22. The figures were computed with the project's own
-measurements in assra/measure.py: ready_us and overshoot as the startup rows define them, the
+this 8-core machine on 2026-12-22, with the cells of this tree. The figures come from the project's
+own measurements in assra/measure.py: ready_us and overshoot as the startup rows define them, the
 number of kicks, refok_invalid_us, and the peak supply current with the time it spends above 5 uA.
 
 .. list-table::
@@ -27,130 +27,158 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - typ
      - 3.3 V, 27 C
      - 1 us
-     - 257.4
-     - 0.13%
+     - 274.1
+     - 0.01%
      - 1
      - 0
-     - 55.7, 6.0
-     - 603.0
+     - 59.6, 18.3
+     - 603.1
+   * - tt
+     - typ
+     - 3.3 V, 27 C
+     - 1 ms
+     - 142.5
+     - 0.02%
+     - 1
+     - 0
+     - 59.7, 2.3
+     - 603.1
    * - ss
      - wcs
      - 2.97 V, 0 C
      - 1 us
-     - 435.9
-     - 0.03%
+     - 446.8
+     - 0.00%
      - 1
      - 0
-     - 43.1, 1.8
+     - 45.3, 8.6
      - 604.9
    * - ss
      - wcs
      - 2.97 V, 0 C
      - 1 ms
-     - 28.1
-     - 0.30%
+     - 257.3
+     - 0.00%
      - 1
      - 0
-     - 43.1, 0.4
+     - 45.3, 0.9
      - 604.9
    * - ff
      - bcs
      - 3.63 V, 70 C
      - 1 us
-     - 140.7
-     - 0.16%
+     - 145.9
+     - 0.01%
      - 1
      - 0
-     - 65.5, 4.1
-     - 602.5
+     - 71.2, 14.6
+     - 602.6
    * - ff
      - bcs
      - 3.63 V, 70 C
      - 1 ms
-     - 0
-     - 0.70%
+     - 58.2
+     - 0.49%
      - 1
      - 0
-     - 31.1, 0.3
-     - 602.5
+     - 53.3, 1.8
+     - 602.6
    * - ss (slow MOS, low rhigh)
      - bcs, typ, wcs
      - 2.97 V, 0 C
      - 1 us
-     - 248.1
-     - 0.02%
+     - 252.1
+     - 0.00%
      - 1
      - 0
-     - 43.1, 1.8
+     - 45.6, 6.3
+     - 612.1
+   * - ss (slow MOS, low rhigh)
+     - bcs, typ, wcs
+     - 2.97 V, 0 C
+     - 1 ms
+     - 141.0
+     - 0.00%
+     - 2
+     - 0
+     - 45.6, 1.3
      - 612.1
    * - ff (fast MOS, high rhigh)
      - wcs, typ, wcs
      - 2.97 V, 70 C
      - 1 us
-     - 234.3
-     - 0.60%
+     - 246.6
+     - 0.00%
      - 1
      - 0
-     - 42.2, 2.5
+     - 45.3, 10.7
      - 604.3
    * - ff (fast MOS, high rhigh)
      - wcs, typ, wcs
      - 3.63 V, 70 C
      - 1 ms
-     - 10.7
-     - 0.92%
+     - 128.4
+     - 0.63%
      - 1
      - 0
-     - 32.1, 0.2
-     - 602.8
+     - 63.2, 2.5
+     - 603.0
    * - sf
      - typ
      - 2.97 V, 70 C
      - 1 us
-     - 206.3
-     - 0.19%
+     - 215.9
+     - 0.00%
      - 1
      - 0
-     - 38.7, 2.0
+     - 41.5, 7.2
      - 602.9
    * - fs
      - typ
      - 2.97 V, 70 C
      - 1 us
-     - 199.3
-     - 0.19%
+     - 207.2
+     - 0.01%
      - 1
      - 0
-     - 38.3, 1.9
+     - 40.9, 6.3
      - 602.9
    * - sf
      - typ
      - 3.63 V, 0 C
      - 1 us
-     - 311.6
-     - 0.13%
+     - 330.6
+     - 0.01%
      - 1
      - 0
-     - 75.5, 5.6
-     - 602.8
+     - 81.5, 26.2
+     - 602.9
    * - fs
      - typ
      - 3.63 V, 0 C
      - 1 us
-     - 298.3
-     - 0.10%
+     - 317.5
+     - 0.01%
      - 1
      - 0
-     - 74.8, 5.5
-     - 602.9
+     - 80.2, 25.4
+     - 603.0
 
-Every crossing starts with one kick and never shows REF_OK high while VREF is outside 1%. The
-slowest is the locked slow_cold corner, where the kick parks the core only after about 200 us and
-REF_OK comes 436 us after the supply crosses 2.97 V, 64 us inside the limit.
+Every crossing starts, never shows REF_OK high while VREF is outside 1%, and is ready within the
+500 us of the startup rows. The slowest is the locked slow_cold corner at 447 us, because the kick
+parks the core there only after about 200 us and both handover delays are longest.
+
+One crossing counts two kicks: slow MOS with low rhigh at 0 C on the 1 ms ramp. The first is a
+23 us pulse of the kick's enable while VDD passes 0.87 to 0.93 V, where the pre-reference's logic
+is not yet defined. The real kick follows at 1.1 V and the core starts once. It stands in
+signoff/pending as a miss of the single-kick aim, since no locked corner shows it.
+
+The supply current peaks at 41 to 82 uA for a few nanoseconds at the logic edges of the handover
+and the kick, and spends 1 to 26 us above 5 uA in a power-up. It settles at 0.59 to 1.43 uA.
 
 Before this design the same kind of run found a second kick at tt and at slow MOS with low rhigh,
 REF_OK high with VREF 24% low at fast MOS with high rhigh on the 1 ms ramp, and a transient that
-stopped at Q1 at fast MOS with high rhigh at 2.97 V (the failures are in doc/failures.rst).
+stopped at Q1 at fast MOS with high rhigh at 2.97 V (doc/failures.rst).
 
-Not run: the slow MOS with low rhigh crossing on the 1 ms ramp finished too late for this table,
-the crossings of the psrr, loop, tempco and ladder benches, and any crossing with mismatch.
+Not run: the crossings of the psrr, loop, tempco and ladder benches, and any crossing with
+mismatch.

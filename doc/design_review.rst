@@ -90,7 +90,8 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - major
      - The limit is a voltage: ISENSE, half the branch current, flows into six 1800 um units of
        rhigh of the same width as R2 (three times R2), so V(ISENSE) is about 1.5 V running and
-       below 0.7 V in the false state, and the detector trips near 1 V.
+       below 0.7 V in the false state. The detector trips at 0.81 V rising and 0.75 V falling at
+       tt (pre-reference block bench).
      - prereference block bench (thr_rise_v, thr_fall_v at 0, 27 and 70 C); start-up rows. The
        crossed corners (fast MOS with high rhigh, slow MOS with low rhigh) were not run.
    * - C2
@@ -141,36 +142,39 @@ below came out of that, and each is closed or open as stated.
        had to slew its first-stage output half a volt from VDD, PG ran past the running point, and
        the core fell into its false state and needed a second kick.
      - major
-     - The kick enable is RUN and not ABOVE, so it ends on the core's own state. During the kick
-       PG is tied to a half-size diode copy of the core's PMOS sources carrying four NBIAS units,
-       which parks the core near 90% of its running current at every corner, because both currents
-       scale with 1/rhigh. The amplifier's first-stage output is tied to a diode copy of its second
-       stage while CORE_OK is low, so the hand-over starts at the working point. The sense copy is
-       half the branch current into three R2 of rhigh, and the detector now trips near 66% of the
-       running current.
+     - The kick enable is RUN and not ABOVED, so it ends on the core's own state. During the kick
+       PG is tied to a diode copy of one core source carrying eight NBIAS units, which parks the
+       core near 90% of its running current at every corner because both currents scale with
+       1/rhigh, and ABOVED holds the kick about 15 us past the detector's trip so the core reaches
+       that point. The amplifier's first-stage output sits on a diode copy of its second stage
+       while CORE_OK is low, and a keep-alive tail of one NBIAS unit biases its first stage before
+       the core runs, so the hand-over starts at the working point and the current rises
+       monotonically from the parked value. A false state drops ABOVE and ABOVED within the
+       detector's own delay.
      - Own rows startup_single_kick (both ramps, three corners) and trim_single_kick (30 mismatch
-       power-ups); kicks counted by the startup bench and every trim power-up. Crossings in
-       doc/crossings.rst.
+       power-ups); kicks counted by the startup bench and every trim power-up; doc/crossings.rst.
    * - R12
      - REF_OK high while VREF is wrong. The handover's delays ended at a fraction of VDD, so they
        were short at low supply, and nothing in REF_OK looked at the supply.
      - major
-     - REF_OK also needs supply_ok: VDD/5 from five equal rhigh units against VTAP with a 3:1 pair,
-       good above about 2.87 V and bad below about 2.82 V. Both delays end where their capacitor
-       reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
+     - The handover runs only while enable = CORE_OK and supply_ok and no fast supply drop.
+       supply_ok compares VDD/5 from five equal rhigh units with VTAP through a 3:1 pair (good
+       above about 2.87 V, bad below about 2.82 V). A PMOS between VDD and a 2.5 us lagging copy of
+       it catches a fast drop within a microsecond and pulls REF_OK low directly. Both delays end
+       where their capacitor reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
      - Own row startup_refok_valid (refok_invalid_us = 0, both ramps, three corners); pytest cases
        of refok_invalid_us (REF_OK high at low supply, both orders of two bad intervals, garbled
-       input). The brown-out bench is open.
+       input); make brownout, whose remaining misses stand in signoff/pending.
    * - R13
      - Fragile, slow simulation: NaN at Q1's VBIC in optran, a retry ladder of step sizes, tempco
        as 15 serial power-ups per corner, CI far past its stated time.
      - major
-     - The NaN came from fast logic edges on nodes with only device capacitance and from the
-       kick's overdrive: the new slow logic nodes carry 100 fF and the overdrive is bounded.
-       tempco uses six temperatures run three at a time. Partly open: psrr and loop still take
-       their operating point from optran with the step-size retries, and tempco is not one
-       power-up continued across temperatures.
-     - .ci/run prints the time of each configuration and of the whole run.
+     - The NaN came from fast logic edges on nodes with only device capacitance, from the kick's
+       overdrive, and in optran from stale nodesets. Every operating point now starts Newton's
+       method from every net at the end of a 1 ms power-up, with rshunt = 1 TOhm because the rhigh
+       bodies leave the DC matrix near singular; there are no retries. tempco follows the running
+       state from 27 C to 0 and 70 C in 1 C steps of a DC sweep after one power-up.
+     - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration.
    * - R14
      - Pre-trim spread 15.6 mV sigma with midscale at 595.5 mV; dies just outside the window were
        rejected although code 0 or 31 trims them.
@@ -178,19 +182,22 @@ below came out of that, and each is closed or open as stated.
      - Q1 of nine units, the core's PMOS sources at W/L 1/80, the amplifier's pair at 16/16 and
        every amplifier mirror device on 5 MOhm of source degeneration; midscale raised to about
        603 mV with the ladder units scaled by 5%. The code is clamped to 0 to 31 and the verified
-       reading judges the part. Contributions are in doc/mismatch.rst.
-     - vref_pretrim_spread (30 samples); own row trim_window_margin at every corner; pytest cases
-       of the clamp and of dies just outside the window.
+       reading judges the part. Contributions and attempts are in doc/mismatch.rst.
+     - vref_pretrim_spread (30 samples, 8.12 mV on the schematic, listed in signoff/pending
+       against 8 mV); own row trim_window_margin at every corner; pytest cases of the clamp and of
+       dies just outside the window.
    * - R15
      - The core block bench used behavioural stand-ins for the pre-reference, and the loop bench
        keeps its own copy of the top level.
      - minor
-     - Open. The drawn core and amplifier have their own block rows with real loads
-       (core_alone, amp_alone); the older block benches and the loop bench are unchanged.
-     - Not covered yet.
+     - The core block bench now starts the core with the real pre-reference, error amplifier and
+       trim ladder, and the loop bench writes its probed top level from cells/assra.spice, failing
+       if the lines it probes change. The pre-reference block bench still uses a sense-copy
+       stand-in for the core in two of its four cases.
+     - make blocks (core_block prints kicks, release and peak levels); the loop bench.
    * - R16
      - Supply current peaks of 35 to 70 uA at logic edges and about 10 uA during the kick.
      - minor
      - The kick no longer overdrives the core. The startup bench prints the peak and the time
-       spent above 5 uA; the edges themselves are not reworked.
-     - startup bench figures idd_peak_ua and idd_above_5ua_us.
+       spent above 5 uA; the logic edges themselves are not reworked.
+     - startup bench figures idd_peak_ua and idd_above_5ua_us; doc/crossings.rst.

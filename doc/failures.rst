@@ -60,7 +60,7 @@ Core started twice
   flag, so the core ran at ten times its current for 25 us. Ending the kick on ABOVE alone was not
   enough: the detector's lag still let the current pass its running value, and the amplifier,
   released from a first-stage output held at VDD, slewed PG past the running point. The kick now
-  ties PG to a diode copy of the core's sources on four NBIAS units, which parks the core near 90%
+  ties PG to a diode copy of a core source on eight NBIAS units, which parks the core near 90%
   of its running current, and the amplifier's first-stage output is held at a diode copy of its
   second stage instead of VDD.
 
@@ -90,3 +90,35 @@ Time step too small at Q1 after the delays were redrawn
   stopped at fast_hot with ngspice naming Q1's VBIC instance, as in the first landing. The slow logic
   nodes of the handover now carry 100 fF. The collector-base straps of Q1 and Q8 were removed: with
   them the same run still failed, and without the bounded kick they had only moved the failure.
+
+Core current dipped to 60% after every hand-over
+  With the kick parking the core, the current still fell to about 60% of its running value after
+  the amplifier took over, and at slow_cold VTAP needed 260 us to settle. The amplifier's tail is a
+  copy of the core current, so during the kick its first stage was still charging its mirror nodes,
+  and the PMOS side of the fold was off at the hand-over. One NBIAS unit now feeds the tail from the
+  pre-reference as a keep-alive, and the current rises from the parked value without a dip.
+
+Phase margin of the bandgap loop under 50 degrees
+  The W/L 1/80 core sources and the doubled tail took the bandgap loop to 47 degrees at tt. The tail
+  went back to a quarter copy, the keep-alive added a unit, and the Miller network grew to 1.5 pF
+  with 2.2 MOhm, which gives 61 to 67 degrees over the three corners.
+
+optran stopped at Q1 at fast_hot
+  Without the step-size retries, the psrr deck's transient operating point stopped at Q1 at
+  fast_hot, while the loop deck, with the same circuit and two 0 V probes more, converged. Its
+  nodesets were from the first landing and no longer matched the circuit. The op benches now take
+  every net's value at the end of a plain 1 ms power-up as nodesets and add 1 TOhm on every node,
+  and Newton's method converges in a few iterations at every corner tried.
+
+REF_OK stayed high through a dip to 1.2 V
+  CORE_OK stayed high at 1.2 V because the core still ran at a reduced current, the supply monitor
+  cannot decide at 1.2 V, and its 100 fF node loads made it take 100 us at 3.3 V. A fast drop
+  detector now pulls REF_OK low within a microsecond, the handover's enable includes the supply
+  monitor and the detector, and the monitor's nodes carry 13.5 fF. REF_OK still falls 0.2 to 0.4 us
+  after VREF leaves its band on a 1 us edge (signoff/pending).
+
+Handover faster than the core at fast_hot
+  With the shorter threshold-based delays, REF_OK rose at fast_hot while VTAP was still 7% low,
+  because the core settled 80 us after the hand-over. Holding the kick until the core is parked,
+  the keep-alive tail and 20% larger delay capacitors fixed it. At slow_cold, where the delays
+  are longest, the part is ready 447 us after the supply crosses 2.97 V.

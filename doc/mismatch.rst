@@ -11,9 +11,11 @@ Contributions
 
 We found the share of each device group by sampling the kit's mismatch with mm_ok=0 on every
 instance outside the group. The runs were a scratch bench of the core and the error amplifier with
-the ladder as one rhigh load and the kick as a current pulse, 24 seeds per group at tt, on a variant
-with 10 MOhm of mirror degeneration (the cell carries 5 MOhm, which the same bench put within
-0.5 mV of it). They were run outside CI and are not a recorded target.
+the ladder as one rhigh load and the kick as a current pulse, 24 seeds per group at tt, on an
+earlier variant of the amplifier with 10 MOhm of mirror degeneration and a half-copy tail (the
+cell carries 5 MOhm, which the same bench put within 0.5 mV of it, and a quarter-copy tail with
+one keep-alive unit). They were run outside CI, are not a recorded target, and were not repeated
+on the final cells.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ with 10 MOhm of mirror degeneration (the cell carries 5 MOhm, which the same ben
    * - all together
      - 8.7
 
-The buffer's offset and the ladder's units were not in that bench; the vref_pretrim_spread row
+The buffer's offset and the ladder's units were not in that bench. The vref_pretrim_spread row
 over 30 samples of the whole circuit is the figure of record.
 
 Attempts
@@ -41,15 +43,16 @@ Attempts
 
 The plan's budget is 8 mV sigma. These are the three recorded attempts.
 
-1. First landing: Q1 of four units, amplifier pair and loads of 80 and 100 um2 in weak inversion,
-   15.6 mV over 30 samples of the whole circuit (trim bench).
-2. Amplifier mirrors at 3/30 and 6/30 and a 16/16 pair, Q1 of nine units: 12.5 to 14.0 mV on the
+1. First landing, with Q1 of four units and the amplifier's pair and loads of 80 and 100 um2 in
+   weak inversion, 15.6 mV over 30 samples of the whole circuit (trim bench).
+2. Amplifier mirrors at 3/30 and 6/30 and a 16/16 pair, Q1 of nine units, 12.5 to 14.0 mV on the
    scratch bench above. Longer mirrors alone did little because at 10 to 20 nA the hv devices stay
    near weak inversion, and shorter ones lost the pair's headroom (doc/failures.rst).
-3. 5 to 10 MOhm of rhigh in the source of every mirror device and the core's sources at W/L 1/80:
-   8.7 mV on the scratch bench. The npn array is now the largest share, and Q1 is already at the
+3. 5 to 10 MOhm of rhigh in the source of every mirror device and the core's sources at W/L 1/80,
+   8.7 mV on the scratch bench and 8.12 mV over 30 samples of the whole circuit (trim bench,
+   schematic, tt). The npn array is now the largest share, and Q1 is already at the
    nine units that the plan allows.
 
-Midscale sits near 603 mV at every locked corner (602.5 to 604.9 mV in the start-up runs of
-doc/crossings.rst), so both ends of the window are at least 46 mV away, more than 5 sigma of 8.7 mV.
+Midscale sits near 603 mV at every locked corner (602.6 to 604.9 mV in the start-up runs of
+doc/crossings.rst), so both ends of the window are at least 46 mV away, 5.7 sigma of 8.12 mV.
 The own row trim_window_margin holds that distance at 36 mV or more at every corner.

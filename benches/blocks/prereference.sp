@@ -12,40 +12,11 @@ XCI ISENSE VSS cparasitic c=5f
 XCK KICK VSS cparasitic c=5f
 .ends
 
-* Core stand-in
-* Sense copy of the core's PMOS sources on PG, a weak pull-up in place of the error
-* amplifier, and the PG line capacitance.
-.subckt core_standin VDD VSS PG ISENSE
-XP1 MID PG VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP2 ISENSE PG MID VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-CPG PG VSS 1.5p
-RPG PG VDD 100meg
-.ends
-
-* Cases A to C run in the first transient only (on = 1). The ISENSE triangle of case D
+* Case C runs in the first transient only (on = 1). The core's own start-up, with this
+* block and its real neighbours, is the core block bench. The ISENSE triangle of case D
 * takes 100 ms each way, slow enough that the detector's delay moves the thresholds by
 * about 10 mV.
 .param on=1 sweep=100m
-
-* A: 1 us ramp with the stand-in
-VSA supa 0 PWL(0 0 1u {vdd*on})
-RSA supa vdda 1
-VIA vdda blka 0
-XA blka 0 vprea nbiasa kicka isensea core_oka prereference
-VKA pga kicka 0
-XSA vdda 0 pga isensea core_standin
-XLA 0 vprea nbiasa isensea kicka core_oka nbda consumers
-VNA nbda 0 1
-
-* B: 1 ms ramp with the stand-in
-VSB supb 0 PWL(0 0 1m {vdd*on})
-RSB supb vddb 1
-VIB vddb blkb 0
-XB blkb 0 vpreb nbiasb kickb isenseb core_okb prereference
-VKB pgb kickb 0
-XSB vddb 0 pgb isenseb core_standin
-XLB 0 vpreb nbiasb isenseb kickb core_okb nbdb consumers
-VNB nbdb 0 1
 
 * C: 1 us ramp, ISENSE driven hard from time 0
 VSC supc 0 PWL(0 0 1u {vdd*on})
@@ -68,38 +39,24 @@ IID 0 isensed PWL(0 0 700u 0 {700u + sweep} 40n {700u + 2*sweep} 0)
 XLD 0 vpred nbiasd isensed kickd core_okd nbdd consumers
 VND nbdd 0 1
 
-.save v(supa) v(vddb) v(vddc) v(core_oka) v(core_okb) v(core_okc) v(core_okd)
-.save v(isensea) v(isenseb) v(isensed) v(vpred) v(pgb) v(vddd)
-.save i(VIA) i(VIB) i(VIC) i(VID) i(VKA) i(VKB) i(VKD) i(VNA) i(VNB) i(VNC) i(VND)
-.save @n.xa.xps.nsg13_hv_pmos[ids] @n.xb.xps.nsg13_hv_pmos[ids]
+.save v(vddc) v(core_okc) v(core_okd) v(isensed) v(vpred) v(vddd)
+.save i(VIC) i(VID) i(VKD) i(VNC) i(VND) @n.xc.xps.nsg13_hv_pmos[ids]
 
 .control
 tran 1u 3m uic
 let last = length(time) - 1
-let vddv = v(supa)[last]
 
 * Reference running: the NBIAS load current stays within 10% of its final value
-let nba = -i(VNA)/2
-let nbb = -i(VNB)/2
+let vddv = v(vddc)[last]
 let nbc = -i(VNC)/2
-let trun_a = vecmax(time*(abs(nba - nba[last]) gt 0.1*nba[last]))
-let trun_b = vecmax(time*(abs(nbb - nbb[last]) gt 0.1*nbb[last]))
 let trun_c = vecmax(time*(abs(nbc - nbc[last]) gt 0.1*nbc[last]))
-
-* Start-up time from VDD crossing 2.97 V, taken from the stimulus
 let t0_fast = 1u*2.97/vddv
-let t0_slow = 1m*2.97/vddv
-let run_fast = 1e6*(trun_a - t0_fast)
+let run_fast = 1e6*(trun_c - t0_fast)
 let run_fast_us = run_fast*(run_fast gt 0) + 0
-let run_slow = 1e6*(trun_b - t0_slow)
-let run_slow_us = run_slow*(run_slow gt 0) + 0
-let run_slow_vdd = vddv*trun_b/1m
 echo "run_fast_us = $&run_fast_us"
-echo "run_slow_us = $&run_slow_us"
-echo "run_slow_vdd = $&run_slow_vdd"
 
-* Injector current at the end of both power-ups
-let startup_na = 1e9*max(abs(@n.xa.xps.nsg13_hv_pmos[ids][last]), abs(@n.xb.xps.nsg13_hv_pmos[ids][last]))
+* Injector current at the end of the power-up
+let startup_na = 1e9*abs(@n.xc.xps.nsg13_hv_pmos[ids][last])
 echo "startup_na = $&startup_na"
 
 * CORE_OK with ISENSE driven from time 0: high only once the reference runs
@@ -111,29 +68,6 @@ let run_hard_us = 1e6*(trun_c - t0_fast)
 echo "coreok_early = $&coreok_early"
 echo "run_hard_us = $&run_hard_us"
 echo "coreok_hard_us = $&coreok_hard_us"
-
-* Kick on the 1 ms ramp: PG pulled down until V(ISENSE) passes the threshold
-let high_b = (v(core_okb) gt 0.5*v(vddb)) and (v(core_okb) gt 0.4)
-let tok_b = vecmin(time + 1*(not high_b))
-let coreok_slow_vdd = vddv*tok_b/1m
-meas tran release_v find v(isenseb) at=$&tok_b
-meas tran kick_b avg i(VKB) from=$&trun_b to=$&tok_b
-let kick_slow_na = 1e9*kick_b
-echo "coreok_slow_vdd = $&coreok_slow_vdd"
-echo "kick_slow_na = $&kick_slow_na"
-
-* Kick at full supply: PG drifts up on the stand-in until CORE_OK falls, then the kick
-* pulls it down again until CORE_OK rises
-let high_a = v(core_oka) gt 0.5*vddv
-let t_up = vecmin(time + 1*(not high_a))
-let t_down = vecmin(time + 1*(high_a or (time lt t_up)))
-let t_again = vecmin(time + 1*((not high_a) or (time lt t_down)))
-let kick_time_us = 1e6*(t_again - t_down)
-meas tran release_fast_v find v(isensea) at=$&t_again
-meas tran kick_a avg i(VKA) from=$&t_down to=$&t_again
-let kick_fast_na = 1e9*kick_a
-echo "kick_time_us = $&kick_time_us"
-echo "kick_fast_na = $&kick_fast_na"
 
 * CORE_OK low, ISENSE at 0 and KICK at 2 V
 meas tran vpre find v(vpred) at=90u

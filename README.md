@@ -63,11 +63,11 @@ every crossing (31 to 76 uA).
 
 | cell | ports | what it does |
 |---|---|---|
-| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE from a diode NMOS, NBIAS for every sink, a kick that ties PG to a diode copy of the core's sources while RUN and not ABOVE, and CORE_OK from V(ISENSE) across three R2 of rhigh gated by a running flag |
-| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, half copies for the sense and the amplifier's tail |
-| `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with degenerated mirrors; its second stage is a PMOS common source from VDD, so PG follows VDD; EN (CORE_OK) low ties the first-stage output to a diode copy of the second stage, so the second stage only carries its sink's current during the kick |
+| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE from a diode NMOS, NBIAS for every sink, a kick that ties PG to a diode copy of a core source on eight NBIAS units while RUN and not ABOVED, and CORE_OK = RUN and ABOVED, where ABOVE comes from V(ISENSE) across three R2 of rhigh and ABOVED rises about 15 us after it |
+| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
+| `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with 5 MOhm of degeneration in every mirror device and a keep-alive tail unit from NBIAS. Its second stage is a PMOS common source from VDD, so PG follows VDD. While EN (CORE_OK) is low the first-stage output sits on a diode copy of the second stage, which then carries only its sink's current |
 | `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
-| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK; each delay ends at an NMOS threshold; REF_OK also needs the supply monitor (VDD/5 against VTAP, good above about 2.87 V); reset while CORE_OK is low |
+| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything is held reset unless CORE_OK, the supply monitor (VDD/5 against VTAP, good above about 2.87 V) and the fast-drop detector all agree, and a fast supply drop pulls REF_OK low directly |
 | `buffer` | VDD VSS INP INN OUT NBIAS | PMOS-input two-stage Miller buffer in unity gain, driving 2 pF and 10 MOhm |
 
 `cells/assra.spice` wires the six blocks and adds the wire loads between them. It is not a listed
