@@ -1,4 +1,4 @@
-"""Command benches: the production trim procedure on the transistors, and the benches that start from its settled state."""
+"""Command benches: the production trim on the transistors, and the benches that start from a settled power-up."""
 
 import argparse
 import os
@@ -50,10 +50,11 @@ RLOAD VREF 0 10Meg
 """
 
 
-# Operating points start from the end of a power-up. Newton's method from every node's value
-# there converges in a few iterations at every corner and crossing tried, where optran stopped
-# at Q1 at some corners and nodesets on a few nodes fell into the dead state. rshunt puts 1 TOhm
-# on every node, because the rhigh bodies hang on 1e15 Ohm and leave the DC matrix near singular.
+# Operating points start from the end of a power-up. Newton's method from every net's value there
+# converged in a few iterations at every locked corner tried with the schematic core, where optran
+# stopped at Q1 at some corners and nodesets on a few nets fell into the dead state. rshunt puts
+# 1 TOhm on every node, because the rhigh bodies hang on 1e15 Ohm and leave the DC matrix near
+# singular.
 SETTLE_S = 1e-3
 OP_OPTIONS = ".option rshunt=1e12"
 _TOP_NETS = {"vdd", "vref", "ref_ok", "trim0", "trim1", "trim2", "trim3", "trim4"}
@@ -72,8 +73,7 @@ write {name}.raw
     nets = spice.last_values(Path(folder) / f"{name}.raw")
     if nets.get("ref_ok", 0) < vdd / 2:
         raise spice.SimulationError(f"REF_OK is low {SETTLE_S * 1e3:g} ms after power-up in {name}")
-    chosen = {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
-    return chosen
+    return {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
 
 
 def nodeset_cards(nets):

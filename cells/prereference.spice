@@ -100,7 +100,7 @@ XNKO KICKEN KICKENB VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28
 * longer lets the core run far past its limit before the amplifier takes over.
 XKA KICKR KICKR KICKM VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u $ same as a core source
 XKB KICKM KICKR VDD VDD sg13_hv_pmos w=1u l=40u ng=2 as=0.34p ad=0.19p ps=2.36u pd=1.26u $ as XKA
-XKN1 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four NBIAS units
+XKN1 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight NBIAS units
 XKN2 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XKN3 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XKN4 KICKR NBIAS KICKS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit

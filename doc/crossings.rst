@@ -6,7 +6,9 @@ the MOS corner, the rhigh corner, the supply and the temperature at once, so we 
 circuit up at crossings that the specification's ranges allow, besides the three locked corners.
 Every run is one power-up of the schematic (all six blocks as transistors, estimated wire loads)
 at midscale code with the VREF pin load, run with ngspice 45 outside CI from a scratch harness on
-this 8-core machine on 2026-12-22, with the cells of this tree. The figures come from the project's
+this 8-core machine on 2026-12-22. The table's runs were made before the last two changes of the
+circuit (the capacitor of STARTING tied to VDD, the supply monitor referred to IOUT), except
+where a row says otherwise. The figures come from the project's
 own measurements in assra/measure.py: ready_us and overshoot as the startup rows define them, the
 number of kicks, refok_invalid_us, and the peak supply current with the time it spends above 5 uA.
 
@@ -168,10 +170,10 @@ Every crossing starts, never shows REF_OK high while VREF is outside 1%, and is 
 500 us of the startup rows. The slowest is the locked slow_cold corner at 447 us, because the kick
 parks the core there only after about 200 us and both handover delays are longest.
 
-One crossing counts two kicks: slow MOS with low rhigh at 0 C on the 1 ms ramp. The first is a
-23 us pulse of the kick's enable while VDD passes 0.87 to 0.93 V, where the pre-reference's logic
-is not yet defined. The real kick follows at 1.1 V and the core starts once. It stands in
-signoff/pending as a miss of the single-kick aim, since no locked corner shows it.
+One crossing counted two kicks: slow MOS with low rhigh at 0 C on the 1 ms ramp. The first was a
+23 us pulse of the kick's enable while VDD passed 0.87 to 0.93 V, because STARTING lagged the
+supply and RUN rose with it. With the capacitor of STARTING tied to VDD the same crossing counts
+one kick, at 1.13 V (a run of the current pre-reference, before the supply monitor change).
 
 The supply current peaks at 41 to 82 uA for a few nanoseconds at the logic edges of the handover
 and the kick, and spends 1 to 26 us above 5 uA in a power-up. It settles at 0.59 to 1.43 uA.

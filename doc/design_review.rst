@@ -158,8 +158,9 @@ below came out of that, and each is closed or open as stated.
        were short at low supply, and nothing in REF_OK looked at the supply.
      - major
      - The handover runs only while enable = CORE_OK and supply_ok and no fast supply drop.
-       supply_ok compares VDD/5 from five equal rhigh units with VTAP through a 3:1 pair (good
-       above about 2.87 V, bad below about 2.82 V). A PMOS between VDD and a 2.5 us lagging copy of
+       supply_ok compares 2/9 of VDD from nine equal rhigh units with IOUT, the top of the trim
+       ladder, through a 3:1 pair (good above about 2.80 V, bad below about 2.75 V); IOUT does not
+       move with the code, where VTAP had taken the threshold above 2.97 V at code 31. A PMOS between VDD and a 2.5 us lagging copy of
        it catches a fast drop within a microsecond and pulls REF_OK low directly. Both delays end
        where their capacitor reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
      - Own row startup_refok_valid (refok_invalid_us = 0, both ramps, three corners); pytest cases
@@ -174,7 +175,9 @@ below came out of that, and each is closed or open as stated.
        method from every net at the end of a 1 ms power-up, with rshunt = 1 TOhm because the rhigh
        bodies leave the DC matrix near singular; there are no retries. tempco follows the running
        state from 27 C to 0 and 70 C in 1 C steps of a DC sweep after one power-up.
-     - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration.
+     - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration. Open:
+       with the extracted core's 40 dummy npn the same Newton runs fail at some corners, so the
+       rows simulate the core as its schematic (signoff/pending).
    * - R14
      - Pre-trim spread 15.6 mV sigma with midscale at 595.5 mV; dies just outside the window were
        rejected although code 0 or 31 trims them.
@@ -183,9 +186,8 @@ below came out of that, and each is closed or open as stated.
        every amplifier mirror device on 5 MOhm of source degeneration; midscale raised to about
        603 mV with the ladder units scaled by 5%. The code is clamped to 0 to 31 and the verified
        reading judges the part. Contributions and attempts are in doc/mismatch.rst.
-     - vref_pretrim_spread (30 samples, 8.12 mV on the schematic, listed in signoff/pending
-       against 8 mV); own row trim_window_margin at every corner; pytest cases of the clamp and of
-       dies just outside the window.
+     - vref_pretrim_spread (30 samples, 7.47 mV in the CI run); own row trim_window_margin at
+       every corner; pytest cases of the clamp and of dies just outside the window.
    * - R15
      - The core block bench used behavioural stand-ins for the pre-reference, and the loop bench
        keeps its own copy of the top level.

@@ -49,10 +49,10 @@ The plan's budget is 8 mV sigma. These are the three recorded attempts.
    scratch bench above. Longer mirrors alone did little because at 10 to 20 nA the hv devices stay
    near weak inversion, and shorter ones lost the pair's headroom (doc/failures.rst).
 3. 5 to 10 MOhm of rhigh in the source of every mirror device and the core's sources at W/L 1/80,
-   8.7 mV on the scratch bench and 8.12 mV over 30 samples of the whole circuit (trim bench,
-   schematic, tt). The npn array is now the largest share, and Q1 is already at the
+   8.7 mV on the scratch bench, 8.12 mV over 30 samples of the whole circuit with every block as
+   a schematic, and 7.47 mV in the clean-clone CI run of 2026-12-22, with error_amp extracted. The npn array is now the largest share, and Q1 is already at the
    nine units that the plan allows.
 
 Midscale sits near 603 mV at every locked corner (602.6 to 604.9 mV in the start-up runs of
-doc/crossings.rst), so both ends of the window are at least 46 mV away, 5.7 sigma of 8.12 mV.
+doc/crossings.rst), so both ends of the window are at least 46 mV away, 6.2 sigma of 7.47 mV.
 The own row trim_window_margin holds that distance at 36 mV or more at every corner.

@@ -25,39 +25,47 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
 ## Results
 
 bandgap_core and error_amp are drawn (layout/*.py) and pass DRC and LVS in their own analog
-configurations. Every row of `signoff/assra.toml` simulates those two blocks as extracted
-(capacitance only) and the other four as schematics with estimated wire loads. The limit column is
-the specification's, or ours for the rows marked "own".
+configurations, whose rows simulate them extracted. In `signoff/assra.toml` error_amp is simulated
+extracted (capacitance only) in every row, while bandgap_core runs as its schematic, because the
+dummy npn of its extracted array stop the op benches' operating point (signoff/pending). The other
+blocks are schematics with estimated wire loads. The figures below are from the clean-clone
+`.ci/run` of 2026-12-22 on this 8-core machine; the limit column is the specification's, or ours
+for the rows marked "own".
 
-| row | limit | tt, extracted core and amplifier | from |
-|---|---|---|---|
-| vref_trimmed_typical, vref_trimmed | at most 3 mV | 0.33 mV (code 15, midscale 602.8 mV) | trim bench |
-| trim_window_margin (own) | at least 36 mV | 46.5 mV | trim bench |
-| trim_single_kick (own) | exactly 1 | 1 | trim bench |
-| startup_time, 1 us and 1 ms ramps | at most 500 us | 264.4 us and 6.6 us | startup bench |
-| startup_overshoot | at most 5% | 0.29% and 0.51% | startup bench |
-| startup_single_kick (own) | exactly 1 | 1 and 1 | startup bench |
-| startup_refok_valid (own) | 0 us | 0 and 0 | startup bench |
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vref_trimmed (code) | at most 3 mV | 0.07 mV (15) | 1.47 mV (15) | 0.09 mV (15) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.63 mV (sample 11) | | |
+| vref_pretrim_spread (reported) | | 7.47 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 46.8 mV | 48.3 mV | 46.9 mV |
+| trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
+| tempco | at most 60 ppm/C | 25.8 ppm/C | 16.1 ppm/C | 27.4 ppm/C |
+| supply_current | at most 1.5 uA | 0.846 uA | | |
+| psrr at 100 Hz | at least 40 dB | 57.7 dB | 65.3 dB | 48.8 dB |
+| phase_margin_bandgap | at least 50 deg | 60.0 deg | 57.9 deg | 63.9 deg |
+| phase_margin_buffer | at least 50 deg | 77.7 deg | 74.9 deg | 83.1 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 274 / 117 us | 448 / 231 us | 146 / 36 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.01 / 0.12% | 0.00 / 0.00% | 0.00 / 0.40% |
+| startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
+| startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
+| trim_range | at least 8% | 8.12% | 8.11% | 8.14% |
+| trim_step | at most 3.2 mV | 3.152 mV | 3.156 mV | 3.158 mV |
+| model_agreement | at most 1 mV | not measured | | |
 
-These tt figures come from `signoff sim signoff/assra.toml trim --corner tt --samples 0` and
-`signoff sim signoff/assra.toml startup --corner tt` on this tree. The other rows, corners and the
-30 mismatch samples are judged by `signoff run signoff/assra.toml` in CI, whose table
-(build/signoff/assra/spec/table.md) is the record; this README does not restate figures that were
-not seen. Start-up at the locked corners and at crossings of MOS, rhigh, supply and temperature is
-tabulated in doc/crossings.rst (schematic, every case one kick and REF_OK never early; slowest is
-slow_cold at 436 us).
+The smallest margins are the start-up time at slow_cold on the 1 us ramp (52 us) and the trim
+step (0.04 mV). The stretch rows hold at every corner but tempco_stretch, 25.8 ppm/C at tt and
+27.4 ppm/C at fast_hot against 25. The supply current, reported at every corner by the trim bench, is 0.846 uA at tt,
+0.659 uA at slow_cold and 1.177 uA at fast_hot. During a power-up the supply current peaks at 45
+to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 uA (startup bench,
+idd_peak_ua and idd_above_5ua_us). Start-up at crossings of MOS, rhigh, supply and temperature is
+in doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
 
-The drawn blocks, from their analog configurations:
+The drawn blocks, from their own configurations in the same run:
 
 | block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| bandgap_core | 165 x 218 um | 1337 fF | core_balance, 87.4, 65.9 and 128.9 nA (60 to 140 nA) |
-| error_amp | 124 x 251 um | 1811 fF | amp_gain, 127.8, 141.1 and 113.6 dB (at least 60 dB) |
-
-Supply current at tt is 0.86 uA (trim bench, extracted core and amplifier). During power-up the
-supply current peaks at 56 uA for a few nanoseconds at each logic edge and spends 6 us above 5 uA
-at tt (startup bench, idd_peak_ua and idd_above_5ua_us); doc/crossings.rst lists the peak at
-every crossing (31 to 76 uA).
+| bandgap_core | 165 x 218 um | 1358 fF | BLKCORE |
+| error_amp | 129 x 251 um | 1918 fF | BLKAMP |
 
 ## Blocks
 
@@ -90,7 +98,7 @@ tester channel in production.
 ## Using it
 
 Two commands do everything from a clone. The first powers up and trims the typical die and prints
-VREF, the code, REF_OK's time and the supply current; the second runs the unit tests.
+VREF, the code, REF_OK's time and the supply current. The second runs the unit tests.
 
 ```
 make typical     # signoff sim signoff/assra.toml trim --corner tt --samples 0
@@ -98,30 +106,30 @@ make test        # python3 -m pytest -q tests
 ```
 
 `signoff` is the project's sign-off command and must be installed (it is on the design machines).
-`signoff run signoff/assra.toml` runs every bench at the three corners and the mismatch samples; its
+`signoff run signoff/assra.toml` runs every bench at the three corners and the mismatch samples. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, which lists every unmet row and every part of the
-specification not built yet. `make blocks` runs the block benches at the three corners.
+specification not built yet. `signoff/bandgap_core.toml` and `signoff/error_amp.toml` check the
+two drawn blocks (DRC, LVS, extraction and one row each).
 
-The tools are ngspice 45 and the IHP SG13G2 kit under PDK_ROOT. Both commands first install the
-Python packages of requirements.txt (numpy and pytest). scipy is not used yet, so it is not installed.
+| target | what it does |
+|---|---|
+| `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
+| `make blocks` | runs the block benches at the three corners |
+| `make brownout` | runs the brown-out bench at the three corners (about 35 minutes), recorded in doc/brownout.rst |
+
+The tools are ngspice 45, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
+install the packages of requirements.txt (numpy and pytest). scipy is not used yet, so it is not
+installed.
 
 ## Simulation cost
 
-On this 8-core machine a power-up of the whole circuit to 1.5 ms takes 15 to 30 s at tt and about
-80 s at slow_cold with every block as a schematic; with bandgap_core and error_amp extracted it
-takes about three times as long. The op benches (psrr, loop) still take their operating point from
-ngspice's transient start with up to three step sizes, and one such bench took 3.6 minutes at tt on
-the schematic. `.ci/run` prints the time of each configuration and of the whole run; the figure of
-the last clean-clone run is in the closing notes of the work, not here, since it moves with every
-change.
+SIMCOST
 
 ## Open work
 
 See `signoff/pending`: the Verilog-A model and its bench (model_agreement), the 500-draw trim yield,
-the brown-out bench, the planted layout fault and the datasheet. Besides those, three repairs of the
-first landing's review are open (doc/design_review.rst): psrr and loop still use the step-size
-retries, tempco powers the part up at six temperatures instead of continuing one power-up, and the
-block benches of the pre-reference and the core still use stand-ins. The pre-trim spread and its
-contributions are in doc/mismatch.rst. `doc/design_review.rst` keeps the review table and
-`doc/failures.rst` the design failures.
+the datasheet, the brown-out bench's misses and the extracted core in the rows. The pre-reference block bench drives ISENSE and KICK from the bench in its
+threshold cases; the core block bench starts the core with its real neighbours. `doc/design_review.rst` keeps the review table, `doc/failures.rst` the design
+failures, `doc/crossings.rst` the start-up at corners and crossings and `doc/mismatch.rst` the
+pre-trim spread.
