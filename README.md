@@ -64,8 +64,8 @@ The drawn blocks, from their own configurations in the same run:
 
 | block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| bandgap_core | 165 x 218 um | 1358 fF | BLKCORE |
-| error_amp | 129 x 251 um | 1918 fF | BLKAMP |
+| bandgap_core | 165 x 218 um | 1358 fF | core_balance, 87.4, 65.9 and 128.9 nA (60 to 140 nA) |
+| error_amp | 129 x 251 um | 1918 fF | amp_gain, 126.9, 139.6 and 113.3 dB (at least 60 dB) |
 
 ## Blocks
 
@@ -124,7 +124,15 @@ installed.
 
 ## Simulation cost
 
-SIMCOST
+The clean-clone `.ci/run` of 2026-12-22 took 2584 s (43 minutes, 142 CPU-minutes) on this 8-core
+machine: 2554 s for signoff/assra.toml, of which 1621 s were the rows and 931 s the planted ladder
+fault, which reruns the ladder bench at every corner, and 22 s for the two drawn blocks' own
+configurations. That is more than twice the 20 minutes the plan aims at. The longest single runs
+are the ladder bench at slow_cold (a 2.9 ms transient stepping all 32 codes, about 14 minutes)
+and the 30 mismatch trims (two power-ups each). A power-up of the whole circuit to 1.5 ms takes
+15 to 30 s at tt and about 2 minutes at slow_cold on one core, and with the extracted amplifier
+somewhat longer. The op benches (psrr, loop) add one 1 ms power-up and a few seconds of Newton's
+method, and tempco one power-up and a DC sweep over temperature after the trim.
 
 ## Open work
 
