@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout brownout clean
+.PHONY: deps test typical signoff blocks layout pictures brownout clean
 
 # Python packages the project imports
 deps:
@@ -40,6 +40,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd output=$@
+
+# Pictures of the drawn blocks in doc/, written by layout/snapshot.py
+pictures: layout
+	@for cell in $(DRAWN); do klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

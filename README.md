@@ -60,7 +60,8 @@ to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 
 idd_peak_ua and idd_above_5ua_us). Start-up at crossings of MOS, rhigh, supply and temperature is
 in doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
 
-The drawn blocks, from their own configurations in the same run:
+The drawn blocks, from their own configurations in the same run (pictures in doc/, written by
+`make pictures`):
 
 | block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
 |---|---|---|---|
@@ -117,6 +118,7 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
 | `make blocks` | runs the block benches at the three corners |
 | `make brownout` | runs the brown-out bench at the three corners (about 35 minutes), recorded in doc/brownout.rst |
+| `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
 
 The tools are ngspice 45, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
 install the packages of requirements.txt (numpy and pytest). scipy is not used yet, so it is not
