@@ -6,9 +6,7 @@ the MOS corner, the rhigh corner, the supply and the temperature at once, so we 
 circuit up at crossings that the specification's ranges allow, besides the three locked corners.
 Every run is one power-up of the schematic (all six blocks as transistors, estimated wire loads)
 at midscale code with the VREF pin load, run with ngspice 45 outside CI from a scratch harness on
-this 8-core machine on 2026-12-22. The table's runs were made before the last two changes of the
-circuit (the capacitor of STARTING tied to VDD, the supply monitor referred to IOUT), except
-where a row says otherwise. The figures come from the project's
+this 8-core machine on 2026-12-22, with the cells of this tree. The figures come from the project's
 own measurements in assra/measure.py: ready_us and overshoot as the startup rows define them, the
 number of kicks, refok_invalid_us, and the peak supply current with the time it spends above 5 uA.
 
@@ -29,7 +27,7 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - typ
      - 3.3 V, 27 C
      - 1 us
-     - 274.1
+     - 274.2
      - 0.01%
      - 1
      - 0
@@ -39,11 +37,11 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - typ
      - 3.3 V, 27 C
      - 1 ms
-     - 142.5
-     - 0.02%
+     - 118.6
+     - 0.06%
      - 1
      - 0
-     - 59.7, 2.3
+     - 59.6, 2.2
      - 603.1
    * - ss
      - wcs
@@ -53,13 +51,13 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.00%
      - 1
      - 0
-     - 45.3, 8.6
+     - 45.3, 8.4
      - 604.9
    * - ss
      - wcs
      - 2.97 V, 0 C
      - 1 ms
-     - 257.3
+     - 232.8
      - 0.00%
      - 1
      - 0
@@ -73,17 +71,17 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.01%
      - 1
      - 0
-     - 71.2, 14.6
+     - 71.2, 14.7
      - 602.6
    * - ff
      - bcs
      - 3.63 V, 70 C
      - 1 ms
-     - 58.2
-     - 0.49%
+     - 37.4
+     - 0.51%
      - 1
      - 0
-     - 53.3, 1.8
+     - 50.4, 1.6
      - 602.6
    * - ss (slow MOS, low rhigh)
      - bcs, typ, wcs
@@ -93,15 +91,15 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.00%
      - 1
      - 0
-     - 45.6, 6.3
+     - 45.6, 6.2
      - 612.1
    * - ss (slow MOS, low rhigh)
      - bcs, typ, wcs
      - 2.97 V, 0 C
      - 1 ms
-     - 141.0
+     - 115.6
      - 0.00%
-     - 2
+     - 1
      - 0
      - 45.6, 1.3
      - 612.1
@@ -119,11 +117,11 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - wcs, typ, wcs
      - 3.63 V, 70 C
      - 1 ms
-     - 128.4
-     - 0.63%
+     - 106.9
+     - 0.66%
      - 1
      - 0
-     - 63.2, 2.5
+     - 60.1, 2.4
      - 603.0
    * - sf
      - typ
@@ -133,7 +131,7 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.00%
      - 1
      - 0
-     - 41.5, 7.2
+     - 41.5, 7.0
      - 602.9
    * - fs
      - typ
@@ -143,7 +141,7 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.01%
      - 1
      - 0
-     - 40.9, 6.3
+     - 40.9, 6.8
      - 602.9
    * - sf
      - typ
@@ -153,7 +151,7 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.01%
      - 1
      - 0
-     - 81.5, 26.2
+     - 81.4, 26.0
      - 602.9
    * - fs
      - typ
@@ -163,19 +161,20 @@ number of kicks, refok_invalid_us, and the peak supply current with the time it 
      - 0.01%
      - 1
      - 0
-     - 80.2, 25.4
+     - 80.2, 25.7
      - 603.0
 
-Every crossing starts, never shows REF_OK high while VREF is outside 1%, and is ready within the
-500 us of the startup rows. The slowest is the locked slow_cold corner at 447 us, because the kick
-parks the core there only after about 200 us and both handover delays are longest.
+Every crossing starts with one kick, never shows REF_OK high while VREF is outside 1%, and is
+ready within the 500 us of the startup rows. The slowest is the locked slow_cold corner at 447 us,
+because the kick parks the core there only after about 200 us and both handover delays are
+longest.
 
-One crossing counted two kicks: slow MOS with low rhigh at 0 C on the 1 ms ramp. The first was a
-23 us pulse of the kick's enable while VDD passed 0.87 to 0.93 V, because STARTING lagged the
-supply and RUN rose with it. With the capacitor of STARTING tied to VDD the same crossing counts
-one kick, at 1.13 V (a run of the current pre-reference, before the supply monitor change).
+An earlier version of this circuit counted two kicks at slow MOS with low rhigh on the 1 ms ramp.
+The first was a 23 us pulse of the kick's enable while VDD passed 0.9 V, because STARTING lagged
+the supply and RUN rose with it. STARTING's capacitor now goes to VDD, and the table shows one
+kick there.
 
-The supply current peaks at 41 to 82 uA for a few nanoseconds at the logic edges of the handover
+The supply current peaks at 41 to 81 uA for a few nanoseconds at the logic edges of the handover
 and the kick, and spends 1 to 26 us above 5 uA in a power-up. It settles at 0.59 to 1.43 uA.
 
 Before this design the same kind of run found a second kick at tt and at slow MOS with low rhigh,
