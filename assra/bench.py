@@ -182,13 +182,15 @@ wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
         lost = (columns[:, 3] < vdd / 2) | (numpy.abs(columns[:, 5] - columns[:, 7]) > 1e-3)
         if lost.any():
             raise spice.SimulationError(f"the temperature sweep left the running state at {columns[lost, 0][0]:g} C")
-        temps += list(columns[:, 0]); volts += list(columns[:, 1])
+        temps += list(columns[:, 0])
+        volts += list(columns[:, 1])
     if min(temps) > TEMPS_C[0] or max(temps) < TEMPS_C[-1]:
         raise spice.SimulationError(f"the temperature sweep covers {min(temps):g} to {max(temps):g} C only")
     print(f"code = {result.code}")
     print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.3f}")
+    order = numpy.argsort(temps)
     for temp in (0, 27, 70):
-        print(f"vref_{temp}_mv = {numpy.interp(temp, sorted(temps), [v for _, v in sorted(zip(temps, volts))]) * 1e3:.4f}")
+        print(f"vref_{temp}_mv = {numpy.interp(temp, numpy.array(temps)[order], numpy.array(volts)[order]) * 1e3:.4f}")
 
 
 def main(argv=None):

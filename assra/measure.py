@@ -24,6 +24,21 @@ def _vectors(*columns):
     return arrays
 
 
+def _waveforms(times, *columns):
+    """_vectors of a time column and its signals, with the times checked to increase."""
+    arrays = _vectors(times, *columns)
+    if numpy.any(numpy.diff(arrays[0]) <= 0):
+        raise MeasureError("times must increase")
+    return arrays
+
+
+def _time_in_us(times, flag):
+    """Time where flag holds, counting each sample interval in full when both ends hold and by
+    half when one does."""
+    flag = flag.astype(float)
+    return float(numpy.sum(numpy.diff(times) * (flag[1:] + flag[:-1]) / 2) * 1e6)
+
+
 def box_tc_ppm(temps, volts):
     """Box-method coefficient: (Vmax - Vmin) / (Vmean * (Tmax - Tmin)), in ppm/C."""
     temps, volts = _vectors(temps, volts)
@@ -41,9 +56,7 @@ def startup(times, vref, ref_ok, vdd, t0, band=0.01):
     REF_OK rose before its final rise. overshoot_pct is the peak of VREF above its final value after
     REF_OK's final rise, in percent of the final value.
     """
-    times, vref, ref_ok = _vectors(times, vref, ref_ok)
-    if numpy.any(numpy.diff(times) <= 0):
-        raise MeasureError("times must increase")
+    times, vref, ref_ok = _waveforms(times, vref, ref_ok)
     if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(t0)):
         raise MeasureError("vdd and t0 must be numbers")
     run_us = (times[-1] - times[0]) * 1e6
@@ -75,34 +88,25 @@ def _high(signal, vdd):
 
 def kicks(times, kicken, vdd):
     """Number of rises of the kick's enable, each a separate start attempt of the core."""
-    times, kicken, vdd = _vectors(times, kicken, vdd)
-    if numpy.any(numpy.diff(times) <= 0):
-        raise MeasureError("times must increase")
+    times, kicken, vdd = _waveforms(times, kicken, vdd)
     high = _high(kicken, vdd)
     return int(numpy.count_nonzero(high[1:] & ~high[:-1]) + int(high[0]))
 
 
 def refok_invalid_us(times, vdd, ref_ok, vref, final, band=0.01):
     """Time in us during which REF_OK is high (above the instantaneous VDD/2) while VREF is
-    outside band of final. Each sample interval counts in full when both ends are bad and by
-    half when one is."""
-    times, vdd, ref_ok, vref = _vectors(times, vdd, ref_ok, vref)
-    if numpy.any(numpy.diff(times) <= 0):
-        raise MeasureError("times must increase")
+    outside band of final."""
+    times, vdd, ref_ok, vref = _waveforms(times, vdd, ref_ok, vref)
     if not (isinstance(final, (int, float, numpy.floating)) and math.isfinite(final) and final > 0):
         raise MeasureError("final VREF must be a positive number")
-    bad = (_high(ref_ok, vdd) & (numpy.abs(vref - final) > band * final)).astype(float)
-    return float(numpy.sum(numpy.diff(times) * (bad[1:] + bad[:-1]) / 2) * 1e6)
+    return _time_in_us(times, _high(ref_ok, vdd) & (numpy.abs(vref - final) > band * final))
 
 
 def peak_current(times, current, level):
     """Peak of |current| in A, and the total time in us it spends above level."""
-    times, current = _vectors(times, current)
-    if numpy.any(numpy.diff(times) <= 0):
-        raise MeasureError("times must increase")
+    times, current = _waveforms(times, current)
     magnitude = numpy.abs(current)
-    above = (magnitude > level).astype(float)
-    return float(magnitude.max()), float(numpy.sum(numpy.diff(times) * (above[1:] + above[:-1]) / 2) * 1e6)
+    return float(magnitude.max()), _time_in_us(times, magnitude > level)
 
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
