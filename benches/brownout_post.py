@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from assra import measure  # noqa: E402
 
 RAMP_S = 1e-6
+DROOP_S = 10e-6
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 columns = numpy.loadtxt(folder / "brownout.txt")
@@ -22,7 +23,8 @@ final = vref[-1]
 # 2.97 V on the way up, and where the part ends
 parts = [("power_up", 0.0, 0.0, RAMP_S * 2.97 / vdd, 1.2e-3),
          ("dip_1v2", 1.2e-3, 1.4e-3 + RAMP_S, 1.4e-3 + RAMP_S * (1 + (2.97 - 1.2) / (vdd - 1.2)), 2.4e-3),
-         ("dip_0v", 2.4e-3, 2.41e-3 + RAMP_S, 2.41e-3 + RAMP_S * (1 + 2.97 / vdd), 3.6e-3)]
+         ("dip_0v", 2.4e-3, 2.41e-3 + RAMP_S, 2.41e-3 + RAMP_S * (1 + 2.97 / vdd), 3.6e-3),
+         ("droop", 3.6e-3, 3.7e-3 + DROOP_S, 3.7e-3 + DROOP_S, 4e-3)]
 for name, leave, rise, back, end in parts:
     whole = (times >= leave) & (times <= end)
     recovery = (times >= rise) & (times <= end)

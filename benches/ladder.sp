@@ -2,8 +2,8 @@ ASSRA VREF at all 32 trim codes, stepped in the running state
 .include ../cells/assra.spice
 
 * The part powers up at code 0, then a binary count on the pins steps through
-* every code, 60 us each, and VREF is read at the end of each step.
-.param settle=1m width=60u
+* every code, 20 us each, and VREF is read at the end of each step.
+.param settle=1m width=20u
 
 VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
 RSUP VSUPPLY VDD 1
@@ -27,9 +27,9 @@ RLOAD VREF 0 10Meg
 
 .control
 run
-meas tran refok_low min v(REF_OK) from=1m to=2.92m
-meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=2.92m
-meas tran rail find v(VDD) at=2.92m
+meas tran refok_low min v(REF_OK) from=1m to=1.64m
+meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=1.64m
+meas tran rail find v(VDD) at=1.639m
 set running = 1
 if refok_low lt rail / 2 or coreok_low lt rail / 2
   set running = 0
@@ -37,7 +37,7 @@ end
 let table = vector(32)
 let k = 0
 while k lt 32
-  let when = 1m + (k + 1) * 60u - 1u
+  let when = 1m + (k + 1) * 20u - 1u
   meas tran here find v(VREF) at=$&when
   meas tran gap find v(XASSRA.VSEL) at=$&when
   meas tran tap find v(XASSRA.VTAP) at=$&when

@@ -27,14 +27,15 @@ XDH half half copy copy sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=2
 XDL VSS VSS half half sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XDH
 
 * comparator, VTAP against half of VPRE plus about 70 mV
+* The pair sits in its own well on ctail, so VTAP sees no gate-to-well capacitance to VDD.
 XCT ctail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
-XCR cdiode half ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-XCI1 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six units against one, n Vt ln 6 of offset
-XCI2 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XCI3 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XCI4 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XCI5 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XCI6 cout VTAP ctail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XCR cdiode half ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+XCI1 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six units against one, n Vt ln 6 of offset
+XCI2 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XCI3 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XCI4 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XCI5 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XCI6 cout VTAP ctail ctail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
 XCD cdiode cdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit
 XCO cout cdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XCD
 XCH cout cdiode chyst VSS sg13_hv_nmos w=0.7u l=4u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 unit, n Vt ln 1.7 of hysteresis
@@ -48,8 +49,8 @@ XC4P cmp cmpb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * enable = CORE_OK and supply good and no fast supply drop
 * Everything below is held reset while enable is low.
-XFI fdropb fdrop VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
-XFIP fdropb fdrop VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
+XFA fdropb fdrop VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V, well before a VDD/2 inverter
+XFL fdropb pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
 XEN1 okb CORE_OK en1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XEN2 en1 supply_ok en2 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XEN3 en2 fdropb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
@@ -128,7 +129,8 @@ XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * 2/9 of VDD from nine equal rhigh units against IOUT, the top of the trim ladder, which does
 * not move with the code (VTAP does, and at code 31 it took the threshold above 2.97 V). The pair
 * is three units on IOUT against one, so the supply reads good above 4.5 (IOUT - n Vt ln 3), near
-* 2.75 V, and the switched 0.35 unit adds about 45 mV of hysteresis at VDD.
+* 2.75 V, and the switched 0.35 unit adds about 45 mV of hysteresis at VDD. The pair has its
+* own well on stail, which keeps the supply edge off IOUT.
 XRV1 VDD sv8 VSS rhigh w=0.5u l=2244u $ 6.1 MOhm, 60 nA at 3.3 V
 XRV2 sv8 sv7 VSS rhigh w=0.5u l=2244u $ unit
 XRV3 sv7 sv6 VSS rhigh w=0.5u l=2244u $ unit
@@ -139,10 +141,10 @@ XRV7 sv3 vdiv VSS rhigh w=0.5u l=2244u $ unit
 XRV8 vdiv sv1 VSS rhigh w=0.5u l=2244u $ unit
 XRV9 sv1 VSS VSS rhigh w=0.5u l=2244u $ unit
 XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
-XSR sdiode vdiv stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-XSI1 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
-XSI2 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XSI3 sout IOUT stail VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSR sdiode vdiv stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+XSI1 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
+XSI2 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI3 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
 XSD sdiode sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit
 XSO sout sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XSD
 XSH sout sdiode shyst VSS sg13_hv_nmos w=0.35u l=4u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 0.35 unit while the supply reads low
@@ -155,16 +157,24 @@ XS4N supply_bad supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=
 XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic
 
 * fast supply drop
-* vmem follows VDD through 5 MOhm onto 0.49 pF. When VDD falls a PMOS threshold below it within
-* a few microseconds, XFD charges fdrop from vmem, which pulls REF_OK low at once and resets
-* the handover. The supply monitor alone takes tens of microseconds to decide, and at 1.2 V it
-* cannot decide at all, while VREF leaves its 1% band within a microsecond of a 1 us supply step.
+* vmem holds the old supply through a fast edge. XFD and the diode XFG are a matched pair in
+* one well on vmem, and XFD's gate follows VDD at once through XCG, so a fast drop adds
+* directly to its VSG. XFD carries XFG's 10 nA against 40 nA of sinks and wins after about
+* 80 mV (n Vt ln 4, n near 2), some 120 ns into a 2 V/us edge. A rise turns XFD off, and a
+* steady ramp moves vmem and fgate alike. The supply monitor takes tens of microseconds to
+* decide, and at 1.2 V it cannot decide at all.
 XRM VDD vmem VSS rhigh w=0.5u l=1838u $ 5 MOhm
 XCM vmem VSS cap_cmim w=18u l=18u $ 0.49 pF
-XFD fdrop VDD vmem vmem sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ own well on vmem
-XFK fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA bleed
+XFG fref fref vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, 2.3 mV pair sigma against XFD
+XFB fref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
+XRF fref fgate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 2 us with XCG
+XCG fgate VDD cap_cmim w=15u l=15u $ 0.34 pF, outweighs the gate and the resistor's substrate load
+XFD fdrop fgate vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XFG, shared drain keeps fdrop light
+XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, 40 nA
+XFK2 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
+XFK3 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
+XFK4 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
 XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ outweighs XOUP
-XC8 fdrop VSS cap_cmim w=3u l=3u $ 13.5 fF
 
 * REF_OK = enable and latch and comparator and second delay done
 XON1 okn enable on1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges

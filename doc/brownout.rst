@@ -2,15 +2,14 @@ Brown-out
 =========
 
 `make brownout` powers the macro up, dips the supply to 1.2 V for 200 us at 1.2 ms and to 0 V for
-10 us at 2.4 ms, all with 1 us edges, and runs to 3.6 ms at each locked corner, with the code pins
-following the rail. benches/brownout_post.py measures each part from the moment the supply starts
-back up: the start-up figures as the startup rows define them, the kicks, and the time REF_OK is
-high while VREF is outside 1% of its final value over the whole dip.
+10 us at 2.4 ms, both with 1 us edges, then lets the supply droop to the lowest rail of 2.97 V in
+10 us at 3.6 ms, holds it for 100 us and brings it back in 10 us, and runs to 4 ms at each locked
+corner, with the code pins following the rail. benches/brownout_post.py measures each part from
+the moment the supply starts back up: the start-up figures as the startup rows define them, the
+kicks, and the time REF_OK is high while VREF is outside 1% of its final value over the whole part.
 
-The run recorded here took 36 minutes on this 8-core machine on 2026-12-22, with bandgap_core and
-error_amp extracted and the other blocks as schematics. It ran before the last change of the
-pre-reference (the capacitor of STARTING moved from VSS to VDD), so the kick counts after the
-0 V dip below are those of the earlier circuit.
+The run recorded here took 5 minutes on this 8-core machine on 2026-12-22, with error_amp
+extracted and the other blocks as schematics, and the KLU solver of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -23,67 +22,88 @@ pre-reference (the capacitor of STARTING moved from VSS to VDD), so the kick cou
      - REF_OK invalid (us)
    * - tt
      - power-up
-     - 277.3
-     - 0.01%
+     - 276.63
+     - 0.015%
      - 1
      - 0
    * - tt
      - 1.2 V dip
-     - 174.7
-     - 0.01%
+     - 173.8
+     - 0.012%
      - 0
-     - 0.32
+     - 0
    * - tt
      - 0 V dip
-     - 229.7
-     - 0.01%
-     - 2
-     - 0.21
+     - 226.3
+     - 0.015%
+     - 1
+     - 0
+   * - tt
+     - droop to 2.97 V
+     - 23.69
+     - 1.545%
+     - 0
+     - 36.86
    * - slow_cold
      - power-up
-     - 452.3
-     - 0.00%
+     - 451.3
+     - 0.009%
      - 1
      - 0
    * - slow_cold
      - 1.2 V dip
-     - 291.4
-     - 0.00%
+     - 287.06
+     - 0.009%
      - 0
-     - 0.43
+     - 0
    * - slow_cold
      - 0 V dip
-     - 366.1
-     - 0.00%
-     - 2
-     - 0.27
+     - 358.82
+     - 0.009%
+     - 1
+     - 0
+   * - slow_cold
+     - droop to 2.97 V
+     - none
+     - 0%
+     - 0
+     - 0
    * - fast_hot
      - power-up
-     - 147.6
-     - 0.00%
+     - 147.28
+     - 0.005%
      - 1
      - 0
    * - fast_hot
      - 1.2 V dip
-     - 90.3
-     - 0.06%
+     - 88.69
+     - 0.053%
      - 0
-     - 0.18
+     - 0
    * - fast_hot
      - 0 V dip
-     - 127.1
-     - 0.00%
+     - 125.93
+     - 0.005%
      - 1
-     - 0.16
+     - 0
+   * - fast_hot
+     - droop to 2.97 V
+     - 21.26
+     - 2.413%
+     - 0
+     - 39.46
 
 In the 1.2 V dip the core keeps running at a reduced current, so CORE_OK stays high and no kick
 is needed, while the fast-drop detector and the supply monitor hold the handover reset. After
-both dips the handover runs its whole sequence again, so REF_OK returns only after both delays.
+both dips the handover runs its whole sequence again, so REF_OK returns only after both delays,
+and the 0 V dip restarts the core with exactly one kick. On every 1 us falling edge REF_OK is low
+before VREF leaves its band. Schematic runs of the edges alone with a 0.1 us step put REF_OK's
+fall 85 to 137 ns into the edge and VREF's exit from the band 179 to 385 ns into it, over the
+three corners and both dips.
 
-Two aims are missed. On each falling edge REF_OK goes low 0.2 to 0.4 us after VREF has already
-left its 1% band: a 1 us step of the supply moves VTAP through the PMOS sources' drain capacitance
-faster than the detector, which needs the supply a PMOS threshold below its lagging copy. And
-after the 0 V dip tt and slow_cold counted two kicks, the first a pulse of the kick's enable while
-VDD passed 1.9 V on the way up, because STARTING lagged the fast rise. With the capacitor of
-STARTING now tied to VDD, a schematic scratch run of the 0 V dip at tt and slow_cold counted one
-kick, but the make target has not been run again on this circuit. Both stand in signoff/pending.
+The droop is missed. A supply that falls from the rail to 2.97 V in 10 us is inside the operating
+range and too slow for the fast-drop detector (its lagging copy follows in 2.5 us), so REF_OK stays
+high, but VREF moves out of its band on the way down and overshoots on the way back up, by 1.5%
+at tt and 2.4% at fast_hot. That is the macro's supply rejection near 30 kHz, not its handover.
+At slow_cold the rail is already 2.97 V, so there is no droop to measure. The miss stands in
+signoff/pending.

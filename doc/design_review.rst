@@ -160,8 +160,11 @@ below came out of that, and each is closed or open as stated.
      - The handover runs only while enable = CORE_OK and supply_ok and no fast supply drop.
        supply_ok compares 2/9 of VDD from nine equal rhigh units with IOUT, the top of the trim
        ladder, through a 3:1 pair (good above about 2.80 V, bad below about 2.75 V); IOUT does not
-       move with the code, where VTAP had taken the threshold above 2.97 V at code 31. A PMOS between VDD and a 2.5 us lagging copy of
-       it catches a fast drop within a microsecond and pulls REF_OK low directly. Both delays end
+       move with the code, where VTAP had taken the threshold above 2.97 V at code 31. A matched PMOS pair in a well on a 2.5 us lagging
+       copy of VDD, one gate on a diode and one following VDD through a capacitor, catches a
+       fast drop about 80 mV in and pulls REF_OK low directly. The pairs on VSEL, VREF, VTAP and
+       IOUT sit in wells on their tails and the buffer's nulling resistor is rhigh, so a supply
+       edge no longer pulls VREF out of its band before REF_OK falls. Both delays end
        where their capacitor reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
      - Own row startup_refok_valid (refok_invalid_us = 0, both ramps, three corners); pytest cases
        of refok_invalid_us (REF_OK high at low supply, both orders of two bad intervals, garbled

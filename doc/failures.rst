@@ -114,8 +114,24 @@ REF_OK stayed high through a dip to 1.2 V
   CORE_OK stayed high at 1.2 V because the core still ran at a reduced current, the supply monitor
   cannot decide at 1.2 V, and its 100 fF node loads made it take 100 us at 3.3 V. A fast drop
   detector now pulls REF_OK low within a microsecond, the handover's enable includes the supply
-  monitor and the detector, and the monitor's nodes carry 13.5 fF. REF_OK still falls 0.2 to 0.4 us
-  after VREF leaves its band on a 1 us edge (signoff/pending).
+  monitor and the detector, and the monitor's nodes carry 13.5 fF.
+
+REF_OK fell after VREF had left its band
+  On a 1 us supply edge to 1.2 V, VREF was 1% low 70 ns into the edge, with VDD only 150 mV
+  down, while the first fast-drop detector (a PMOS from a lagging copy of VDD) tripped only a
+  threshold down, at about 380 ns. Gate capacitance to nodes that follow VDD pulled the
+  high-impedance ladder and the buffer. The buffer's input pair had its well on VDD, 60 um2 of
+  gate to well on VSEL and on VREF, and its Miller nulling resistor was triode NMOS with their
+  gates on VDD. The comparator's and the supply monitor's pairs on VTAP and IOUT also had their
+  wells on VDD, and the 31 on switches of the ladder take their gates from inverters on VDD. VSEL
+  fell by half of the supply step. The pairs now sit in wells on their own tails and the nulling
+  resistor is rhigh, which took VSEL's fall at 70 ns from 79 to 25 mV. Running the ladder's
+  inverters from a rail that lags VDD by 2.5 us took it to 5 mV, but every code change then
+  pulled that rail down by 0.4 to 0.7 V, VTAP dipped by 50 to 80 mV for 10 us, and the ladder
+  bench stopped with a time step too small at slow_cold, so the inverters stay on VDD. The detector is now a matched PMOS pair in a
+  well on the lagging copy, with one gate on a diode and the other following VDD through a
+  capacitor, so it trips about 80 mV into a fast drop. REF_OK now falls 85 to 137 ns into the
+  edge and VREF leaves its band 179 to 385 ns into it, at all three corners and both dips.
 
 Handover faster than the core at fast_hot
   With the shorter threshold-based delays, REF_OK rose at fast_hot while VTAP was still 7% low,
@@ -132,10 +148,21 @@ Supply monitor tied to the code
 Operating point of the extracted core
   With bandgap_core extracted, Newton's method from the settled power-up failed for loop at tt and
   fast_hot and for psrr at fast_hot, and gmin and source stepping then found the dead state. The
-  same extracted netlist without its 40 dummy npn13G2 converged (loop at tt, 62 degrees), while
-  setting selft=0 on every npn, a gmin of 1e-10 or 1000 iterations did not help, nor did tying the
-  dummies' collectors to VDD. The rows simulate the core as its schematic until this is solved,
-  and its extracted netlist is judged in its own configuration.
+  same extracted netlist without its 40 dummy npn13G2 converged (loop at tt, 62 degrees). The
+  cause is in the simulator, not in the circuit. ngspice starts every bipolar junction at its
+  critical voltage in the first iteration of an operating point, unless the instance is marked
+  off, and from there the VBIC model does not converge to a junction at 0 V. A deck with one
+  npn13G2 whose base and emitter sit on the same node and a 1 kOhm divider fails the same way
+  (with any collector voltage, and with the base up to 0.3 V), while base-emitter biases of 0.5 V,
+  or the same model card with `off` on its instance, converge at once. The kit's subcircuit gives
+  no way to pass `off`. These did not help: selft=0 on every npn (the extraction also leaves out
+  the schematic's selft=0, so self-heating is on and adds a NaN in the temperature limiting),
+  a gmin of 1e-10, 1000 or 5000 iterations, reltol 1e-3, the dummies' collectors on VDD, and the
+  dummies on a net of their own. A transient operating point (ngspice's optran) from the failed
+  Newton iterate reached the running state, but not its DC point, so psrr at fast_hot read 50.4,
+  46.9 and 48.1 dB after 1 us, 100 us and 2 ms against 48.8 dB without the dummies. The rows
+  simulate the core as its schematic, and its extracted netlist is judged in its own
+  configuration.
 
 tempco timed out with the extracted blocks
   The DC sweep over temperature in 1 C steps took more than 30 minutes per corner with the
