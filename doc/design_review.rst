@@ -177,10 +177,17 @@ below came out of that, and each is closed or open as stated.
        overdrive, and in optran from stale nodesets. Every operating point now starts Newton's
        method from every net at the end of a 1 ms power-up, with rshunt = 1 TOhm because the rhigh
        bodies leave the DC matrix near singular; there are no retries. tempco follows the running
-       state from 27 C to 0 and 70 C in 1 C steps of a DC sweep after one power-up.
-     - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration. Open:
-       with the extracted core's 40 dummy npn the same Newton runs fail at some corners, so the
-       rows simulate the core as its schematic (signoff/pending).
+       state from 25 C to 0 and 70 C in 5 C steps of a DC sweep after one power-up. Every bench
+       solves with KLU, which factors the macro's matrix about seven times faster than Sparse 1.3
+       (17 s against 130 s for the first 150 us of a power-up at slow_cold with the extracted
+       amplifier, a scratch run on this machine), with 1 TOhm from every node, and the ladder
+       bench dwells 20 us a code instead of 60 us.
+     - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration, 480 s
+       in all in the clean-clone run on commit 7cf3510 against the 20 minutes aimed at. Open:
+       with the extracted core's 40 dummy npn the same Newton runs fail at some corners, because
+       the simulator starts every npn at its critical base-emitter voltage and does not reach a
+       junction at 0 V from there, so the rows simulate the core as its schematic
+       (doc/failures.rst, signoff/pending).
    * - R14
      - Pre-trim spread 15.6 mV sigma with midscale at 595.5 mV; dies just outside the window were
        rejected although code 0 or 31 trims them.

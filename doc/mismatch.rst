@@ -50,9 +50,15 @@ The plan's budget is 8 mV sigma. These are the three recorded attempts.
    near weak inversion, and shorter ones lost the pair's headroom (doc/failures.rst).
 3. 5 to 10 MOhm of rhigh in the source of every mirror device and the core's sources at W/L 1/80,
    8.7 mV on the scratch bench, 8.12 mV over 30 samples of the whole circuit with every block as
-   a schematic, and 7.47 mV in the clean-clone CI run of 2026-12-22, with error_amp extracted. The npn array is now the largest share, and Q1 is already at the
-   nine units that the plan allows.
+   a schematic, and 7.47 mV in the clean-clone CI run on commit 7559f47, with error_amp
+   extracted. The npn array is now the largest share, and Q1 is already at the nine units that
+   the plan allows.
+
+The clean-clone CI run on commit 7cf3510, after the buffer's input pair moved into a well on its
+tail and the solver to KLU with 1 TOhm from every node, gives 8.01 mV over the same 30 seeds, just
+above the 8 mV budget. With 30 samples the sigma itself is known to about 13%, so the change is
+within the estimate's own spread; the figure of record is the CI run's.
 
 Midscale sits near 603 mV at every locked corner (602.6 to 604.9 mV in the start-up runs of
-doc/crossings.rst), so both ends of the window are at least 46 mV away, 6.2 sigma of 7.47 mV.
+doc/crossings.rst), so both ends of the window are at least 46 mV away, 5.8 sigma of 8.01 mV.
 The own row trim_window_margin holds that distance at 36 mV or more at every corner.

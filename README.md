@@ -29,36 +29,38 @@ configurations, whose rows simulate them extracted. In `signoff/assra.toml` erro
 extracted (capacitance only) in every row, while bandgap_core runs as its schematic, because the
 dummy npn of its extracted array stop the op benches' operating point (signoff/pending). The other
 blocks are schematics with estimated wire loads. The figures below are from the clean-clone
-`.ci/run` of 2026-12-22 on this 8-core machine; the limit column is the specification's, or ours
+`.ci/run` of 2026-12-22 (commit 7cf3510) on this 8-core machine; the limit column is the specification's, or ours
 for the rows marked "own".
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vref_trimmed (code) | at most 3 mV | 0.07 mV (15) | 1.47 mV (15) | 0.09 mV (15) |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.63 mV (sample 11) | | |
-| vref_pretrim_spread (reported) | | 7.47 mV sigma | | |
-| trim_window_margin (own) | at least 36 mV | 46.8 mV | 48.3 mV | 46.9 mV |
+| vref_trimmed (code) | at most 3 mV | 0.10 mV (15) | 1.45 mV (15) | 0.07 mV (15) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.68 mV (sample 6) | | |
+| vref_pretrim_spread (reported) | | 8.01 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 46.7 mV | 48.3 mV | 46.9 mV |
 | trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
-| tempco | at most 60 ppm/C | 25.8 ppm/C | 16.1 ppm/C | 27.4 ppm/C |
-| supply_current | at most 1.5 uA | 0.846 uA | | |
-| psrr at 100 Hz | at least 40 dB | 57.7 dB | 65.3 dB | 48.8 dB |
+| tempco | at most 60 ppm/C | 25.6 ppm/C | 15.9 ppm/C | 27.2 ppm/C |
+| supply_current | at most 1.5 uA | 0.870 uA | | |
+| psrr at 100 Hz | at least 40 dB | 57.9 dB | 69.3 dB | 48.8 dB |
 | phase_margin_bandgap | at least 50 deg | 60.0 deg | 57.9 deg | 63.9 deg |
-| phase_margin_buffer | at least 50 deg | 77.7 deg | 74.9 deg | 83.1 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 274 / 117 us | 448 / 231 us | 146 / 36 us |
-| startup_overshoot, 1 us / 1 ms | at most 5% | 0.01 / 0.12% | 0.00 / 0.00% | 0.00 / 0.40% |
+| phase_margin_buffer | at least 50 deg | 79.5 deg | 79.0 deg | 78.0 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 277 / 111 us | 451 / 225 us | 147 / 30 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.02 / 0.12% | 0.01 / 0.01% | 0.01 / 0.26% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
 | trim_range | at least 8% | 8.12% | 8.11% | 8.14% |
-| trim_step | at most 3.2 mV | 3.152 mV | 3.156 mV | 3.158 mV |
+| trim_step | at most 3.2 mV | 3.155 mV | 3.167 mV | 3.160 mV |
 | model_agreement | at most 1 mV | not measured | | |
 
-The smallest margins are the start-up time at slow_cold on the 1 us ramp (52 us) and the trim
-step (0.04 mV). The stretch rows hold at every corner but tempco_stretch, 25.8 ppm/C at tt and
-27.4 ppm/C at fast_hot against 25. The supply current, reported at every corner by the trim bench, is 0.846 uA at tt,
-0.659 uA at slow_cold and 1.177 uA at fast_hot. During a power-up the supply current peaks at 45
-to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 uA (startup bench,
-idd_peak_ua and idd_above_5ua_us). Start-up at crossings of MOS, rhigh, supply and temperature is
-in doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
+The smallest margins are the start-up time at slow_cold on the 1 us ramp (49 us) and the trim
+step (0.03 mV). The stretch rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and
+27.2 ppm/C at fast_hot against 25. The pre-trim sigma of 8.01 mV is just above the plan's 8 mV
+budget; it was 7.47 mV before the buffer's input pair moved into a well on its tail
+(doc/mismatch.rst). The supply current, reported at every corner by the trim bench, is 0.870 uA
+at tt, 0.678 uA at slow_cold and 1.211 uA at fast_hot. During a power-up the supply current peaks
+at 45 to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 uA (startup
+bench, idd_peak_ua and idd_above_5ua_us). Start-up at crossings of MOS, rhigh, supply and
+temperature is in doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
 
 The drawn blocks, from their own configurations in the same run (pictures in doc/, written by
 `make pictures`):
@@ -117,7 +119,7 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 |---|---|
 | `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
 | `make blocks` | runs the block benches at the three corners |
-| `make brownout` | runs the brown-out bench at the three corners (about 35 minutes), recorded in doc/brownout.rst |
+| `make brownout` | runs the brown-out bench at the three corners (5 minutes on this 8-core machine), recorded in doc/brownout.rst |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
 
 The tools are ngspice 45, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
@@ -126,20 +128,24 @@ installed.
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 took 2584 s (43 minutes, 142 CPU-minutes) on this 8-core
-machine: 2554 s for signoff/assra.toml, of which 1621 s were the rows and 931 s the planted ladder
-fault, which reruns the ladder bench at every corner, and 22 s for the two drawn blocks' own
-configurations. That is more than twice the 20 minutes the plan aims at. The longest single runs
-are the ladder bench at slow_cold (a 2.9 ms transient stepping all 32 codes, about 14 minutes)
-and the 30 mismatch trims (two power-ups each). A power-up of the whole circuit to 1.5 ms takes
-15 to 30 s at tt and about 2 minutes at slow_cold on one core, and with the extracted amplifier
-somewhat longer. The op benches (psrr, loop) add one 1 ms power-up and a few seconds of Newton's
-method, and tempco one power-up and a DC sweep over temperature after the trim.
+The clean-clone `.ci/run` of 2026-12-22 on commit 7cf3510 took 480 s (8 minutes) on this
+8-core machine: 454 s for signoff/assra.toml, of which 377 s were the rows and 77 s the planted
+ladder fault, which reruns the ladder bench at every corner, and 18 s for the two drawn blocks' own
+configurations. The clean-clone run before it, on commit 7559f47, took 43 minutes with the Sparse 1.3
+solver and a 60 us dwell a code in the ladder bench; KLU factors the macro's matrix about seven
+times faster. Single runs through `signoff sim` on one
+core, with the other benches running beside them, took 27 to 39 s for psrr and loop (a 1 ms
+power-up and an operating point), 43 to 51 s for startup (both ramps), 54 to 73 s for trim, 67 to
+72 s for the ladder bench (a 1.64 ms transient stepping all 32 codes) and 90 to 98 s for tempco
+(the trim's two power-ups, one more and a DC sweep over temperature).
 
 ## Open work
 
 See `signoff/pending`: the Verilog-A model and its bench (model_agreement), the 500-draw trim yield,
-the datasheet, the brown-out bench's misses and the extracted core in the rows. The pre-reference block bench drives ISENSE and KICK from the bench in its
-threshold cases; the core block bench starts the core with its real neighbours. `doc/design_review.rst` keeps the review table, `doc/failures.rst` the design
-failures, `doc/crossings.rst` the start-up at corners and crossings and `doc/mismatch.rst` the
-pre-trim spread.
+the datasheet, the brown-out bench's slow droop, on which VREF leaves its band while REF_OK stays
+high, and the extracted core in the rows, which the simulator's start of the dummy npn junctions
+keeps out. The pre-reference block bench drives ISENSE and KICK from the bench to measure the
+block's thresholds; the core block bench starts the core with its real neighbours.
+`doc/design_review.rst` keeps the review table, `doc/failures.rst` the design failures,
+`doc/crossings.rst` the start-up at corners and crossings, `doc/brownout.rst` the brown-out runs
+and `doc/mismatch.rst` the pre-trim spread.
