@@ -97,9 +97,9 @@ In the 1.2 V dip the core keeps running at a reduced current, so CORE_OK stays h
 is needed, while the fast-drop detector and the supply monitor hold the handover reset. After
 both dips the handover runs its whole sequence again, so REF_OK returns only after both delays,
 and the 0 V dip restarts the core with exactly one kick. On every 1 us falling edge REF_OK is low
-before VREF leaves its band. Schematic runs of the edges alone with a 0.1 us step put REF_OK's
-fall 85 to 137 ns into the edge and VREF's exit from the band 179 to 385 ns into it, over the
-three corners and both dips.
+before VREF leaves its band. Schematic scratch runs of the edges alone, outside CI with a 0.1 us
+step, put REF_OK's fall 85 to 137 ns into the edge and VREF's exit from the band 179 to 385 ns
+into it, over the three corners and both dips.
 
 The droop is missed. A supply that falls from the rail to 2.97 V in 10 us is inside the operating
 range and too slow for the fast-drop detector (its lagging copy follows in 2.5 us), so REF_OK stays
