@@ -55,9 +55,11 @@ The plan's budget is 8 mV sigma. These are the three recorded attempts.
    the plan allows.
 
 The clean-clone CI run on commit 7cf3510, after the buffer's input pair moved into a well on its
-tail and the solver to KLU with 1 TOhm from every node, gives 8.01 mV over the same 30 seeds, just
-above the 8 mV budget. With 30 samples the sigma itself is known to about 13%, so the change is
-within the estimate's own spread; the figure of record is the CI run's.
+tail, the handover gained the devices of its new fast-drop detector and the solver moved to KLU
+with 1 TOhm from every node, gives 8.01 mV over the same 30 seeds, just above the 8 mV budget. A
+trim run of the 30 samples with the pair's well back on VDD gave 8.00 mV, so the pair is not the
+cause. With 30 samples the sigma itself is known to about 13%, and the change is within that
+spread. The figure of record is the CI run's.
 
 Midscale sits near 603 mV at every locked corner (602.6 to 604.9 mV in the start-up runs of
 doc/crossings.rst), so both ends of the window are at least 46 mV away, 5.8 sigma of 8.01 mV.

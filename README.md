@@ -55,7 +55,7 @@ for the rows marked "own".
 The smallest margins are the start-up time at slow_cold on the 1 us ramp (49 us) and the trim
 step (0.03 mV). The stretch rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and
 27.2 ppm/C at fast_hot against 25. The pre-trim sigma of 8.01 mV is just above the plan's 8 mV
-budget; it was 7.47 mV before the buffer's input pair moved into a well on its tail
+budget, where the run on commit 7559f47 gave 7.47 mV; a 30-sample estimate is known to about 13%
 (doc/mismatch.rst). The supply current, reported at every corner by the trim bench, is 0.870 uA
 at tt, 0.678 uA at slow_cold and 1.211 uA at fast_hot. During a power-up the supply current peaks
 at 45 to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 uA (startup
