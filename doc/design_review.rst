@@ -196,8 +196,9 @@ below came out of that, and each is closed or open as stated.
        every amplifier mirror device on 5 MOhm of source degeneration; midscale raised to about
        603 mV with the ladder units scaled by 5%. The code is clamped to 0 to 31 and the verified
        reading judges the part. Contributions and attempts are in doc/mismatch.rst.
-     - vref_pretrim_spread (30 samples, 7.47 mV in the CI run); own row trim_window_margin at
-       every corner; pytest cases of the clamp and of dies just outside the window.
+     - vref_pretrim_spread (30 samples, 8.01 mV in the CI run on commit 7cf3510, 7.47 mV on
+       7559f47); own row trim_window_margin at every corner; pytest cases of the clamp and of dies
+       just outside the window.
    * - R15
      - The core block bench used behavioural stand-ins for the pre-reference, and the loop bench
        keeps its own copy of the top level.
