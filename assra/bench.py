@@ -160,17 +160,17 @@ def run_trim(header, netlist, folder, vdd):
     print(f"margin_mv = {trim.window_margin_v(result.midscale_v) * 1e3:.3f}")
 
 
-def run_tempco(header, netlist, folder, vdd):
-    result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
-    nets = settled_nodesets(header, netlist, folder, vdd, result.code, "tempco_settle")
+def temperature_sweep(header, netlist, folder, vdd, code, step_c=SWEEP_STEP_C):
+    """VREF of the running macro at the code from 0 to 70 C, by DC sweeps from 25 C each way."""
+    nets = settled_nodesets(header, netlist, folder, vdd, code, "tempco_settle")
     # Both sweeps start next to the running state at 27 C and follow it step by step.
-    deck = circuit(header, netlist, result.code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
+    deck = circuit(header, netlist, code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
 {nodeset_cards(nets)}
 .control
 op
-dc temp {SWEEP_FROM_C} {TEMPS_C[-1]} {SWEEP_STEP_C}
+dc temp {SWEEP_FROM_C} {TEMPS_C[-1]} {step_c}
 wrdata tempco_warm.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
-dc temp {SWEEP_FROM_C} {TEMPS_C[0]} -{SWEEP_STEP_C}
+dc temp {SWEEP_FROM_C} {TEMPS_C[0]} -{step_c}
 wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
 .endc
 .end
@@ -186,11 +186,17 @@ wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
         volts += list(columns[:, 1])
     if min(temps) > TEMPS_C[0] or max(temps) < TEMPS_C[-1]:
         raise spice.SimulationError(f"the temperature sweep covers {min(temps):g} to {max(temps):g} C only")
+    order = numpy.argsort(temps)
+    return numpy.array(temps)[order], numpy.array(volts)[order]
+
+
+def run_tempco(header, netlist, folder, vdd):
+    result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
+    temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code)
     print(f"code = {result.code}")
     print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.3f}")
-    order = numpy.argsort(temps)
     for temp in (0, 27, 70):
-        print(f"vref_{temp}_mv = {numpy.interp(temp, numpy.array(temps)[order], numpy.array(volts)[order]) * 1e3:.4f}")
+        print(f"vref_{temp}_mv = {numpy.interp(temp, temps, volts) * 1e3:.4f}")
 
 
 def main(argv=None):
