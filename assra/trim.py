@@ -2,24 +2,43 @@
 
 import dataclasses
 import math
+import numbers
 from typing import Protocol, Sequence
 
 TARGET_V = 0.600
+LIMIT_V = 3e-3            # bin PASS within TARGET_V +/- LIMIT_V, edges included
 BASE_UNITS = 175          # Rb / Ru of the trim ladder
 MIDSCALE = 16
 CODES = 32
 SPACING_S = 100e-6        # settled: two readings at least this far apart ...
 TOLERANCE_V = 50e-6       # ... that agree within this
+CORRECTIONS = 2           # one-code steps after the computed code, at most
 
 
 class TrimError(RuntimeError):
-    """A reading is missing, garbled or never settles, or the part can't be trimmed."""
+    """A reading is missing, garbled or never settles, or the part can't be trimmed.
+
+    records holds every read taken before the failure, for the test log.
+    """
+
+    def __init__(self, message, records=()):
+        super().__init__(message)
+        self.records = tuple(records)
 
 
 @dataclasses.dataclass(frozen=True)
 class Reading:
     time_s: float
     volts: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    """One call of the reader: the code, the attempt and what came back."""
+
+    code: int
+    attempt: int
+    readings: tuple
 
 
 class Reader(Protocol):
@@ -34,6 +53,8 @@ class TrimResult:
     code: int
     midscale_v: float
     trimmed_v: float
+    corrections: int = 0
+    records: tuple = ()
 
     @property
     def error_mv(self):
@@ -42,6 +63,35 @@ class TrimResult:
     @property
     def pretrim_mv(self):
         return (self.midscale_v - TARGET_V) * 1e3
+
+    @property
+    def passed(self):
+        return passes(self.trimmed_v)
+
+    @property
+    def bin(self):
+        return "PASS" if self.passed else "FAIL"
+
+
+def real_value(value):
+    """value as a float if it is a finite real number (bool excluded), otherwise None."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        return None
+    try:
+        value = float(value)
+    except (TypeError, ValueError, OverflowError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+def passes(volts):
+    """True if a verified reading is within the limit. Compared at 1 nV so that an edge reading passes."""
+    return round(abs(volts - TARGET_V), 9) <= LIMIT_V
+
+
+def step_v(midscale_v):
+    """One code step of the ladder, from the midscale reading. It is the same at every code."""
+    return midscale_v / (BASE_UNITS + MIDSCALE)
 
 
 def settled_value(readings):
@@ -52,29 +102,48 @@ def settled_value(readings):
     for reading in readings:
         if not isinstance(reading, Reading):
             raise TrimError(f"garbled reading {reading!r}")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (reading.time_s, reading.volts)):
+        time_s, volts = real_value(reading.time_s), real_value(reading.volts)
+        if time_s is None or volts is None:
             raise TrimError(f"garbled reading {reading!r}")
-        if checked and reading.time_s <= checked[-1].time_s:
-            raise TrimError(f"readings out of time order at {reading.time_s} s")
-        checked.append(reading)
+        if checked and time_s <= checked[-1][0]:
+            raise TrimError(f"readings out of time order at {time_s} s")
+        checked.append((time_s, volts))
     if not checked:
         raise TrimError("no reading")
-    for late in checked:
-        for early in checked:
-            if late.time_s - early.time_s >= SPACING_S - 1e-12 and abs(late.volts - early.volts) <= TOLERANCE_V:
-                return late.volts
+    # 1 ns of slack lets float32 times (a few ms into the read) still count as 100 us apart
+    for late_s, late_v in checked:
+        for early_s, early_v in checked:
+            if late_s - early_s >= SPACING_S - 1e-9 and abs(late_v - early_v) <= TOLERANCE_V:
+                return late_v
     raise TrimError(f"VREF did not settle within {TOLERANCE_V * 1e6:.0f} uV over {len(checked)} readings")
 
 
-def read_settled(reader, code, attempts=3):
-    """Read VREF at code until a settled value comes back, at most attempts times."""
-    problem = None
+def _taken(returned):
+    if returned is None:
+        return ()
+    if isinstance(returned, (str, bytes)):
+        raise TrimError(f"garbled reading {returned!r}")
+    try:
+        return tuple(returned)
+    except TypeError:
+        raise TrimError(f"garbled reading {returned!r}") from None
+
+
+def read_settled(reader, code, attempts=3, records=None):
+    """Read VREF at code until a settled value comes back, at most attempts times.
+
+    Every call of the reader is appended to records when a list is given.
+    """
+    problems = []
     for attempt in range(attempts):
         try:
-            return settled_value(reader.read(code, attempt))
+            readings = _taken(reader.read(code, attempt))
+            if records is not None:
+                records.append(Record(code, attempt, readings))
+            return settled_value(readings)
         except TrimError as error:
-            problem = error
-    raise TrimError(f"code {code}: {problem}")
+            problems.append(f"attempt {attempt}: {error}")
+    raise TrimError(f"code {code}: " + "; ".join(problems))
 
 
 def ladder_ratio(code):
@@ -88,9 +157,10 @@ def code_for(midscale_v):
     A die whose ideal code lies past either end gets that end: the verified reading then
     decides whether it is within the limit, since code 0 or 31 still trims some of them.
     """
-    if not (isinstance(midscale_v, (int, float)) and math.isfinite(midscale_v)) or midscale_v <= 0:
+    value = real_value(midscale_v)
+    if value is None or value <= 0:
         raise TrimError(f"midscale reading {midscale_v!r} is not a voltage")
-    ideal = TARGET_V / midscale_v * (BASE_UNITS + MIDSCALE) - BASE_UNITS
+    ideal = TARGET_V / value * (BASE_UNITS + MIDSCALE) - BASE_UNITS
     return min(CODES - 1, max(0, int(math.floor(ideal + 0.5))))
 
 
@@ -102,8 +172,38 @@ def window_margin_v(midscale_v):
 
 
 def trim(reader, attempts=3):
-    """Read at midscale, compute and apply the code, and verify it."""
-    midscale_v = read_settled(reader, MIDSCALE, attempts)
-    code = code_for(midscale_v)
-    trimmed_v = midscale_v if code == MIDSCALE else read_settled(reader, code, attempts)
-    return TrimResult(code, midscale_v, trimmed_v)
+    """Read at midscale, compute and apply the code, verify it and step toward the target if needed.
+
+    A verified reading more than half a step from TARGET_V moves the code one step toward it,
+    at most CORRECTIONS times, never past 0 or 31 and never back to a code this trim has
+    already verified. The code kept is the one whose verified reading is nearest TARGET_V,
+    the earlier one on a tie. The last step can overshoot when the ladder's real ratio is
+    off, so the last code is not always the best one.
+    """
+    records = []
+    try:
+        midscale_v = read_settled(reader, MIDSCALE, attempts, records)
+        settled = {MIDSCALE: midscale_v}
+
+        # The midscale reading stands for code 16 too, so code 16 is never read twice
+        def verify(code):
+            if code not in settled:
+                settled[code] = read_settled(reader, code, attempts, records)
+            return settled[code]
+
+        visited = [code_for(midscale_v)]
+        corrections = 0
+        while True:
+            offset = verify(visited[-1]) - TARGET_V
+            if corrections == CORRECTIONS or abs(offset) <= step_v(midscale_v) / 2:
+                break
+            following = visited[-1] + (1 if offset < 0 else -1)
+            if not 0 <= following < CODES or following in visited:
+                break
+            visited.append(following)
+            corrections += 1
+    except TrimError as error:
+        raise TrimError(str(error), records) from None
+
+    best = min(visited, key=lambda code: abs(settled[code] - TARGET_V))
+    return TrimResult(best, midscale_v, settled[best], corrections, tuple(records))

@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from assra import trim
@@ -101,3 +102,152 @@ def test_a_missing_reading_is_retried_then_fails():
 def test_a_missing_reading_recovers_on_retry():
     part = Part(0.595, fail={(16, 0)})
     assert trim.trim(part).code == 18
+
+
+class Die:
+    """A die on a ladder of its own ratio Rb/Ru, or a dead ladder that reads midscale at every code."""
+
+    def __init__(self, midscale_v, units=175.0, kind=float, dead=False):
+        self.midscale_v, self.units, self.kind, self.dead, self.asked = midscale_v, units, kind, dead, []
+
+    def volts(self, code):
+        if self.dead:
+            return self.midscale_v
+        return self.midscale_v * (self.units + code) / (self.units + 16)
+
+    def read(self, code, attempt):
+        self.asked.append((code, attempt))
+        return [Reading(self.kind(600e-6 + 100e-6 * k), self.kind(self.volts(code))) for k in range(2)]
+
+
+# Ladder ratio off by 10%, worked by hand. The procedure assumes 175, so the code it computes is
+# round(191 x 600 / V16 - 175), and it steps while the verified reading misses 600 mV by more
+# than V16 / 382.
+#  157.5, 560 mV: computes 30 (605.187 mV), steps to 29 (601.960) and 28 (598.732), ends on 28.
+#  192.5, 560.5 mV: computes 29 (595.447), steps to 30 (598.135) and 31 (600.824), ends on 31.
+#  192.5, 649 mV: computes 2 (605.422), steps to 1 (602.309) and 0 (599.197), ends on 0.
+#  157.5, 591.4 mV: computes 19 (601.626), steps to 18 (598.217), which is worse, and keeps 19.
+#  157.5, 627.2 mV: computes 8 (598.280), steps to 9 (601.895), which is worse, and keeps 8.
+#  157.5, 598.2 mV: computes 17 (601.648), steps to 16, whose midscale reading (598.200) is worse,
+#  and keeps 17 without reading code 16 again.
+@pytest.mark.parametrize("units, midscale_v, codes, kept, vref_mv", [
+    (157.5, 0.5600, [30, 29, 28], 28, 598.732),
+    (192.5, 0.5605, [29, 30, 31], 31, 600.824),
+    (192.5, 0.6490, [2, 1, 0], 0, 599.197),
+    (157.5, 0.5914, [19, 18], 19, 601.626),
+    (157.5, 0.6272, [8, 9], 8, 598.280),
+    (157.5, 0.5982, [17, 16], 17, 601.648),
+])
+def test_ladder_ratio_off_by_ten_percent_is_corrected(units, midscale_v, codes, kept, vref_mv):
+    die = Die(midscale_v, units)
+    result = trim.trim(die)
+    assert trim.code_for(midscale_v) == codes[0]
+    assert result.code == kept
+    assert result.corrections == len(codes) - 1
+    assert result.trimmed_v == pytest.approx(die.volts(kept), abs=1e-12)
+    assert result.trimmed_v * 1e3 == pytest.approx(vref_mv, abs=1e-3)
+    assert result.bin == "PASS"
+    assert die.asked == [(16, 0)] + [(code, 0) for code in codes if code != 16]
+
+
+def test_without_the_correction_the_off_ratio_die_would_fail():
+    die = Die(0.560, 157.5)
+    assert abs(die.volts(trim.code_for(0.560)) - trim.TARGET_V) > trim.LIMIT_V
+    assert trim.trim(die).passed
+
+
+def test_step_is_midscale_over_191():
+    assert trim.step_v(0.600) == pytest.approx(0.600 / 191)
+    assert trim.step_v(0.573) == pytest.approx(3.0e-3)
+
+
+# Code 31 brings V16 x 206/191 and code 0 brings V16 x 175/191, so the window edges of 597 and
+# 603 mV are reached from 553.53 and 658.13 mV at midscale.
+@pytest.mark.parametrize("midscale_v, code, vref_mv, verdict", [
+    (0.5534, 31, 596.861, "FAIL"),
+    (0.5536, 31, 597.076, "PASS"),
+    (0.6582, 0, 603.063, "FAIL"),
+    (0.6580, 0, 602.880, "PASS"),
+])
+def test_dies_at_the_window_edges_bin_on_the_clamped_code(midscale_v, code, vref_mv, verdict):
+    die = Die(midscale_v)
+    result = trim.trim(die)
+    assert result.code == code
+    assert result.corrections == 0
+    assert result.trimmed_v * 1e3 == pytest.approx(vref_mv, abs=1e-3)
+    assert result.bin == verdict
+    assert result.passed == (verdict == "PASS")
+    assert die.asked == [(16, 0), (code, 0)]
+
+
+@pytest.mark.parametrize("volts, verdict", [(0.600, True), (0.597, True), (0.603, True), (0.59699, False),
+                                            (0.60301, False), (0.5985, True), (0.6045, False), (0.594, False)])
+def test_bin_limits(volts, verdict):
+    assert trim.passes(volts) == verdict
+    assert trim.TrimResult(16, 0.6, volts).bin == ("PASS" if verdict else "FAIL")
+
+
+def test_corrections_stop_after_two():
+    die = Die(0.590, dead=True)
+    result = trim.trim(die)
+    assert result.corrections == 2
+    assert die.asked == [(16, 0), (19, 0), (20, 0), (21, 0)]
+    assert result.code == 19
+    assert result.bin == "FAIL"
+
+
+@pytest.mark.parametrize("kind", [numpy.float32, numpy.float64, float])
+def test_numpy_readings_trim_like_floats(kind):
+    result = trim.trim(Die(0.595, kind=kind))
+    assert result.code == 18
+    assert result.trimmed_v == pytest.approx(0.595 * 193 / 191, abs=1e-6)
+    assert type(result.trimmed_v) is float
+    assert result.bin == "PASS"
+
+
+def test_numpy_integer_readings_are_accepted():
+    readings = [Reading(numpy.int64(1), numpy.int32(1)), Reading(numpy.int64(2), numpy.int32(1))]
+    assert trim.settled_value(readings) == 1.0
+
+
+@pytest.mark.parametrize("value", [True, numpy.bool_(True), "0.6", None, float("nan"), float("inf"),
+                                   numpy.float32("nan"), 0.6 + 0j, b"0.6"])
+def test_readings_that_are_not_real_numbers_fail(value):
+    with pytest.raises(trim.TrimError):
+        trim.settled_value([Reading(600e-6, value), Reading(700e-6, 0.6)])
+    with pytest.raises(trim.TrimError):
+        trim.settled_value([Reading(600e-6, 0.6), Reading(value, 0.6)])
+
+    class Bad(Die):
+        def read(self, code, attempt):
+            return [Reading(600e-6, value), Reading(700e-6, value)]
+
+    with pytest.raises(trim.TrimError):
+        trim.trim(Bad(0.6))
+
+
+@pytest.mark.parametrize("returned", [None, 0.6, "0.6", [0.6, 0.6]])
+def test_a_reader_returning_no_sequence_of_readings_fails(returned):
+    class Odd:
+        def read(self, code, attempt):
+            return returned
+
+    with pytest.raises(trim.TrimError):
+        trim.trim(Odd())
+
+
+def test_every_reading_is_returned():
+    part = Part(0.560, fail={(16, 0)})
+    result = trim.trim(part)
+    assert [(record.code, record.attempt) for record in result.records] == part.asked == [(16, 0), (16, 1), (30, 0)]
+    assert result.records[0].readings == ()
+    assert [reading.volts for reading in result.records[1].readings] == [0.560, 0.560]
+    assert result.records[2].readings[-1].volts == pytest.approx(0.560 * 205 / 191)
+
+
+def test_readings_come_back_with_a_failure():
+    part = Part(0.595, fail={(18, 0), (18, 1), (18, 2)})
+    with pytest.raises(trim.TrimError) as failure:
+        trim.trim(part)
+    assert [(record.code, record.attempt) for record in failure.value.records] == part.asked
+    assert "code 18" in str(failure.value)
