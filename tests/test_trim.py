@@ -1,8 +1,15 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy
 import pytest
 
+from assra import replay as replay_module
 from assra import trim
 from assra.trim import Reading
+
+CASES = Path(__file__).parent / "cases"
 
 
 class Part:
@@ -251,3 +258,72 @@ def test_readings_come_back_with_a_failure():
         trim.trim(part)
     assert [(record.code, record.attempt) for record in failure.value.records] == part.asked
     assert "code 18" in str(failure.value)
+
+
+# Replayed logs
+
+def replay(path, capsys):
+    status = replay_module.main([str(path)])
+    captured = capsys.readouterr()
+    values = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return status, values, captured
+
+
+@pytest.mark.parametrize("name, code, vref_mv, corrections, verdict", [
+    ("trim_log_pass.csv", 28, "598.7320", 2, "PASS"),
+    ("trim_log_fail.csv", 31, "596.8610", 0, "FAIL"),
+])
+def test_replayed_log(name, code, vref_mv, corrections, verdict, capsys):
+    status, values, captured = replay(CASES / name, capsys)
+    assert status == 0
+    assert values["code"] == str(code)
+    assert values["vref_mv"] == vref_mv
+    assert values["corrections"] == str(corrections)
+    assert values["bin"] == verdict
+    assert captured.err == ""
+
+
+def test_replayed_log_splits_reads_where_time_restarts():
+    reads = replay_module.parse((CASES / "trim_log_pass.csv").read_text().splitlines())
+    assert [len(read) for read in reads[16]] == [3, 3]
+    assert sorted(reads) == [16, 28, 29, 30]
+    result = trim.trim(replay_module.LogReader(reads))
+    assert [(record.code, record.attempt) for record in result.records] == [(16, 0), (16, 1), (30, 0), (29, 0), (28, 0)]
+
+
+def test_replay_runs_as_a_module():
+    done = subprocess.run([sys.executable, "-m", "assra.replay", str(CASES / "trim_log_pass.csv")],
+                          capture_output=True, text=True, cwd=CASES.parent.parent)
+    assert done.returncode == 0
+    assert "bin = PASS" in done.stdout.splitlines()
+
+
+HEADER = "code,time_s,volts\n"
+SETTLED_16 = "16,0.0006,0.5534\n16,0.0007,0.5534\n"
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "empty"),
+    ("16,0.0006,0.5534\n16,0.0007,0.5534\n31,0.0006,0.5969\n31,0.0007,0.5969\n", "header"),
+    ("code,volts,time_s\n" + SETTLED_16, "header"),
+    (HEADER, "no reading"),
+    (HEADER + SETTLED_16 + "31,0.0006,abc\n", "garbled"),
+    (HEADER + SETTLED_16 + "31,0.0006\n", "garbled"),
+    (HEADER + SETTLED_16 + "31,0.0006,nan\n", "garbled"),
+    (HEADER + SETTLED_16 + "32,0.0006,0.5969\n", "garbled"),
+    (HEADER + SETTLED_16, "code 31"),
+    (HEADER + "16,0.0006,0.55\n16,0.0007,0.56\n16,0.0006,0.55\n16,0.0007,0.56\n", "did not settle"),
+])
+def test_replay_fails_on_a_bad_log(text, problem, tmp_path, capsys):
+    log = tmp_path / "log.csv"
+    log.write_text(text)
+    status, values, captured = replay(log, capsys)
+    assert status != 0
+    assert "bin" not in values
+    assert problem in captured.err
+
+
+def test_replay_fails_on_a_missing_log(tmp_path, capsys):
+    status, values, captured = replay(tmp_path / "absent.csv", capsys)
+    assert status != 0
+    assert "absent.csv" in captured.err
