@@ -93,10 +93,53 @@ stalled the solver; the layout draws R1 and R2 as 200 um units, which LVS merges
 Test engineering runs `assra/trim.py`. It reads VREF at midscale (code 16) at 27 C, takes the value
 only once two readings at least 100 us apart agree within 50 uV, computes the code from the ladder's
 ratio Rb/Ru = 175 as round(600 mV / V16 x 191 - 175), clamped to 0 to 31, applies it and reads
-again; the verified reading judges the part. A missing, garbled
-or unsettled reading fails the trim. The procedure talks to whatever reads VREF through one method,
-`read(code, attempt)`, so the same code drives ngspice now (`assra/bench.py`), the model later and a
-tester channel in production.
+again. A missing, garbled or unsettled reading fails the trim. Every reading must be a finite real
+number (numpy scalars are fine, a bool, a string or NaN is not). The procedure talks to whatever
+reads VREF through one method, `read(code, attempt)`, so the same code drives ngspice now
+(`assra/bench.py`), the model later and a tester channel in production.
+
+One step of the ladder is V16 / 191 (about 3.1 mV) at every code. When the verified reading misses
+600 mV by more than half a step, the code moves one step toward the target and is verified again,
+at most twice and never past code 0 or 31. This rescues a die whose real ladder ratio is off. With
+Rb/Ru = 157.5 and V16 = 560 mV, for example, the computed code 30 reads 605.19 mV, and two steps
+bring the die to code 28 at 598.73 mV. A step overshoots when the real step is larger than assumed,
+so we keep the code whose verified reading is nearest 600 mV (the earlier one on a tie) rather than
+the last one. The midscale reading stands for code 16 and is not taken again.
+
+The verified reading of the kept code bins the die.
+
+| bin | verified VREF |
+|---|---|
+| PASS | 597 to 603 mV, both edges included |
+| FAIL | anything else |
+
+A die that misses the window at code 0 or 31 bins FAIL with that code. The result carries the code,
+the midscale and verified readings, the bin, the number of step corrections and every read taken
+(code, attempt and its readings).
+
+A recorded log replays through the same procedure.
+
+```
+python3 -m assra.replay tests/cases/trim_log_pass.csv
+```
+
+The log is CSV with the header `code,time_s,volts` and one reading per row (code 0 to 31, time in
+s, VREF in V). Lines starting with # are comments. A read is a run of consecutive rows at one code
+with rising time, and the k-th read of a code answers attempt k (counting from 0), so the rows of a
+retry must restart their time. The command prints the readings it used as comment lines and then
+the result. The example log is a die with Rb/Ru = 157.5 whose first midscale read does not settle.
+
+```
+code = 28
+pretrim_mv = -40.0000
+vref_mv = 598.7320
+error_mv = 1.2680
+corrections = 2
+bin = PASS
+```
+
+A FAIL bin is a result and exits 0. A missing or garbled log, a read the procedure asks for and
+the log lacks, or a reading that never settles exits 1 with the reason on stderr.
 
 ## Using it
 
