@@ -1,4 +1,4 @@
-"""Production trim of ASSRA: one settled reading at midscale, the code from the ladder's ratio, a verify."""
+"""Production trim of ASSRA: a settled reading at midscale, the code from the ladder's ratio, a verify and up to two steps."""
 
 import dataclasses
 import math
