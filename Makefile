@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout pictures brownout clean
+.PHONY: deps test typical signoff blocks layout pictures brownout model clean
 
 # Python packages the project imports
 deps:
@@ -44,6 +44,13 @@ build/gds/%.gds: layout/%.py
 # Pictures of the drawn blocks in doc/, written by layout/snapshot.py
 pictures: layout
 	@for cell in $(DRAWN); do klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
+
+# Behavioural model for ngspice's OSDI interface
+model: build/model/assra.osdi
+
+build/model/assra.osdi: model/assra.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

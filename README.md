@@ -98,6 +98,70 @@ or unsettled reading fails the trim. The procedure talks to whatever reads VREF 
 `read(code, attempt)`, so the same code drives ngspice now (`assra/bench.py`), the model later and a
 tester channel in production.
 
+## Model
+
+`model/assra.va` is a Verilog-A model of the macro for test and system engineering. It gives VREF
+against temperature, supply and trim code, the power-up as a first-order lag, and REF_OK as a smooth
+function of the model's own state. Every input enters through a smooth function, so the code pins,
+the supply and the temperature can all be swept. Its parameters are fitted from block simulations
+and written onto a `.model` card, and the defaults below are typical values at 3.3 V and 27 C.
+
+With dT the temperature above 27 C and every voltage taken from VSS, the model is
+
+```
+bit_k       = (1 + tanh((V(TRIMk) - VDD/2) / code_width)) / 2        code = sum of bit_k 2^k
+vtap        = (tap_mid + tap_slope dT + tap_curvature dT^2 + tap_cubic dT^3 + tap_supply (VDD - vdd_fit))
+              (base_units + code) / (base_units + 16)
+target      = vtap + buffer_offset + buffer_offset_slope dT + buffer_supply (VDD - vdd_fit)
+powered     = (1 + tanh((VDD - supply_on) / supply_width)) / 2
+startup_tau ds/dt = powered target - s
+VREF        = s behind output_resistance
+REF_OK      = VDD powered (1 + tanh((s - (1 - refok_band) target) / (refok_width target))) / 2
+I(VDD)      = powered supply_current
+```
+
+The state s is an internal node on a 1 S scale, and the 10 MOhm load pulls VREF 10 ppm below it.
+REF_OK is a voltage source to VSS, so its load current is not in I(VDD). The width of REF_OK's step
+is held at refok_width x 1 mV or more, because the target can pass through zero while VDD is low.
+
+| parameter | default | unit | meaning |
+|---|---|---|---|
+| `tap_mid` | 0.605 | V | VTAP at midscale (code 16), 27 C and vdd_fit |
+| `tap_slope` | 0 | V/K | first-order temperature term of VTAP at midscale |
+| `tap_curvature` | -1e-6 | V/K^2 | second-order temperature term |
+| `tap_cubic` | 0 | V/K^3 | third-order temperature term |
+| `tap_supply` | 0 | V/V | change of VTAP at midscale per volt of VDD |
+| `base_units` | 175 | | Rb / Ru of the trim ladder |
+| `buffer_offset` | 0 | V | VREF - VTAP of the buffer at 27 C and vdd_fit |
+| `buffer_offset_slope` | 0 | V/K | temperature term of the offset |
+| `buffer_supply` | 0 | V/V | supply term of the offset |
+| `vdd_fit` | 3.3 | V | supply of the fit |
+| `supply_on` | 1.8 | V | VDD in the middle of the power-up step |
+| `supply_width` | 0.05 | V | width of the power-up step |
+| `startup_tau` | 60e-6 | s | time constant of the power-up |
+| `refok_band` | 0.01 | | REF_OK rises when VREF is within this fraction below the target |
+| `refok_width` | 1e-3 | | width of REF_OK's step, as a fraction of the target |
+| `supply_current` | 0.87e-6 | A | settled VDD current while powered |
+| `output_resistance` | 100 | Ohm | VREF output resistance |
+| `code_width` | 0.05 | V | width of each code pin's threshold at VDD/2 |
+
+`make model` compiles it with OpenVAF into build/model/assra.osdi. ngspice 45 loads the file with
+`pre_osdi` in a `.control` section, which runs before the netlist is parsed (a plain `osdi` there
+comes too late for the netlist), and a relative path is taken from the folder ngspice runs in.
+OSDI devices take the instance letter N. A deck run from the tree's root reads
+
+```
+.model assra_typ assra tap_mid=0.605 base_units=175 startup_tau=60u
+NREF VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra_typ
+
+.control
+pre_osdi build/model/assra.osdi
+.endc
+```
+
+`tests/test_model.py` compiles the model and checks the midscale level, codes 0 and 31, VREF at
+70 C and the power-up on a 1 us ramp against these equations.
+
 ## Using it
 
 Two commands do everything from a clone. The first powers up and trims the typical die and prints
@@ -120,9 +184,10 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
 | `make blocks` | runs the block benches at the three corners |
 | `make brownout` | runs the brown-out bench at the three corners (5 minutes on this 8-core machine), recorded in doc/brownout.rst |
+| `make model` | compiles model/assra.va with OpenVAF into build/model/assra.osdi |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
 
-The tools are ngspice 45, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
+The tools are ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
 install the packages of requirements.txt (numpy and pytest). scipy is not used yet, so it is not
 installed.
 
@@ -141,7 +206,7 @@ power-up and an operating point), 43 to 51 s for startup (both ramps), 54 to 73 
 
 ## Open work
 
-See `signoff/pending`: the Verilog-A model and its bench (model_agreement), the 500-draw trim yield,
+See `signoff/pending`: the model's fit from block benches and its bench (model_agreement), the 500-draw trim yield,
 the datasheet, the brown-out bench's slow droop, on which VREF leaves its band while REF_OK stays
 high, and the extracted core in the rows, which the simulator's start of the dummy npn junctions
 keeps out. The pre-reference block bench drives ISENSE and KICK from the bench to measure the
