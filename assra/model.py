@@ -1,6 +1,7 @@
 """Model bench: fits the Verilog-A model from block simulations and compares it with the transistors."""
 
 import argparse
+import json
 import math
 import os
 import shutil
@@ -21,8 +22,10 @@ FIT_TEMP_C = 27
 # the supply range of the specification, for the supply terms
 SUPPLY_LOW_V, SUPPLY_HIGH_V = 2.97, 3.63
 SUPPLY_STEPS = 6
-# the handover's supply monitor lets REF_OK rise above about 2.8 V; not fitted
-SUPPLY_ON_V = 2.8
+# Middle of the model's power-up step, not fitted. It sits 0.47 V below the lowest operating supply,
+# so that the step is flat to 1e-8 over 2.97 to 3.63 V; the transistors' REF_OK also waits for the
+# handover's supply monitor (about 2.8 V), which the model does not copy.
+SUPPLY_ON_V = 2.5
 SUPPLY_WIDTH_V = 0.05
 
 
@@ -285,6 +288,7 @@ def run_model(header, netlist, folder, vdd):
     errors = numpy.abs(model_at - transistors) * 1e3
     own = trim.trim(ModelReader(folder, library, parameters, vdd))
     (Path(folder) / "model_card.txt").write_text(model_card(parameters) + "\n")
+    (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
     numpy.savetxt(Path(folder) / "model_compare.txt", numpy.column_stack([temps, transistors, model_at]),
                   header="temp_c vref_transistors_v vref_model_v")
 
@@ -301,12 +305,24 @@ def run_model(header, netlist, folder, vdd):
     print(f"ladder_fit_uv = {parameters['_ladder_fit_uv']:.2f}")
 
 
+def run_fit(header, netlist, folder, vdd):
+    """The block fits alone, for the mismatch draws of the trim yield."""
+    parameters = fit(header, netlist, folder, vdd)
+    (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
+    print(f"tap_mid_mv = {parameters['tap_mid'] * 1e3:.4f}")
+    print(f"tap_slope_uv = {parameters['tap_slope'] * 1e6:.4f}")
+    print(f"base_units = {parameters['base_units']:.4f}")
+    print(f"buffer_offset_mv = {parameters['buffer_offset'] * 1e3:.4f}")
+
+
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit-only", action="store_true", help="block fits only, written to parameters.json")
+    args = parser.parse_args(argv)
     header, netlist, folder = spice.environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
-        run_model(header, netlist, folder, vdd)
+        (run_fit if args.fit_only else run_model)(header, netlist, folder, vdd)
     except (trim.TrimError, spice.SimulationError, measure.MeasureError, RuntimeError, ValueError, OSError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)
         return 1
