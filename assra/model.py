@@ -221,7 +221,7 @@ def compile_model(folder):
     """The model's OSDI library, compiled by OpenVAF into the run folder."""
     if shutil.which("openvaf") is None:
         raise spice.SimulationError("openvaf is not installed")
-    library = Path(folder) / "assra.osdi"
+    library = Path(folder).resolve() / "assra.osdi"
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(library)], capture_output=True, text=True)
     if done.returncode or not library.exists():
         raise spice.SimulationError(f"openvaf failed on {SOURCE}: {(done.stdout + done.stderr).strip()[:400]}")
@@ -265,10 +265,13 @@ class ModelReader:
         self.folder, self.library, self.parameters, self.vdd = folder, library, parameters, vdd
 
     def read(self, code, attempt):
-        body = ".control\nop\nprint v(VREF)\nlet vref_v = v(VREF)\necho \"vref_v = $&vref_v\"\n.endc"
         name = f"model_code{code}_try{attempt}"
-        volts = spice.run(model_deck(self.library, self.parameters, code, self.vdd, body), name, self.folder,
-                          ["vref_v"])["vref_v"]
+        body = f".control\nop\nwrdata {name}.txt v(VREF)\n.endc"
+        spice.run(model_deck(self.library, self.parameters, code, self.vdd, body), name, self.folder)
+        try:
+            volts = float(numpy.loadtxt(Path(self.folder) / f"{name}.txt", ndmin=2)[0, 1])
+        except (OSError, ValueError, IndexError) as problem:
+            raise spice.SimulationError(f"{name}: no VREF written ({problem})") from None
         return [trim.Reading(bench.READ_FROM_S, volts), trim.Reading(bench.READ_FROM_S + 100e-6, volts)]
 
 
