@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout pictures brownout model clean
+.PHONY: deps test typical signoff blocks layout pictures brownout model yield clean
 
 # Python packages the project imports
 deps:
@@ -29,6 +29,12 @@ blocks:
 # Brown-out at the three corners (minutes); doc/brownout.rst records a run
 brownout: deps layout
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) brownout --corner $$corner || exit 1; done
+
+# Trim yield on the model over 500 mismatch draws (4 minutes); doc/trim_yield.rst records a run
+yield: deps layout
+	signoff sim $(CONFIG) model_fit --corner tt --samples 30
+	python3 -m assra.trim_yield build/signoff/assra.sim.model_fit/spec/model_fit/tt_sample_* --draws 500 --seed 1 --out build/trim_yield
+	python3 doc/plots/draw_yield.py --runs build/trim_yield
 
 # Drawn blocks: one KLayout script each writes build/gds/CELL.gds
 DRAWN := bandgap_core error_amp
