@@ -28,8 +28,8 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - blocker
      - Q1 is nine unit instances and Q8 is 72 (first four and 32), each its own instance with no
        m, in a 9 x 9 common-centroid array inside a ring of dummies.
-     - vref_trimmed_mismatch over 30 samples; vref_pretrim_spread is printed. The 500-draw yield
-       on the model is open.
+     - vref_trimmed_mismatch over 30 samples; vref_pretrim_spread is printed; make yield, 500
+       draws on the model, all binned PASS (doc/trim_yield.rst).
    * - R3
      - REF_OK rising with the VSEL switch-over shows the VPRE-to-VTAP step as overshoot after
        REF_OK.
@@ -65,13 +65,14 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - The procedure takes a value only from two readings at least 100 us apart that agree
        within 50 uV, retries a bounded number of times, and fails otherwise.
      - pytest cases of the trim procedure (unsettled fails, settling passes, missing or garbled
-       readings fail).
+       readings fail, numpy readings pass, a recorded log replays).
    * - R8
      - Two separate trims of model and transistors differ by one code, three times the
        model_agreement limit.
      - major
-     - The model bench trims the transistors once and applies that code to both.
-     - Open: model and model bench not built.
+     - The model bench trims the transistors once and applies that code to both. Its code law is
+       fitted to the trim_ladder's 32 taps on the core's current (C4).
+     - model_agreement row at every corner; the planted top-level fault trim_bus_reversed.
    * - R9
      - A temperature sweep in every mismatch sample costs most of the CI time.
      - major
@@ -116,9 +117,12 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - A model fitted to the whole-circuit VREF is compared with that same VREF, so
        model_agreement passes by construction.
      - major
-     - The model's code law and level must come from block benches of the core, trim_ladder and
-       buffer; the whole-circuit ladder bench serves the trim rows only.
-     - Open: the rule is written into the model's entry in signoff/pending.
+     - The model's code law and level come from block benches of the core with its amplifier
+       into the ladder, the trim_ladder alone and the buffer on the pin load, each wired by the
+       model bench itself (benches/model), never from cells/assra.spice or the whole-circuit
+       ladder and trim benches.
+     - model_agreement row; the planted fault trim_bus_reversed reverses the trim bus in the top
+       level only, which no block bench sees, and model_agreement fails by 47 mV.
 
 Review of the first landing
 ---------------------------
@@ -197,8 +201,9 @@ below came out of that, and each is closed or open as stated.
        603 mV with the ladder units scaled by 5%. The code is clamped to 0 to 31 and the verified
        reading judges the part. Contributions and attempts are in doc/mismatch.rst.
      - vref_pretrim_spread (30 samples, 8.01 mV in the CI run on commit 7cf3510, 7.47 mV on
-       7559f47); own row trim_window_margin at every corner; pytest cases of the clamp and of dies
-       just outside the window.
+       7559f47); own row trim_window_margin at every corner; pytest cases of the clamp, of dies
+       just outside the window on both sides, and of a ladder ratio 10% off both ways, which the
+       procedure's step correction brings back.
    * - R15
      - The core block bench used behavioural stand-ins for the pre-reference, and the loop bench
        keeps its own copy of the top level.
@@ -213,4 +218,5 @@ below came out of that, and each is closed or open as stated.
      - minor
      - The kick no longer overdrives the core. The startup bench prints the peak and the time
        spent above 5 uA; the logic edges themselves are not reworked.
-     - startup bench figures idd_peak_ua and idd_above_5ua_us; doc/crossings.rst.
+     - startup bench figures idd_peak_ua and idd_above_5ua_us; doc/crossings.rst; the
+       datasheet's supply current table.

@@ -205,6 +205,25 @@ pre_osdi build/model/assra.osdi
 `tests/test_model.py` compiles the model and checks the midscale level, codes 0 and 31, VREF at
 70 C and the power-up on a 1 us ramp against these equations.
 
+### Fit and agreement
+
+The model bench (`python3 -m assra.model`, bench `model`) fits the parameters at each corner from
+three block benches that it wires itself from the cells, never from cells/assra.spice, so that a
+slip in the top level shows as a disagreement rather than being fitted in:
+
+| block bench | fixture | parameters |
+|---|---|---|
+| core | benches/model/core.cir: pre-reference, bandgap_core and error_amp into the trim_ladder at code 16, loaded as the handover and buffer load it | tap_mid to tap_cubic from a temperature sweep 0 to 70 C, tap_supply from a supply sweep 2.97 to 3.63 V, startup_tau from a 1 us power-up (1% settling over ln 100), the core's output current |
+| ladder | benches/model/ladder.cir: the trim_ladder alone on the core's output current, codes 0 to 31 | base_units, by a least-squares fit of the ladder law to the 32 taps |
+| buffer | benches/model/buffer.cir: the buffer on the VREF pin load, biased by the pre-reference, its input through 3 MOhm | buffer_offset and its temperature and supply terms |
+
+It then trims the whole circuit once at 27 C with the production procedure, sweeps the trimmed
+transistors from 0 to 70 C, runs the compiled model at the same code, and prints the largest
+difference as error_mv (row model_agreement, at most 1 mV). It also prints the code that the same
+procedure finds on the model (model_code), which is not compared. supply_on (2.5 V) is not fitted.
+The planted fault tests/faults/trim_bus_reversed.patch reverses the trim bus in the top level
+only: the trim still bins the part PASS at code 30, while the model at code 30 is 47 mV away.
+
 ## Using it
 
 Two commands do everything from a clone. The first powers up and trims the typical die and prints
