@@ -16,10 +16,10 @@ CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
 .tran 1u {ramp+1.5m} 0 0.5u
-.save v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP)
+.save v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP) v(XASSRA.VSEL)
 
 .control
 run
-wrdata startup.txt v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP)
+wrdata startup.txt v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP) v(XASSRA.VSEL)
 .endc
 .end

@@ -13,8 +13,9 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 ramp = measure.spice_number(os.environ["SIGNOFF_RAMP"])
 columns = numpy.loadtxt(folder / "startup.txt")
-if columns.ndim != 2 or columns.shape[1] != 10:
-    sys.exit(f"startup.txt has {columns.shape} values, expected 5 columns of time and value")
+# VSEL is the last pair, read by doc/plots/draw_powerup.py only
+if columns.ndim != 2 or columns.shape[1] != 12:
+    sys.exit(f"startup.txt has {columns.shape} values, expected 6 columns of time and value")
 times, vref, ref_ok, rail, kicken, supply = (columns[:, k] for k in (0, 1, 3, 5, 7, 9))
 ready_us, overshoot_pct = measure.startup(times, vref, ref_ok, vdd, ramp * 2.97 / vdd)
 peak_a, peak_us = measure.peak_current(times, supply, 5e-6)
