@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout pictures brownout clean
+.PHONY: deps test typical signoff blocks layout pictures brownout curves clean
 
 # Python packages the project imports
 deps:
@@ -29,6 +29,21 @@ blocks:
 # Brown-out at the three corners (minutes); doc/brownout.rst records a run
 brownout: deps layout
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) brownout --corner $$corner || exit 1; done
+
+# Datasheet curves in doc/plots/, drawn by doc/plots/draw.py from fresh runs of their benches
+# at the three corners, two benches at a time (7 minutes on this 8-core machine)
+CURVE_BENCHES := vref_vdd ladder psrr loop noise
+CURVES := psrr loop vref_code vref_vdd noise
+comma := ,
+space := $(subst ,, )
+
+curves: deps layout
+	$(MAKE) --no-print-directory -j2 $(CURVE_BENCHES:%=curve-runs-%)
+	@for name in $(CURVES); do python3 doc/plots/draw.py $$name || exit 1; done
+
+# One run for all corners, because every run of a bench empties its folder
+curve-runs-%:
+	signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(CORNERS)) -j 1
 
 # Drawn blocks: one KLayout script each writes build/gds/CELL.gds
 DRAWN := bandgap_core error_amp

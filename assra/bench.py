@@ -147,6 +147,36 @@ def run_ac_bench(name, header, netlist, folder, vdd, wanted):
         print(f"{key} = {value:.6g}")
 
 
+def noise_sources(path):
+    """(name, values over frequency) of every vector of an ngspice ASCII raw file of a noise plot.
+    Names repeat (PSP lists two flicker sources), so this is a list, not a table."""
+    try:
+        head, values = Path(path).read_text().split("Values:\n", 1)
+        # r3_cmc names its sources with spaces, so the type is split off the right
+        names = [line.split(None, 1)[1].rsplit(None, 1)[0] for line in head.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+        numbers = numpy.array([float(number) for number in values.split()])
+        table = numbers.reshape(-1, len(names) + 1)[:, 1:]
+    except (OSError, ValueError, IndexError) as problem:
+        raise spice.SimulationError(f"{path}: unreadable raw file ({problem})") from None
+    return [(name, table[:, k]) for k, name in enumerate(names)]
+
+
+def report_noise_sources(folder):
+    """Counts the noise vectors that are negative or not a number anywhere, and lists them in
+    noise_suspects.txt. A fully-on switch of the kit can give a negative thermal share."""
+    sources = noise_sources(Path(folder) / "noise_sources.raw")
+    density = [values for name, values in sources if name == "onoise_spectrum"]
+    if len(density) != 1 or not numpy.isfinite(density[0]).all():
+        raise spice.SimulationError("the output noise density is missing or not a number")
+    negative = [(name, values.min()) for name, values in sources if (values < 0).any()]
+    invalid = [name for name, values in sources if not numpy.isfinite(values).all()]
+    lines = [f"negative {name} {low:.4g}" for name, low in negative] + [f"nan {name}" for name in invalid]
+    (Path(folder) / "noise_suspects.txt").write_text("".join(line + "\n" for line in lines))
+    print(f"noise_vectors = {len(sources)}")
+    print(f"negative_sources = {len(negative)}")
+    print(f"nan_sources = {len(invalid)}")
+
+
 def run_trim(header, netlist, folder, vdd):
     reader = NgspiceReader(header, netlist, folder, vdd)
     result = trim.trim(reader)
@@ -195,7 +225,7 @@ wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["trim", "tempco", "psrr", "loop"])
+    parser.add_argument("bench", choices=["trim", "tempco", "psrr", "loop", "noise"])
     args = parser.parse_args(argv)
     header, netlist, folder = spice.environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -204,6 +234,9 @@ def main(argv=None):
             run_ac_bench("psrr", header, netlist, folder, vdd, ["state_ok", "psrr_db"])
         elif args.bench == "loop":
             run_ac_bench("loop", header, netlist, folder, vdd, ["state_ok", "pm_bandgap_deg", "pm_buffer_deg"])
+        elif args.bench == "noise":
+            run_ac_bench("noise", header, netlist, folder, vdd, ["state_ok", "noise_1hz_nv", "noise_1khz_nv", "vn_01_10hz_uv"])
+            report_noise_sources(folder)
         else:
             (run_trim if args.bench == "trim" else run_tempco)(header, netlist, folder, vdd)
     except (trim.TrimError, spice.SimulationError, measure.MeasureError) as problem:

@@ -63,5 +63,12 @@ echo "v16_mv = $&v16_mv"
 echo "v31_mv = $&v31_mv"
 echo "range_pct = $&range_pct"
 echo "step_mv = $&step_mv"
+
+* the table by code, for the datasheet curve
+set transient = $curplot
+setplot new
+let code = vector(32)
+let vref = {$transient}.table
+wrdata ladder.txt vref
 .endc
 .end

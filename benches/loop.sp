@@ -37,6 +37,7 @@ let i2 = i(v.XASSRA.VPROBEPG)
 let t = -1/(1-1/(2*({$voltage_pg}.i1*v2 - {$voltage_pg}.v1*i2) + {$voltage_pg}.v1 + i2))
 let tmag = mag(t)
 let tphase = 180 / pi * cph(t)
+wrdata loop_bandgap.txt tmag tphase
 meas ac ugf_bandgap_hz when tmag=1 fall=1
 meas ac phase_bandgap find tphase at=ugf_bandgap_hz
 let tdb = db(t)
@@ -60,6 +61,7 @@ let i2 = i(v.XASSRA.VPROBEBUF)
 let t = -1/(1-1/(2*({$voltage_buf}.i1*v2 - {$voltage_buf}.v1*i2) + {$voltage_buf}.v1 + i2))
 let tmag = mag(t)
 let tphase = 180 / pi * cph(t)
+wrdata loop_buffer.txt tmag tphase
 meas ac ugf_buffer_hz when tmag=1 fall=1
 meas ac phase_buffer find tphase at=ugf_buffer_hz
 let tdb = db(t)

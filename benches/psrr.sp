@@ -27,6 +27,7 @@ let rejection = db(v(VDD) / v(VREF))
 let tracking = mag(v(XASSRA.PG) / v(VDD))
 meas ac psrr_db find rejection at=100
 meas ac pg_tracking find tracking at=100
+wrdata psrr_ac.txt rejection tracking
 * an operating point off the running state gets a failing figure
 if $running = 0
   let psrr_db = 0

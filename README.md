@@ -121,9 +121,10 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make blocks` | runs the block benches at the three corners |
 | `make brownout` | runs the brown-out bench at the three corners (5 minutes on this 8-core machine), recorded in doc/brownout.rst |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
+| `make curves` | runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, two benches at a time, and draws the datasheet curves in doc/plots/ with doc/plots/draw.py (7 minutes on this 8-core machine), recorded in doc/curves.rst |
 
 The tools are ngspice 45, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
-install the packages of requirements.txt (numpy and pytest). scipy is not used yet, so it is not
+install the packages of requirements.txt (numpy, pytest and matplotlib). scipy is not used yet, so it is not
 installed.
 
 ## Simulation cost
@@ -147,5 +148,5 @@ high, and the extracted core in the rows, which the simulator's start of the dum
 keeps out. The pre-reference block bench drives ISENSE and KICK from the bench to measure the
 block's thresholds; the core block bench starts the core with its real neighbours.
 `doc/design_review.rst` keeps the review table, `doc/failures.rst` the design failures,
-`doc/crossings.rst` the start-up at corners and crossings, `doc/brownout.rst` the brown-out runs
-and `doc/mismatch.rst` the pre-trim spread.
+`doc/crossings.rst` the start-up at corners and crossings, `doc/brownout.rst` the brown-out runs,
+`doc/mismatch.rst` the pre-trim spread and `doc/curves.rst` the runs behind the datasheet curves.
