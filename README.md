@@ -248,6 +248,9 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make brownout` | runs the brown-out bench at the three corners (5 minutes on this 8-core machine), recorded in doc/brownout.rst |
 | `make model` | compiles model/assra.va with OpenVAF into build/model/assra.osdi |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
+| `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
+| `make tempco-mismatch` | runs the tempco bench on 10 mismatch samples at tt (5 minutes on 3 cores), recorded in doc/tempco_mismatch.rst |
+| `make corner-curves` | runs startup, supply and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (3 minutes on 3 cores) |
 | `make curves` | runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, two benches at a time, and draws the datasheet curves in doc/plots/ with doc/plots/draw.py (7 minutes on this 8-core machine), recorded in doc/curves.rst |
 
 The tools are ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
@@ -268,11 +271,16 @@ power-up and an operating point), 43 to 51 s for startup (both ramps), 54 to 73 
 
 ## Open work
 
-See `signoff/pending`: the model's fit from block benches and its bench (model_agreement), the 500-draw trim yield,
-the datasheet, the brown-out bench's slow droop, on which VREF leaves its band while REF_OK stays
-high, and the extracted core in the rows, which the simulator's start of the dummy npn junctions
-keeps out. The pre-reference block bench drives ISENSE and KICK from the bench to measure the
-block's thresholds; the core block bench starts the core with its real neighbours.
-`doc/design_review.rst` keeps the review table, `doc/failures.rst` the design failures,
-`doc/crossings.rst` the start-up at corners and crossings, `doc/brownout.rst` the brown-out runs,
-`doc/mismatch.rst` the pre-trim spread and `doc/curves.rst` the runs behind the datasheet curves.
+`signoff/pending` lists what is not met: the brown-out bench's slow droop, on which VREF leaves its
+band while REF_OK stays high; the tempco under mismatch, which exceeds 60 ppm/C on 3 of 10 samples
+because the 27 C trim sets the level and not the slope; the pre-trim spread, just above the plan's
+8 mV; and the extracted core in the rows, which the simulator's start of the dummy npn junctions
+keeps out. Before REF_OK rises on a 1 ms ramp, VREF follows the starting pre-reference up to about
+0.86 V (doc/datasheet.rst). The pre-reference, ladder, handover and buffer are not drawn. The
+pre-reference block bench drives ISENSE and KICK from the bench to measure the block's thresholds.
+
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review table,
+`doc/failures.rst` the design failures, `doc/crossings.rst` the start-up at corners and crossings,
+`doc/brownout.rst` the brown-out runs, `doc/mismatch.rst` the pre-trim spread,
+`doc/tempco_mismatch.rst` the tempco over mismatch, `doc/trim_yield.rst` the model's trim yield and
+`doc/curves.rst` the runs behind the datasheet curves.
