@@ -1,6 +1,5 @@
 """Power-up on 1 us and 1 ms supply ramps at the three corners: doc/plots/powerup.png."""
 
-import io
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
-from PIL import Image  # noqa: E402
+from plotting import need, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/signoff/assra.sim.startup/spec/startup"
@@ -18,19 +17,6 @@ CORNERS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 # the runs last 1.5 ms after the ramp; the plot stops once every corner has settled
 RAMPS = {"1u": ("1 us ramp, first 0.8 of 1.5 ms", 0.8), "1m": ("1 ms ramp, first 1.6 of 2.5 ms", 1.6)}
 TITLE = "signoff sim startup at tt, slow_cold, fast_hot, schematic core, 2026-12-22"
-
-
-def need(path):
-    if not path.is_file():
-        sys.exit(f"missing {path}")
-    return path
-
-
-def save(figure, path):
-    """PNG on a 64-colour palette, a quarter of the size of matplotlib's own"""
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.2), dpi=100, sharex="col", sharey="row")

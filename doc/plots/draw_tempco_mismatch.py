@@ -1,6 +1,5 @@
 """Tempco of every mismatch sample at tt: a table on stdout and doc/plots/tempco_mismatch.png."""
 
-import io
 import re
 import sys
 from pathlib import Path
@@ -9,26 +8,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
-from PIL import Image  # noqa: E402
+from plotting import need, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/signoff/tempco_mismatch/spec"
 PNG = ROOT / "doc/plots/tempco_mismatch.png"
 FIGURES = ["code", "tc_ppm", "vref_0_mv", "vref_27_mv", "vref_70_mv"]
 TITLE = "signoff sim tempco, 10 mismatch samples at tt, schematic core, 2026-12-22"
-
-
-def need(path):
-    if not path.is_file():
-        sys.exit(f"missing {path}")
-    return path
-
-
-def save(figure, path):
-    """PNG on a 64-colour palette, a quarter of the size of matplotlib's own"""
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 def figures(folder):

@@ -1,6 +1,5 @@
 """VREF against temperature after the 27 C trim at the three corners: doc/plots/vref_temp.png."""
 
-import io
 import re
 import sys
 from pathlib import Path
@@ -9,26 +8,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
-from PIL import Image  # noqa: E402
+from plotting import need, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/signoff/assra.sim.tempco/spec/tempco"
 PNG = ROOT / "doc/plots/vref_temp.png"
 CORNERS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 TITLE = "signoff sim tempco at tt, slow_cold, fast_hot, schematic core, 2026-12-22"
-
-
-def need(path):
-    if not path.is_file():
-        sys.exit(f"missing {path}")
-    return path
-
-
-def save(figure, path):
-    """PNG on a 64-colour palette, a quarter of the size of matplotlib's own"""
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
