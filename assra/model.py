@@ -57,7 +57,8 @@ write {name}.raw
 
 
 def _sweeps(header, netlist, folder, fixture, params, name, nodesets, vdd, probes):
-    """Temperature sweeps from 27 C each way and a supply sweep over the range, from the running state."""
+    """Temperature sweeps from 25 C each way and supply sweeps over the range, from the running state.
+    The first probe must stay above 0.4 V at every point, or the block has left its running state."""
     columns = " ".join(probes)
     low = [round(vdd - SUPPLY_LOW_V, 6), -(SUPPLY_HIGH_V - SUPPLY_LOW_V) / SUPPLY_STEPS]
     high = [round(SUPPLY_HIGH_V - vdd, 6), (SUPPLY_HIGH_V - SUPPLY_LOW_V) / SUPPLY_STEPS]
@@ -79,6 +80,9 @@ def _sweeps(header, netlist, folder, fixture, params, name, nodesets, vdd, probe
             table[part] = numpy.loadtxt(path, ndmin=2)
         elif part not in ("low", "high"):
             raise spice.SimulationError(f"{path} was not written")
+    for part, data in table.items():
+        if data[:, 1].min() < 0.4:
+            raise spice.SimulationError(f"{probes[0]} fell to {data[:, 1].min():.3g} V in the {part} sweep of {name}")
     return table
 
 

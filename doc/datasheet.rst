@@ -80,8 +80,8 @@ extracted core. All runs were made on 2026-12-22 on the 8-core design machine.
      - command
      - what it gives
    * - S
-     - `.ci/run` on a clean clone, that is `signoff run signoff/assra.toml` (commit named in the
-       README's results)
+     - `.ci/run` on a clean clone of commit 6433d1b, that is `signoff run signoff/assra.toml`,
+       SIGNOFF PASS
      - every specification row at tt, slow_cold and fast_hot, and the 30-sample mismatch trim
    * - C
      - `make curves`

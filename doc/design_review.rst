@@ -187,7 +187,8 @@ below came out of that, and each is closed or open as stated.
        amplifier, a scratch run on this machine), with 1 TOhm from every node, and the ladder
        bench dwells 20 us a code instead of 60 us.
      - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration, 480 s
-       in all in the clean-clone run on commit 7cf3510 against the 20 minutes aimed at. Open:
+       in all in the clean-clone run on commit 7cf3510 and 490 s with the model bench on 6433d1b,
+       against the 20 minutes aimed at. Open:
        with the extracted core's 40 dummy npn the same Newton runs fail at some corners, because
        the simulator starts every npn at its critical base-emitter voltage and does not reach a
        junction at 0 V from there, so the rows simulate the core as its schematic

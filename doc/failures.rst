@@ -167,3 +167,14 @@ Operating point of the extracted core
 tempco timed out with the extracted blocks
   The DC sweep over temperature in 1 C steps took more than 30 minutes per corner with the
   extracted blocks, so signoff stopped it. It now runs in 5 C steps from 25 C.
+
+Model 0.62 mV low at slow_cold
+  The first fit put the middle of the model's power-up step at 2.8 V with a width of 50 mV, the
+  supply monitor's threshold. At slow_cold VDD is 2.97 V, where tanh reaches only 0.9978, so the
+  model's VREF sat 0.11% (0.62 mV) low against the transistors. The step now sits at 2.5 V and is
+  flat to 1e-8 over the operating range, and model_agreement fell to 0.056 mV at slow_cold.
+
+Model trim read VREF to four digits
+  The model's reader took VREF from an ngspice echo, which prints four significant digits, so the
+  yield's readings came in 0.1 mV steps. It now reads the value from a wrdata file at full
+  precision.

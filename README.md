@@ -29,8 +29,9 @@ configurations, whose rows simulate them extracted. In `signoff/assra.toml` erro
 extracted (capacitance only) in every row, while bandgap_core runs as its schematic, because the
 dummy npn of its extracted array stop the op benches' operating point (signoff/pending). The other
 blocks are schematics with estimated wire loads. The figures below are from the clean-clone
-`.ci/run` of 2026-12-22 (commit 7cf3510) on this 8-core machine; the limit column is the specification's, or ours
-for the rows marked "own".
+`.ci/run` of 2026-12-22 on commit 6433d1b on this 8-core machine, which ended SIGNOFF PASS on all
+three configurations; the limit column is the specification's, or ours for the rows marked "own".
+The rows judge the transistors, and model_agreement the fitted Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -50,7 +51,7 @@ for the rows marked "own".
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
 | trim_range | at least 8% | 8.12% | 8.11% | 8.14% |
 | trim_step | at most 3.2 mV | 3.155 mV | 3.167 mV | 3.160 mV |
-| model_agreement | at most 1 mV | not measured | | |
+| model_agreement | at most 1 mV | 0.043 mV | 0.056 mV | 0.031 mV |
 
 The smallest margins are the start-up time at slow_cold on the 1 us ramp (49 us) and the trim
 step (0.03 mV). The stretch rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and
@@ -258,10 +259,13 @@ install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and p
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 7cf3510 took 480 s (8 minutes) on this
-8-core machine: 454 s for signoff/assra.toml, of which 377 s were the rows and 77 s the planted
-ladder fault, which reruns the ladder bench at every corner, and 18 s for the two drawn blocks' own
-configurations. The clean-clone run before it, on commit 7559f47, took 43 minutes with the Sparse 1.3
+The clean-clone `.ci/run` of 2026-12-22 on commit 6433d1b took 490 s (8 minutes) on this
+8-core machine: 466 s for signoff/assra.toml, of which 344 s were the rows and 122 s the two
+planted faults (the ladder fault reruns the ladder bench and the top-level fault the model bench at
+every corner), and 14 s for the two drawn blocks' own configurations. The model bench takes about
+105 s a corner on one core: three block fits, the transistors' trim and temperature sweep, and the
+model. The run on commit 7cf3510, before the model bench, took 480 s, and the one on commit
+7559f47 took 43 minutes with the Sparse 1.3
 solver and a 60 us dwell a code in the ladder bench; KLU factors the macro's matrix about seven
 times faster. Single runs through `signoff sim` on one
 core, with the other benches running beside them, took 27 to 39 s for psrr and loop (a 1 ms
