@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout pictures brownout model yield curves clean
+.PHONY: deps test typical signoff blocks layout extracted pictures brownout model yield curves clean
 
 # Python packages the project imports
 deps:
@@ -14,18 +14,18 @@ test: deps
 	python3 -m pytest -q tests
 
 # Power-up and production trim of the typical die
-typical: deps
+typical: deps extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # Tempco of 10 mismatch samples at tt, recorded in doc/tempco_mismatch.rst (5 minutes on 3 cores)
 .PHONY: tempco-mismatch corner-curves
-tempco-mismatch: deps layout
+tempco-mismatch: deps extracted
 	signoff sim $(CONFIG) tempco --corner tt --samples 10 -j 3 --out build/signoff/tempco_mismatch
 	python3 doc/plots/draw_tempco_mismatch.py
 
 # Power-up, VREF against temperature and settled supply current at the three corners, with the
 # plots into doc/plots (3 minutes on 3 cores)
-corner-curves: deps layout
+corner-curves: deps extracted
 	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot -j 3
 	signoff sim $(CONFIG) supply --corner tt,slow_cold,fast_hot -j 3
 	signoff sim $(CONFIG) tempco --corner tt,slow_cold,fast_hot -j 3
@@ -33,20 +33,20 @@ corner-curves: deps layout
 	python3 doc/plots/draw_vref_temp.py
 
 # The whole sign-off (minutes)
-signoff:
+signoff: extracted
 	signoff run $(CONFIG)
 
 # Every block bench at every corner
-blocks:
+blocks: extracted
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner | head -n 1 || exit 1; done; done
 
 # Brown-out at the three corners (minutes); doc/brownout.rst records a run
-brownout: deps layout
+brownout: deps extracted
 	signoff sim $(CONFIG) brownout --corner $(subst $(space),$(comma),$(CORNERS))
 
 # Trim yield on the model over 500 mismatch draws (4 minutes); doc/trim_yield.rst records a run
-yield: deps layout
+yield: deps extracted
 	signoff sim $(CONFIG) model_fit --corner tt --samples 30
 	python3 -m assra.trim_yield build/signoff/assra.sim.model_fit/spec/model_fit/tt_sample_* --draws 500 --seed 1 --out build/trim_yield
 	python3 doc/plots/draw_yield.py --runs build/trim_yield
@@ -58,7 +58,7 @@ CURVES := psrr loop vref_code vref_vdd noise
 comma := ,
 space := $(subst ,, )
 
-curves: deps layout
+curves: deps extracted
 	$(MAKE) --no-print-directory -j2 $(CURVE_BENCHES:%=curve-runs-%)
 	@for name in $(CURVES); do python3 doc/plots/draw.py $$name || exit 1; done
 
@@ -72,6 +72,14 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 layout: $(DRAWN:%=build/gds/%.gds)
+
+# bandgap_core as signoff extracts it, without the array's shorted dummy npn, for the rows of
+# $(CONFIG). Never committed.
+extracted: build/netlist/bandgap_core.spice
+
+build/netlist/bandgap_core.spice: build/gds/bandgap_core.gds assra/extraction.py cells/bandgap_core.spice
+	signoff extract signoff/bandgap_core.toml bandgap_core
+	python3 -m assra.extraction build/extracted/bandgap_core.spice $@
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
