@@ -6,7 +6,7 @@ XPRE VDD VSS VPRE NBIAS PG ISENSE CORE_OK prereference
 XCORE VDD VSS PG VA VB IOUT ISENSE IBIAS bandgap_core
 XAMP VDD VSS VB VA PG IBIAS NBIAS CORE_OK error_amp
 XLADDER VDD VSS IOUT VTAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_ladder
-XHAND VDD VSS VPRE VTAP IOUT NBIAS CORE_OK VSEL REF_OK handover
+XHAND VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK handover
 XBUF VDD VSS VSEL VREF VREF NBIAS buffer
 
 * Wire loads between blocks, from the floorplan's run lengths

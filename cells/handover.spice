@@ -1,5 +1,5 @@
 * ASSRA handover: comparator, delays, latch and VSEL mux
-.subckt handover VDD VSS VPRE VTAP IOUT NBIAS CORE_OK VSEL REF_OK
+.subckt handover VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK
 
 * PMOS bias line
 XNB1 pbias NBIAS nb1 VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two unit sinks in series, 5 nA
@@ -47,16 +47,21 @@ XC3P cmpb cstage VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u 
 XC4N cmp cmpb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XC4P cmp cmpb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
-* enable = CORE_OK and supply good and no fast supply drop
-* Everything below is held reset while enable is low.
-XFA fdropb fdrop VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V, well before a VDD/2 inverter
-XFL fdropb pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+* blank = fast supply drop or rise
+* A fast step only blanks REF_OK and restarts the second delay. VSEL stays on VTAP, because
+* the core rides through an in-range step and the pre-reference is further off than VTAP.
+XFA blankb fdrop VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V, well before a VDD/2 inverter
+XUA blankb frise VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XFA
+XFL blankb pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+XBN blank blankb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XBP blank blankb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+
+* enable = CORE_OK and supply good
+* Everything below is held reset while enable is low, which returns VSEL to VPRE.
 XEN1 okb CORE_OK en1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XEN2 en1 supply_ok en2 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XEN3 en2 fdropb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
+XEN2 en1 supply_ok VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XEP1 okb CORE_OK VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XEP2 okb supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
-XEP3 okb fdropb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XENN enable okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XENP enable okb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
@@ -94,20 +99,23 @@ XLP latch t1b VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XLIN latchb latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XLIP latchb latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
-* second delay, runs while the latch is set
+* second delay, runs while the latch is set and no blank
 XD2I1 d2a pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series, 1.7 nA
 XD2I2 d2c pbias d2a VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
 XD2I3 d2b pbias d2c VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series unit
 XD2S delay2 latchb d2b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD2R delay2 latchb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the latch is low
+XD2B delay2 blank VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restart on a fast supply step
 XD2C delay2 VSS cap_cmim w=8.4u l=8.4u $ 106 fF, three times the buffer's 1% settling
 
 * Threshold on the second delay, as on the first
 XT2N t2b delay2 VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V
 XT2L t2b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
 XT2H t2b done t2h VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ snap
-XT2E t2h latch VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset
+XT2E t2h latch t2g VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap in reset
+XT2G t2g blankb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no snap while blanked
 XT2R t2b latch VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ held high in reset
+XT2B t2b blankb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ done falls at once on a blank
 XT2IN done t2b VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XT2IP done t2b VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
@@ -126,11 +134,12 @@ XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
 * supply monitor
-* 2/9 of VDD from nine equal rhigh units against IOUT, the top of the trim ladder, which does
-* not move with the code (VTAP does, and at code 31 it took the threshold above 2.97 V). The pair
-* is three units on IOUT against one, so the supply reads good above 4.5 (IOUT - n Vt ln 3), near
-* 2.75 V, and the switched 0.35 unit adds about 45 mV of hysteresis at VDD. The pair has its
-* own well on stail, which keeps the supply edge off IOUT.
+* 2/9 of VDD from nine equal rhigh units against VTAP, which the trim sets to 600 mV on every
+* die, so the threshold does not carry the die's untrimmed level as the ladder's top did. The
+* pair is three units on VTAP against one, so the supply reads good above 4.5 (VTAP - n Vt ln 3),
+* near 2.5 V, and bad again about 0.1 V lower. That leaves the ladder bench's code 31 at 2.97 V
+* (VTAP 8% high) well inside, and the core holds VTAP within 1% down to about 1.5 V. The pair
+* has its own well on stail, which keeps the supply edge off VTAP.
 XRV1 VDD sv8 VSS rhigh w=0.5u l=2244u $ 6.1 MOhm, 60 nA at 3.3 V
 XRV2 sv8 sv7 VSS rhigh w=0.5u l=2244u $ unit
 XRV3 sv7 sv6 VSS rhigh w=0.5u l=2244u $ unit
@@ -142,9 +151,9 @@ XRV8 vdiv sv1 VSS rhigh w=0.5u l=2244u $ unit
 XRV9 sv1 VSS VSS rhigh w=0.5u l=2244u $ unit
 XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
 XSR sdiode vdiv stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-XSI1 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
-XSI2 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
-XSI3 sout IOUT stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI1 sout VTAP stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
+XSI2 sout VTAP stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
+XSI3 sout VTAP stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit
 XSD sdiode sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror unit
 XSO sout sdiode VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XSD
 XSH sout sdiode shyst VSS sg13_hv_nmos w=0.35u l=4u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 0.35 unit while the supply reads low
@@ -159,22 +168,33 @@ XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=
 * fast supply drop
 * vmem holds the old supply through a fast edge. XFD and the diode XFG are a matched pair in
 * one well on vmem, and XFD's gate follows VDD at once through XCG, so a fast drop adds
-* directly to its VSG. XFD carries XFG's 10 nA against 40 nA of sinks and wins after about
-* 80 mV (n Vt ln 4, n near 2), some 120 ns into a 2 V/us edge. A rise turns XFD off, and a
-* steady ramp moves vmem and fgate alike. The supply monitor takes tens of microseconds to
-* decide, and at 1.2 V it cannot decide at all.
+* directly to its VSG. XFD carries XFG's 10 nA against 20 nA of sinks and wins after about
+* 35 mV (n Vt ln 2), half way into a 150 mV drop in 1 us, before VREF has moved 0.5% at
+* fast_hot. A rise turns XFD off, and a 1 ms ramp down lags by less than 20 mV.
 XRM VDD vmem VSS rhigh w=0.5u l=1838u $ 5 MOhm
-XCM vmem VSS cap_cmim w=18u l=18u $ 0.49 pF
+XCM vmem VSS cap_cmim w=26u l=26u $ 1 pF, 5 us with XRM
 XFG fref fref vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, 2.3 mV pair sigma against XFD
 XFB fref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
-XRF fref fgate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 2 us with XCG
-XCG fgate VDD cap_cmim w=15u l=15u $ 0.34 pF, outweighs the gate and the resistor's substrate load
+XRF fref fgate VSS rhigh w=0.5u l=3676u $ 10 MOhm, about 7 us with XCG
+XCG fgate VDD cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate and the resistor's substrate load
 XFD fdrop fgate vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XFG, shared drain keeps fdrop light
-XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, 40 nA
+XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 20 nA
 XFK2 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
-XFK3 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
-XFK4 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
 XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ outweighs XOUP
+
+* fast supply rise
+* The mirror of the drop detector. XUG and XUD are a matched pair in one well on VDD, and XUD's
+* gate lags VDD behind 10 MOhm and 0.66 pF, so a fast rise adds directly to its VSG and XUD wins
+* against 30 nA of sinks after about 50 mV. A drop turns XUD off.
+XUG uref uref VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, matches XUD
+XUB uref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
+XRU uref ugate VSS rhigh w=0.5u l=3676u $ 10 MOhm, about 7 us with XCU
+XCU ugate VSS cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate's coupling to its well on VDD
+XUD frise ugate VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XUG
+XUK1 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units, 30 nA
+XUK2 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
+XUK3 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
+XUR REF_OK frise VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ outweighs XOUP
 
 * REF_OK = enable and latch and comparator and second delay done
 XON1 okn enable on1 VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
@@ -198,6 +218,7 @@ XC3 sstage VSS cap_cmim w=3u l=3u $ 13.5 fF, the supply monitor must decide in m
 XC4 supply_ok VSS cap_cmim w=3u l=3u $ 13.5 fF
 XC5 supply_bad VSS cap_cmim w=3u l=3u $ 13.5 fF
 XC9 okb VSS cap_cmim w=3u l=3u $ 13.5 fF
+XC10 blank VSS cap_cmim w=3u l=3u $ 13.5 fF
 XC6 latch VSS cap_cmim w=8u l=8u $ 100 fF
 XC7 done VSS cap_cmim w=8u l=8u $ 100 fF
 
