@@ -102,6 +102,59 @@ def refok_invalid_us(times, vdd, ref_ok, vref, final, band=0.01):
     return _time_in_us(times, _high(ref_ok, vdd) & (numpy.abs(vref - final) > band * final))
 
 
+def vsel_away_us(times, vdd, gtap):
+    """Time in us during which VSEL is off VTAP, that is the gate of the switch from VTAP is
+    not above the instantaneous VDD/2."""
+    times, vdd, gtap = _waveforms(times, vdd, gtap)
+    return _time_in_us(times, ~_high(gtap, vdd))
+
+
+def deviation_pct(vref, settled):
+    """Largest |VREF - settled| in percent of settled."""
+    (vref,) = _vectors(vref)
+    if not (isinstance(settled, (int, float, numpy.floating)) and math.isfinite(settled) and settled > 0):
+        raise MeasureError("settled VREF must be a positive number")
+    return float(numpy.abs(vref - settled).max() / settled * 100)
+
+
+def supply_steps(times, vdd, vref, ref_ok, gtap, steps, band=0.01):
+    """Figures of a run of supply steps, each step a (name, start, end) with its edge at start.
+
+    Returns ({name: (refok_invalid_us, vsel_away_us, deviation_pct)}, refok_invalid_us,
+    vsel_away_us), the last two summed over the steps. Each step is judged against VREF at its
+    end. Where the macro is not running at the first edge (REF_OK or the VTAP switch's gate low),
+    both totals are the whole stepped time.
+    """
+    times, vdd, vref, ref_ok, gtap = _waveforms(times, vdd, vref, ref_ok, gtap)
+    steps = list(steps)
+    if not steps or len({step[0] for step in steps}) != len(steps):
+        raise MeasureError("need one or more steps with distinct names")
+    previous = times[0]
+    for name, start, end in steps:
+        if not (math.isfinite(start) and math.isfinite(end) and previous <= start < end <= times[-1]):
+            raise MeasureError(f"step {name} ({start}, {end}) is out of order or outside the run")
+        if numpy.count_nonzero((times >= start) & (times <= end)) < 2:
+            raise MeasureError(f"step {name} holds fewer than two samples")
+        previous = end
+
+    figures = {}
+    for name, start, end in steps:
+        inside = (times >= start) & (times <= end)
+        settled = float(numpy.interp(end, times, vref))
+        figures[name] = (refok_invalid_us(times[inside], vdd[inside], ref_ok[inside], vref[inside], settled, band),
+                         vsel_away_us(times[inside], vdd[inside], gtap[inside]),
+                         deviation_pct(vref[inside], settled))
+    refok_total = sum(figure[0] for figure in figures.values())
+    away_total = sum(figure[1] for figure in figures.values())
+
+    # running at the first edge
+    first = numpy.nonzero(times <= steps[0][1])[0][-1]
+    if not (_high(ref_ok[first], vdd[first]) and _high(gtap[first], vdd[first])):
+        whole_us = (steps[-1][2] - steps[0][1]) * 1e6
+        refok_total = away_total = whole_us
+    return figures, refok_total, away_total
+
+
 def peak_current(times, current, level):
     """Peak of |current| in A, and the total time in us it spends above level."""
     times, current = _waveforms(times, current)
