@@ -126,7 +126,10 @@ def supply_steps(times, vdd, vref, ref_ok, gtap, steps, band=0.01):
     both totals are the whole stepped time.
     """
     times, vdd, vref, ref_ok, gtap = _waveforms(times, vdd, vref, ref_ok, gtap)
-    steps = list(steps)
+    try:
+        steps = [(str(name), float(start), float(end)) for name, start, end in steps]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"garbled steps: {error}") from None
     if not steps or len({step[0] for step in steps}) != len(steps):
         raise MeasureError("need one or more steps with distinct names")
     previous = times[0]

@@ -21,7 +21,8 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 columns = numpy.loadtxt(folder / "steps.txt")
 if columns.ndim != 2 or columns.shape[1] != 14:
     sys.exit(f"steps.txt has {columns.shape} values, expected 7 columns of time and value")
-times, rail, vref, ref_ok, vsel, vtap, gtap, supply = (columns[:, k] for k in (0, 1, 3, 5, 7, 9, 11, 13))
+# VSEL, VTAP and the supply current are saved for the waveform plots only
+times, rail, vref, ref_ok, gtap = (columns[:, k] for k in (0, 1, 3, 5, 11))
 
 near = vdd + 0.15 if vdd < 3.29 else vdd - 0.15
 levels = [("to_max", vdd, HIGH_V), ("drop", HIGH_V, LOW_V), ("rise", LOW_V, HIGH_V), ("back", HIGH_V, vdd),

@@ -83,7 +83,8 @@ def test_deviation_refuses_a_bad_settled_value(settled):
                                    [("drop", 20e-6, 80e-6), ("rise", 70e-6, 120e-6)],
                                    [("drop", 70e-6, 20e-6)], [("drop", 20e-6, 130e-6)],
                                    [("drop", -10e-6, 70e-6)], [("drop", 21e-6, 29e-6)],
-                                   [("drop", float("nan"), 70e-6)]])
+                                   [("drop", float("nan"), 70e-6)], [("drop", 20e-6)],
+                                   [("drop", "soon", 70e-6)], None])
 def test_supply_steps_refuse_garbled_steps(steps):
     with pytest.raises(measure.MeasureError):
         figures_of(table("supply_steps.csv"), steps)
