@@ -169,13 +169,13 @@ XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=
 * vmem holds the old supply through a fast edge. XFD and the diode XFG are a matched pair in
 * one well on vmem, and XFD's gate follows VDD at once through XCG, so a fast drop adds
 * directly to its VSG. XFD carries XFG's 10 nA against 20 nA of sinks and wins after about
-* 35 mV (n Vt ln 2), half way into a 150 mV drop in 1 us, before VREF has moved 0.5% at
-* fast_hot. A rise turns XFD off, and a 1 ms ramp down lags by less than 20 mV.
+* 20 mV (n Vt ln 2), early in a 150 mV drop in 1 us, before VREF has moved 0.5% at fast_hot.
+* A rise turns XFD off, and a 1 ms ramp down to 0 V lags by about 12 mV.
 XRM VDD vmem VSS rhigh w=0.5u l=1838u $ 5 MOhm
 XCM vmem VSS cap_cmim w=26u l=26u $ 1 pF, 5 us with XRM
 XFG fref fref vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, 2.3 mV pair sigma against XFD
 XFB fref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
-XRF fref fgate VSS rhigh w=0.5u l=3676u $ 10 MOhm, about 7 us with XCG
+XRF fref fgate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCG
 XCG fgate VDD cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate and the resistor's substrate load
 XFD fdrop fgate vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XFG, shared drain keeps fdrop light
 XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 20 nA
@@ -184,11 +184,12 @@ XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 
 * fast supply rise
 * The mirror of the drop detector. XUG and XUD are a matched pair in one well on VDD, and XUD's
-* gate lags VDD behind 10 MOhm and 0.66 pF, so a fast rise adds directly to its VSG and XUD wins
-* against 30 nA of sinks after about 50 mV. A drop turns XUD off.
+* gate lags VDD behind 5 MOhm and 0.66 pF, so a fast rise adds directly to its VSG and XUD wins
+* against 30 nA of sinks after about 35 mV (n Vt ln 3). The 1 ms power-up ramp lags by about
+* 15 mV and does not trip it. A drop turns XUD off.
 XUG uref uref VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, matches XUD
 XUB uref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
-XRU uref ugate VSS rhigh w=0.5u l=3676u $ 10 MOhm, about 7 us with XCU
+XRU uref ugate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCU
 XCU ugate VSS cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate's coupling to its well on VDD
 XUD frise ugate VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XUG
 XUK1 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units, 30 nA
