@@ -109,6 +109,20 @@ def vsel_away_us(times, vdd, gtap):
     return _time_in_us(times, ~_high(gtap, vdd))
 
 
+def refok_recovery(times, vdd, ref_ok, start, end):
+    """Time in us during which REF_OK is low between start and end, and whether it is high again
+    at end."""
+    times, vdd, ref_ok = _waveforms(times, vdd, ref_ok)
+    if not (isinstance(start, (int, float)) and isinstance(end, (int, float))
+            and times[0] <= start < end <= times[-1]):
+        raise MeasureError("start and end must lie inside the run, start first")
+    inside = (times >= start) & (times <= end)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples between start and end")
+    high = _high(ref_ok[inside], vdd[inside])
+    return _time_in_us(times[inside], ~high), bool(high[-1])
+
+
 def deviation_pct(vref, settled):
     """Largest |VREF - settled| in percent of settled."""
     (vref,) = _vectors(vref)

@@ -50,7 +50,11 @@ steps[-1] = (steps[-1][0], steps[-1][1], times[-1])
 figures, refok_total, away_total = measure.supply_steps(times, rail, vref, ref_ok, gtap, steps)
 print(f"refok_invalid_us = {refok_total:.2f}")
 print(f"vsel_away_us = {away_total:.2f}")
+# REF_OK must be back by the end of every step, else a REF_OK that never rises again passes
+recoveries = {name: measure.refok_recovery(times, rail, ref_ok, start, end) for name, start, end in steps}
+print(f"refok_lost_steps = {sum(not back for _, back in recoveries.values())}")
 for name, (refok_us, away_us, deviation) in figures.items():
     print(f"refok_invalid_{name}_us = {refok_us:.2f}")
     print(f"vsel_away_{name}_us = {away_us:.2f}")
+    print(f"refok_low_{name}_us = {recoveries[name][0]:.2f}")
     print(f"dev_{name}_pct = {deviation:.3f}")

@@ -67,6 +67,23 @@ def test_vsel_away_counts_the_gate_against_the_instantaneous_supply():
     assert measure.vsel_away_us(times, numpy.full(4, 3.6), gtap[::-1]) == pytest.approx(20.0)
 
 
+def test_refok_recovery_of_the_known_run():
+    data = table("supply_steps.csv")
+    args = data["time_s"], data["vdd_v"], data["ref_ok_v"]
+    # REF_OK is low only at 80 us, counted half to each neighbouring interval
+    assert measure.refok_recovery(*args, 70e-6, 120e-6) == (pytest.approx(10.0), True)
+    assert measure.refok_recovery(*args, 20e-6, 70e-6) == (pytest.approx(0.0), True)
+    assert measure.refok_recovery(*args, 70e-6, 80e-6) == (pytest.approx(5.0), False)
+
+
+@pytest.mark.parametrize("start, end", [(80e-6, 70e-6), (-1e-6, 70e-6), (70e-6, 130e-6), (71e-6, 72e-6),
+                                        ("70u", 120e-6), (None, 120e-6), (float("nan"), 120e-6)])
+def test_refok_recovery_refuses_a_bad_window(start, end):
+    data = table("supply_steps.csv")
+    with pytest.raises(measure.MeasureError):
+        measure.refok_recovery(data["time_s"], data["vdd_v"], data["ref_ok_v"], start, end)
+
+
 @pytest.mark.parametrize("vref, expected", [([0.61, 0.57], 5.0), ([0.57, 0.61], 5.0),
                                             ([0.63, 0.59], 5.0), ([0.59, 0.63], 5.0)])
 def test_deviation_takes_the_larger_side_in_either_order(vref, expected):
@@ -142,6 +159,7 @@ def test_post_script_names_the_steps_of_each_corner(tmp_path, vdd, names):
     assert [key[len("dev_"):-len("_pct")] for key in lines if key.startswith("dev_")] == names
     assert float(lines["refok_invalid_us"]) == 0
     assert float(lines["vsel_away_us"]) == 0
+    assert float(lines["refok_lost_steps"]) == 0
 
 
 def test_post_script_fails_on_a_rail_off_its_schedule(tmp_path):

@@ -19,15 +19,10 @@ Vtap tap_source 0 pwl(0 0 25u 0 125u 0.595 800u 0.595 801u 0.3 850u 0.3 2.85m 0.
 Rtap tap_source vtap 1meg
 XCtap vtap 0 cparasitic c=50f
 
-* IOUT, the ladder's top, 0.65 V once the core runs
-Viout iout_source 0 pwl(0 0 25u 0 125u 0.65)
-Riout iout_source iout 1meg
-XCiout iout 0 cparasitic c=50f
-
 * CORE_OK: high 20 us after power-up, low for 10 us from 480 us
 Vcore core_ok 0 pwl(0 0 20u 0 21u {vdd} 480u {vdd} 481u 0 490u 0 491u {vdd})
 
-XDUT vdd 0 vpre vtap iout nbias core_ok vsel ref_ok handover
+XDUT vdd 0 vpre vtap nbias core_ok vsel ref_ok handover
 
 * buffer input gate and REF_OK load
 XCvsel vsel 0 cparasitic c=50f
