@@ -102,6 +102,54 @@ def refok_invalid_us(times, vdd, ref_ok, vref, final, band=0.01):
     return _time_in_us(times, _high(ref_ok, vdd) & (numpy.abs(vref - final) > band * final))
 
 
+def _crossing(times, vdd, excess, k):
+    """(time, VDD) where excess goes through zero between samples k and k + 1, linearly."""
+    share = excess[k] / (excess[k] - excess[k + 1])
+    return (float(times[k] + share * (times[k + 1] - times[k])), float(vdd[k] + share * (vdd[k + 1] - vdd[k])))
+
+
+def logic_edges(times, signal, vdd):
+    """Rises and falls of a logic signal against the instantaneous VDD/2 (never below the logic
+    floor), each a list of (time, VDD at that time) in time order."""
+    times, signal, vdd = _waveforms(times, signal, vdd)
+    excess = signal - numpy.maximum(vdd / 2, LOGIC_FLOOR_V)
+    high = excess > 0
+    rises, falls = [], []
+    for k in numpy.nonzero(high[1:] != high[:-1])[0]:
+        (rises if high[k + 1] else falls).append(_crossing(times, vdd, excess, k))
+    return rises, falls
+
+
+def ramp_thresholds(times, signal, vdd, fall_from):
+    """VDD at the rise of a logic signal that holds into the plateau of a supply ramp (the last rise
+    before fall_from) and at its first fall from fall_from on."""
+    rises, falls = logic_edges(times, signal, vdd)
+    rise = [edge for edge in rises if edge[0] < fall_from]
+    if not rise or any(rise[-1][0] < edge[0] < fall_from for edge in falls):
+        raise MeasureError("the signal is not high when the supply starts to fall")
+    fall = [edge for edge in falls if edge[0] >= fall_from]
+    if not fall:
+        raise MeasureError("the signal does not fall on the falling supply")
+    return rise[-1][1], fall[0][1]
+
+
+def band_exit_vdd(times, vref, vdd, final, start, band=0.01, for_good=False):
+    """VDD where VREF first leaves band of final from start on, or where it leaves for the last
+    time when for_good is set, which passes over a glitch it recovers from."""
+    times, vref, vdd = _waveforms(times, vref, vdd)
+    if not (isinstance(final, (int, float, numpy.floating)) and math.isfinite(final) and final > 0):
+        raise MeasureError("final VREF must be a positive number")
+    excess = numpy.abs(vref - final) - band * final
+    after = numpy.nonzero(times >= start)[0]
+    if after.size == 0 or excess[after[0]] > 0:
+        raise MeasureError("VREF is outside its band where the search starts")
+    inside = after[excess[after] <= 0]
+    outside = after[excess[after] > 0]
+    if outside.size == 0 or (for_good and inside[-1] == after[-1]):
+        raise MeasureError("VREF never leaves its band" + (" for good" if outside.size else ""))
+    return _crossing(times, vdd, excess, inside[-1] if for_good else outside[0] - 1)[1]
+
+
 def peak_current(times, current, level):
     """Peak of |current| in A, and the total time in us it spends above level."""
     times, current = _waveforms(times, current)
