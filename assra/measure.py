@@ -133,9 +133,9 @@ def ramp_thresholds(times, signal, vdd, fall_from):
     return rise[-1][1], fall[0][1]
 
 
-def band_exit_vdd(times, vref, vdd, final, start, band=0.01, for_good=False):
-    """VDD where VREF first leaves band of final from start on, or where it leaves for the last
-    time when for_good is set, which passes over a glitch it recovers from."""
+def band_exit_vdd(times, vref, vdd, final, start, band=0.01, lasting_s=0.0):
+    """VDD where VREF first leaves band of final from start on, for at least lasting_s or to the
+    end, which passes over a shorter kick it recovers from."""
     times, vref, vdd = _waveforms(times, vref, vdd)
     if not (isinstance(final, (int, float, numpy.floating)) and math.isfinite(final) and final > 0):
         raise MeasureError("final VREF must be a positive number")
@@ -143,11 +143,12 @@ def band_exit_vdd(times, vref, vdd, final, start, band=0.01, for_good=False):
     after = numpy.nonzero(times >= start)[0]
     if after.size == 0 or excess[after[0]] > 0:
         raise MeasureError("VREF is outside its band where the search starts")
-    inside = after[excess[after] <= 0]
-    outside = after[excess[after] > 0]
-    if outside.size == 0 or (for_good and inside[-1] == after[-1]):
-        raise MeasureError("VREF never leaves its band" + (" for good" if outside.size else ""))
-    return _crossing(times, vdd, excess, inside[-1] if for_good else outside[0] - 1)[1]
+    outside = excess[after] > 0
+    for k in numpy.nonzero(outside[1:] & ~outside[:-1])[0] + 1:
+        back = numpy.nonzero(~outside[k:])[0]
+        if back.size == 0 or times[after[k + back[0]]] - times[after[k]] >= lasting_s:
+            return _crossing(times, vdd, excess, after[k] - 1)[1]
+    raise MeasureError(f"VREF never leaves its band for {lasting_s * 1e6:g} us")
 
 
 def peak_current(times, current, level):

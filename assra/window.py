@@ -24,6 +24,7 @@ HOLD_S = 1e-3
 FALL_S = 1e-3
 TAIL_S = 50e-6
 SETTLED_V = 50e-6
+KICK_S = 10e-6
 SAVES = ["v(VDD)", "v(VREF)", "v(REF_OK)", "v(XASSRA.XHAND.SUPPLY_OK)", "v(XASSRA.VSEL)", "v(XASSRA.VTAP)"]
 
 
@@ -181,10 +182,10 @@ def ramp_figures(times, vdd, vref, ref_ok, supply_ok, vtap, fall_from):
         "refok_fall_v": refok_fall,
         "plateau_mv": final * 1e3,
         "vref_exit_v": measure.band_exit_vdd(times, vref, vdd, final, fall_from),
-        # VTAP holds its level after the handover has switched VREF back to VPRE, apart from
-        # the mux's kick, so its last exit is where the core and the ladder give up
+        # VTAP holds its level after the handover has switched VREF back to VPRE. The mux kicks
+        # it out of its band for about a microsecond then, which is passed over.
         "vtap_exit_v": measure.band_exit_vdd(times, vtap, vdd, float(numpy.interp(fall_from, times, vtap)),
-                                             fall_from, for_good=True),
+                                             fall_from, lasting_s=KICK_S),
         "refok_invalid_rise_us": measure.refok_invalid_us(times[rising], vdd[rising], ref_ok[rising], vref[rising], final),
         "refok_invalid_us": measure.refok_invalid_us(times[falling], vdd[falling], ref_ok[falling], vref[falling], final),
     }

@@ -85,20 +85,29 @@ def test_band_exit_high_side():
     assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM) == pytest.approx(2.49)
 
 
-def test_band_exit_for_good_passes_over_a_glitch():
+def test_band_exit_passes_over_a_short_kick():
     vref = reference(1.5)
     kick = (VDD > 2.34) & (VDD < 2.35) & (TIMES > FALL_FROM)
     vref[kick] = 0.55
     assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM) == pytest.approx(2.35, abs=0.004)
-    assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, for_good=True) == pytest.approx(1.5)
+    assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, lasting_s=10e-6) == pytest.approx(1.5)
+    assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, lasting_s=1e-6) == pytest.approx(2.35, abs=0.004)
 
 
-def test_band_exit_for_good_fails_when_vref_comes_back():
+def test_band_exit_counts_an_excursion_that_comes_back():
+    # out for 100 us from VDD = 1.8 V, back in band, and out again for good at 1.2 V
+    vref = reference(1.2)
+    vref[(TIMES > 3e-3) & (TIMES < 3.1e-3)] = 0.65
+    assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, lasting_s=10e-6) == pytest.approx(1.8, abs=0.004)
+    assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, lasting_s=200e-6) == pytest.approx(1.2)
+
+
+def test_band_exit_fails_when_every_exit_is_short():
     vref = numpy.full_like(TIMES, 0.6)
-    vref[(TIMES > 3e-3) & (TIMES < 3.1e-3)] = 0.5
+    vref[(TIMES > 3e-3) & (TIMES < 3.005e-3)] = 0.5
     assert measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM) == pytest.approx(1.8, abs=0.004)
-    with pytest.raises(measure.MeasureError, match="for good"):
-        measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, for_good=True)
+    with pytest.raises(measure.MeasureError, match="for 10 us"):
+        measure.band_exit_vdd(TIMES, vref, VDD, 0.6, FALL_FROM, lasting_s=10e-6)
 
 
 @pytest.mark.parametrize("vref, final, start", [(numpy.full(4001, 0.6), 0.6, FALL_FROM),
