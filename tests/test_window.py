@@ -275,3 +275,11 @@ def test_scaling_refuses_a_garbled_factor(factor):
 def test_scaling_of_an_empty_netlist_fails():
     with pytest.raises(window.NetlistError):
         window.scaled_netlist("", 1.05)
+
+
+def test_ramp_deck_drives_the_code_from_the_supply():
+    deck = window.ramp_deck("header.spice", "netlist.spice", 29, 0.0)
+    pins = {line.split()[0]: line.split()[1] for line in deck.splitlines() if line.startswith("RTRIM")}
+    assert pins == {"RTRIM0": "VSUPPLY", "RTRIM1": "0", "RTRIM2": "VSUPPLY", "RTRIM3": "VSUPPLY", "RTRIM4": "VSUPPLY"}
+    assert "PWL(0 0 0.0015 3.63 0.0025 3.63 0.0035 0)" in deck
+    assert ".temp 0.0" in deck
