@@ -140,15 +140,15 @@ XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * near 2.5 V, and bad again about 0.1 V lower. That leaves the ladder bench's code 31 at 2.97 V
 * (VTAP 8% high) well inside, and the core holds VTAP within 1% down to about 1.5 V. The pair
 * has its own well on stail, which keeps the supply edge off VTAP.
-XRV1 VDD sv8 VSS rhigh w=0.5u l=2244u $ 6.1 MOhm, 60 nA at 3.3 V
-XRV2 sv8 sv7 VSS rhigh w=0.5u l=2244u $ unit
-XRV3 sv7 sv6 VSS rhigh w=0.5u l=2244u $ unit
-XRV4 sv6 sv5 VSS rhigh w=0.5u l=2244u $ unit
-XRV5 sv5 sv4 VSS rhigh w=0.5u l=2244u $ unit
-XRV6 sv4 sv3 VSS rhigh w=0.5u l=2244u $ unit
-XRV7 sv3 vdiv VSS rhigh w=0.5u l=2244u $ unit
-XRV8 vdiv sv1 VSS rhigh w=0.5u l=2244u $ unit
-XRV9 sv1 VSS VSS rhigh w=0.5u l=2244u $ unit
+XRV1 VDD sv8 VSS rhigh w=0.5u l=4488u $ 12.2 MOhm, 30 nA at 3.3 V
+XRV2 sv8 sv7 VSS rhigh w=0.5u l=4488u $ unit
+XRV3 sv7 sv6 VSS rhigh w=0.5u l=4488u $ unit
+XRV4 sv6 sv5 VSS rhigh w=0.5u l=4488u $ unit
+XRV5 sv5 sv4 VSS rhigh w=0.5u l=4488u $ unit
+XRV6 sv4 sv3 VSS rhigh w=0.5u l=4488u $ unit
+XRV7 sv3 vdiv VSS rhigh w=0.5u l=4488u $ unit
+XRV8 vdiv sv1 VSS rhigh w=0.5u l=4488u $ unit
+XRV9 sv1 VSS VSS rhigh w=0.5u l=4488u $ unit
 XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
 XSR sdiode vdiv stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
 XSI1 sout VTAP stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one
