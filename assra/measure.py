@@ -71,6 +71,30 @@ def startup(times, vref, ref_ok, vdd, t0, band=0.01):
     return max(0.0, (t_ready - t0) * 1e6), _overshoot(vref, high, final)
 
 
+def hold_levels(times, vref, ref_ok, vdd, t0):
+    """Highest VREF from t0 until REF_OK's final rise, and highest VREF of the whole run, in V.
+
+    REF_OK counts as high above vdd/2, and the window ends at the first high sample of its final
+    rise, or at the end of the run where REF_OK ends low. VREF at t0 is interpolated, and it is the
+    whole window where REF_OK last rose before t0.
+    """
+    times, vref, ref_ok = _waveforms(times, vref, ref_ok)
+    numbers = all(isinstance(value, (int, float, numpy.floating)) for value in (vdd, t0))
+    if not (numbers and math.isfinite(vdd) and vdd > 0 and math.isfinite(t0)):
+        raise MeasureError("vdd and t0 must be numbers")
+    if not times[0] <= t0 <= times[-1]:
+        raise MeasureError("t0 lies outside the run")
+    high = ref_ok > vdd / 2
+    low = numpy.nonzero(~high)[0]
+    if not high[-1]:
+        end = times[-1]
+    else:
+        end = times[low[-1] + 1] if low.size else times[0]
+    window = (times >= t0) & (times <= end)
+    hold = max(float(numpy.interp(t0, times, vref)), float(vref[window].max(initial=-numpy.inf)))
+    return hold, float(vref.max())
+
+
 def _overshoot(vref, high, final):
     last_rise = numpy.nonzero(~high)[0]
     start = last_rise[-1] + 1 if last_rise.size else 0

@@ -18,9 +18,28 @@ XNM2h PBIAS NREF NDEG VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=
 XRD1 NDEG RDMID VSS rhigh w=0.5u l=1060u $ 2 x 3.4 MOhm sets 10 nA at tt
 XRD2 RDMID VSS VSS rhigh w=0.5u l=1060u $ second half
 
-* VPRE and NBIAS
-XPV VPRE PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit copy
-XNV VPRE VPRE VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode puts VPRE near 0.64 V
+* VPRE
+* VTOP sits near the diode's temperature-flat point, about 0.8 V, and VPRE is three quarters of
+* it. The divider draws more current as VTOP rises, which starves the diode at a slow corner and
+* takes a third off the process shift of VTOP. A single diode on VPRE spread from 544 to 724 mV
+* over MOS, rhigh and temperature corners, this one from 571 to 640 mV. The 50 um2 of gate also
+* keeps VTOP from following the loop's start-up surge.
+XPV1 VTOP PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units, 40 nA at tt
+XPV2 VTOP PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XPV3 VTOP PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XPV4 VTOP PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
+XNV VTOP VTOP VSS VSS sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, flat over temperature at the 10 nA left by the divider
+XRV1 VTOP RV1 VSS rhigh w=0.5u l=1060u $ 8 x 3.4 MOhm, 30 nA, two units above VPRE
+XRV2 RV1 VPRE VSS rhigh w=0.5u l=1060u $ unit
+XRV3 VPRE RV3 VSS rhigh w=0.5u l=1060u $ six units below VPRE
+XRV4 RV3 RV4 VSS rhigh w=0.5u l=1060u $ unit
+XRV5 RV4 RV5 VSS rhigh w=0.5u l=1060u $ unit
+XRV6 RV5 RV6 VSS rhigh w=0.5u l=1060u $ unit
+XRV7 RV6 RV7 VSS rhigh w=0.5u l=1060u $ unit
+XRV8 RV7 VSS VSS rhigh w=0.5u l=1060u $ unit
+XCV VPRE VSS cap_cmim w=25u l=25u $ 1 pF, soaks up the charge the buffer's input well throws onto VSEL as it starts
+
+* NBIAS
 XPN NBIAS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit copy
 XNN NBIAS NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ consumer cell, so 1:1
 

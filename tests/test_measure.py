@@ -71,6 +71,62 @@ def test_startup_refuses_garbled_input():
         measure.startup(data["time_s"], data["vref_v"][:-1], data["ref_ok_v"], 3.3, 0)
 
 
+def test_hold_level_of_a_known_power_up():
+    data = table("startup_hold.csv")
+    hold, peak = measure.hold_levels(data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 50e-6)
+    # the 0.90 V before t0 and the 0.75 V after the final rise are outside the window
+    assert hold == pytest.approx(0.70)
+    assert peak == pytest.approx(0.90)
+
+
+def test_hold_level_does_not_depend_on_the_order_of_the_bumps():
+    data = table("startup_hold.csv")
+    # the later bump follows REF_OK's early pulse, so it counts only if the window ends at the final rise
+    for first, second in ((0.70, 0.68), (0.68, 0.70)):
+        vref = data["vref_v"].copy()
+        vref[3], vref[7] = first, second
+        hold, _ = measure.hold_levels(data["time_s"], vref, data["ref_ok_v"], 3.3, 50e-6)
+        assert hold == pytest.approx(0.70)
+
+
+def test_hold_level_starts_at_vref_interpolated_at_t0():
+    data = table("startup_hold.csv")
+    hold, _ = measure.hold_levels(data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 250e-6)
+    assert hold == pytest.approx(0.64)
+
+
+def test_hold_level_runs_to_the_end_without_ref_ok():
+    data = table("startup_hold.csv")
+    hold, _ = measure.hold_levels(data["time_s"], data["vref_v"], numpy.zeros(12), 3.3, 50e-6)
+    assert hold == pytest.approx(0.75)
+
+
+def test_hold_level_after_ref_ok_is_vref_at_t0():
+    data = table("startup_hold.csv")
+    hold, _ = measure.hold_levels(data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 450e-6)
+    assert hold == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("change", ["reversed", "short", "late", "nan", "text", "none"])
+def test_hold_level_refuses_missing_or_garbled_input(change):
+    data = table("startup_hold.csv")
+    times, vref, ref_ok, vdd, t0 = data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 50e-6
+    if change == "reversed":
+        times = times[::-1]
+    elif change == "short":
+        vref = vref[:-1]
+    elif change == "late":
+        t0 = 1e-3
+    elif change == "nan":
+        t0 = float("nan")
+    elif change == "text":
+        vdd = "3.3"
+    else:
+        ref_ok = None
+    with pytest.raises(measure.MeasureError):
+        measure.hold_levels(times, vref, ref_ok, vdd, t0)
+
+
 @pytest.mark.parametrize("text, value", [("1u", 1e-6), ("1m", 1e-3), ("2.5m", 2.5e-3), ("10meg", 1e7), ("3.3", 3.3)])
 def test_spice_numbers(text, value):
     assert measure.spice_number(text) == pytest.approx(value)
