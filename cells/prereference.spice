@@ -37,7 +37,7 @@ XRV5 RV4 RV5 VSS rhigh w=0.5u l=1060u $ unit
 XRV6 RV5 RV6 VSS rhigh w=0.5u l=1060u $ unit
 XRV7 RV6 RV7 VSS rhigh w=0.5u l=1060u $ unit
 XRV8 RV7 VSS VSS rhigh w=0.5u l=1060u $ unit
-XCV VPRE VSS cap_cmim w=25u l=25u $ 1 pF, soaks up the charge the buffer's input well throws onto VSEL as it starts
+XCV VPRE VSS cap_cmim w=35u l=35u $ 2 pF, soaks up the charge the buffer's input well throws onto VSEL as it starts
 
 * NBIAS
 XPN NBIAS PBIAS VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit copy
