@@ -134,22 +134,22 @@ XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
 * supply monitor
-* 2/9 of VDD against VPRE. The pair is three units on VPRE against one, so the supply reads good
-* above 4.5 (VPRE - n Vt ln 3), near 2.5 V, and bad again about 0.15 V lower. VPRE is the
-* pre-reference's, so the threshold carries neither the die's untrimmed level nor the trim code,
-* and VPRE still holds at 1.2 V, where VTAP and IOUT have collapsed. The core keeps VTAP within 1%
-* down to about 1.5 V. The pair has its own well on stail, which keeps the supply edge off VPRE.
-XRV1 VDD sv8 VSS rhigh w=0.5u l=4488u $ 12.2 MOhm, 30 nA at 3.3 V
-XRV2 sv8 sv7 VSS rhigh w=0.5u l=4488u $ unit
-XRV3 sv7 sv6 VSS rhigh w=0.5u l=4488u $ unit
-XRV4 sv6 sv5 VSS rhigh w=0.5u l=4488u $ unit
-XRV5 sv5 sv4 VSS rhigh w=0.5u l=4488u $ unit
-XRV6 sv4 sv3 VSS rhigh w=0.5u l=4488u $ unit
-XRV7 sv3 vdiv VSS rhigh w=0.5u l=4488u $ unit
-XRV8 vdiv sv1 VSS rhigh w=0.5u l=4488u $ unit
-XRV9 sv1 VSS VSS rhigh w=0.5u l=4488u $ unit
-XCV1 VDD vdiv cap_cmim w=16u l=16u $ 0.4 pF, with XCV2 and the resistors' own load near 2/9 at once, so a dip reads low in microseconds
-XCV2 vdiv VSS cap_cmim w=23u l=23u $ 0.8 pF
+* A quarter of VDD against VPRE. The pair is three units on VPRE against one, so the supply reads
+* good above 4 (VPRE - n Vt ln 3), near 2.25 V, and bad again about 0.15 V lower, and the
+* divider's lag adds about 0.2 V to both on a 1 ms ramp. VPRE is the pre-reference's, so the
+* threshold carries neither the die's untrimmed level nor the trim code, and VPRE still holds at
+* 1.2 V, where VTAP and IOUT have collapsed. The core keeps VTAP within 1% down to about 1.5 V.
+* The pair has its own well on stail, which keeps the supply edge off VPRE.
+XRV1 VDD sv6 VSS rhigh w=0.5u l=4488u $ 12.2 MOhm, 8 units, 34 nA at 3.3 V
+XRV2 sv6 sv5 VSS rhigh w=0.5u l=4488u $ unit
+XRV3 sv5 sv4 VSS rhigh w=0.5u l=4488u $ unit
+XRV4 sv4 sv3 VSS rhigh w=0.5u l=4488u $ unit
+XRV5 sv3 sv2 VSS rhigh w=0.5u l=4488u $ unit
+XRV6 sv2 vdiv VSS rhigh w=0.5u l=4488u $ unit
+XRV7 vdiv sv1 VSS rhigh w=0.5u l=4488u $ unit
+XRV8 sv1 VSS VSS rhigh w=0.5u l=4488u $ unit
+XCV1 VDD vdiv cap_cmim w=16u l=16u $ 0.4 pF, with XCV2 and the resistors' own load near a quarter at once, so a dip reads low in microseconds
+XCV2 vdiv VSS cap_cmim w=18u l=18u $ 0.5 pF, a little above a quarter with the resistors' load, so a power-up reads good at once
 XST stail pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA tail
 XSR sdiode vdiv stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
 XSI1 sout VPRE stail stail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units against one

@@ -42,7 +42,7 @@ XWref ref_ok 0 cparasitic c=5f
 .options abstol=1e-15 chgtol=1e-16
 
 .control
-save v(vdd) v(vtap) v(vsel) v(ref_ok) i(Vsupply) v(xdut.cmp) v(xdut.latch) v(xdut.delay1) v(xdut.delay2)
+save v(vdd) v(vtap) v(vsel) v(ref_ok) i(Vsupply) v(xdut.cmp) v(xdut.latch) v(xdut.delay1) v(xdut.delay2) v(xdut.supply_ok)
 tran 0.1u 4.9m 0 2u
 
 meas tran vsupply find v(vdd) at=400u
@@ -57,10 +57,16 @@ let hysteresis_mv = (thr_rise_v - thr_fall_v) * 1e3
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * normal power-up, VSEL moving is VSEL halfway from VPRE to VTAP
+* The first delay starts once VTAP is above the threshold and the supply monitor reads good.
 meas tran t_cross when v(vtap)=$&thr_rise_v rise=1
+meas tran t_supply when v(xdut.supply_ok)=$&half rise=last to=470u
+let t_start = t_cross
+if t_supply gt t_cross
+  let t_start = t_supply
+end
 meas tran t_vsel when v(vsel)=0.6225 fall=1
 meas tran t_ready when v(ref_ok)=$&half rise=last to=470u
-let delay1_us = (t_vsel - t_cross) * 1e6
+let delay1_us = (t_vsel - t_start) * 1e6
 let delay2_us = (t_ready - t_vsel) * 1e6
 let early_end = t_ready - 1u
 meas tran early_max max v(ref_ok) from=0 to=$&early_end
