@@ -21,7 +21,9 @@ XASSRA VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra
 CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
-.tran 1u 4m 0 0.5u
+* A 0.25 us step limit: with the extracted core and 0.5 us, the transient stopped with a time step
+* too small at a Q8 unit on the 0 V dip's falling edge at fast_hot.
+.tran 1u 4m 0 0.25u
 .save v(VREF) v(REF_OK) v(VDD) v(XASSRA.XPRE.KICKEN) i(VSUP)
 
 .control
