@@ -24,7 +24,7 @@ SUPPLY_LOW_V, SUPPLY_HIGH_V = 2.97, 3.63
 SUPPLY_STEPS = 6
 # Middle of the model's power-up step, not fitted. It sits 0.47 V below the lowest operating supply,
 # so that the step is flat to 1e-8 over 2.97 to 3.63 V; the transistors' REF_OK also waits for the
-# handover's supply monitor (about 2.8 V), which the model does not copy.
+# handover's supply monitor (about 2.4 V on a slow ramp), which the model does not copy.
 SUPPLY_ON_V = 2.5
 SUPPLY_WIDTH_V = 0.05
 

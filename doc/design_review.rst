@@ -170,6 +170,7 @@ below came out of that, and each is closed or open as stated.
        IOUT sit in wells on their tails and the buffer's nulling resistor is rhigh, so a supply
        edge no longer pulls VREF out of its band before REF_OK falls. Both delays end
        where their capacitor reaches an NMOS threshold against a 5 nA load, not a fraction of VDD.
+       R18 and R20 below later changed both the monitor's reference and what a fast drop does.
      - Own row startup_refok_valid (refok_invalid_us = 0, both ramps, three corners); pytest cases
        of refok_invalid_us (REF_OK high at low supply, both orders of two bad intervals, garbled
        input); make brownout, whose remaining misses stand in signoff/pending.
@@ -188,11 +189,9 @@ below came out of that, and each is closed or open as stated.
        bench dwells 20 us a code instead of 60 us.
      - psrr, loop and tempco at every corner; .ci/run prints the time of each configuration, 480 s
        in all in the clean-clone run on commit 7cf3510 and 490 s with the model bench on 6433d1b,
-       against the 20 minutes aimed at. Open:
-       with the extracted core's 40 dummy npn the same Newton runs fail at some corners, because
-       the simulator starts every npn at its critical base-emitter voltage and does not reach a
-       junction at 0 V from there, so the rows simulate the core as its schematic
-       (doc/failures.rst, signoff/pending).
+       against the 20 minutes aimed at. With the extracted core's 40 dummy npn the same Newton
+       runs failed at some corners, because the simulator starts every npn at its critical
+       base-emitter voltage and does not reach a junction at 0 V from there; R17 closes that.
    * - R14
      - Pre-trim spread 15.6 mV sigma with midscale at 595.5 mV; dies just outside the window were
        rejected although code 0 or 31 trims them.
@@ -221,3 +220,82 @@ below came out of that, and each is closed or open as stated.
        spent above 5 uA; the logic edges themselves are not reworked.
      - startup bench figures idd_peak_ua and idd_above_5ua_us; doc/crossings.rst; the
        datasheet's supply current table.
+
+Review of the drawn blocks, the model and the datasheet
+-------------------------------------------------------
+
+The tree with the model and the datasheet was run from a clean clone and read again, with short
+runs outside CI of supply steps inside the operating range, slow ramps on dies at the ends of the
+trim window and an operating point with the extracted core. Five of its findings are closed here.
+R19 (supply rejection from 1 to 100 kHz), R22 (the trim's settling check against the macro's
+noise), R23 (the model's REF_OK) and R24 (tempco over mismatch) are not closed yet. Their measured
+parts, the brown-out bench's slow droop and the tempco over mismatch, stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The rows that the specification marks extracted simulated bandgap_core as its schematic,
+       because the 40 shorted dummy npn13G2 of its drawn array stopped the op benches' operating
+       point.
+     - blocker
+     - `make extracted` writes build/netlist/bandgap_core.spice from signoff's own extraction
+       with every kit npn13G2 whose four terminals sit on one net dropped (assra/extraction.py,
+       with a header line that says so). The cell's `extracted` key names it in
+       signoff/assra.toml beside its layout, and signoff matches it against the schematic and
+       Magic's capacitance. .ci/run builds it before sign-off.
+     - Every row of signoff/assra.toml with bandgap_core and error_amp extracted (clean-clone CI
+       run in the README); tests/test_extraction.py.
+   * - R18
+     - A drop from 3.63 to 2.97 V in 1 us tripped the fast-drop detector, whose output reset the
+       handover, so VSEL went back to VPRE and VREF sat 6.6% high (15% at slow_cold) for about
+       90 us although the core had recovered in 35 us.
+     - major
+     - A fast step only blanks REF_OK and restarts the second delay. The handover's reset, which
+       returns VSEL to VPRE, now follows CORE_OK and the supply monitor alone. The drop detector
+       trips about 20 mV into a fast edge (20 nA of sinks against the diode's 10 nA), with its
+       lagging rail on 1 pF and its gate on 0.66 pF.
+     - supply step bench (benches/steps.sp), own rows steps_vsel_on_tap (no time off VTAP),
+       steps_refok_valid and steps_refok_back, at the three corners; the same bench at seven
+       crossings in doc/crossings.rst.
+   * - R19a
+     - A rise from 2.97 to 3.63 V in 1 us moved VREF between 573 and 640 mV for about 47 us with
+       REF_OK high, and 150 mV steps moved it by about 2% with REF_OK high, because the detector
+       only saw drops.
+     - major
+     - A rise detector mirrors the drop detector: a matched PMOS pair in a well on VDD, one gate
+       on a diode and the other lagging behind 5 MOhm and 0.66 pF, tripping about 35 mV into a
+       fast rise. Either detector blanks REF_OK and restarts the second delay, which then covers
+       the time VREF is outside 1% (about 40 to 160 us). Neither trips on the 1 ms power-up ramp
+       or a 1 ms ramp down.
+     - Same bench and rows; the deviations of each step are printed and reported in the README.
+   * - R20
+     - The supply monitor compared 2/9 of VDD with IOUT, which carries the die's untrimmed level,
+       so its rising threshold moved about 37 mV per sigma of pre-trim spread and reached
+       2.957 V on a 3.6 sigma die at slow_cold.
+     - major
+     - The monitor compares a quarter of VDD with VPRE through a 3:1 pair. VPRE is the
+       pre-reference's, so the threshold carries neither the untrimmed level nor the code, and
+       VPRE still holds at 1.2 V, where VTAP has collapsed. A capacitive divider beside the 98 MOhm
+       string makes a dip read low in microseconds.
+     - Window bench (assra/window.py): dies scaled to the two ends of the trim window, trimmed at
+       27 C, on a slow ramp up to 3.63 V and down to 0 V; own rows window_supply_threshold (rising
+       threshold at most 2.90 V) and window_refok_ramp_down (REF_OK low before VREF leaves 1%) at
+       the three corners; make brownout.
+   * - R21
+     - Before REF_OK, VREF sat on VPRE at 587 to 690 mV over the corners, and on the 1 ms ramp
+       VSEL reached 1.2 to 1.55 V and VREF 0.75 to 0.86 V.
+     - major
+     - VPRE is three quarters of a long NMOS diode held near its temperature-flat point, about
+       598 mV at tt and 571 to 640 mV over the block's crossings, on 2 pF so that neither the
+       injector's surge nor the buffer's start lifts it. On the 1 ms ramp at fast_hot VREF still
+       reaches about 780 mV while VDD is near 1 V, before the supply reaches 2.97 V, because the
+       VPRE switch of the handover has too little gate drive there to hold VSEL.
+     - startup bench figures vref_hold_max_mv (own row startup_hold_level, at most 660 mV, both
+       ramps, three corners) and vref_peak_mv (reported); pytest cases of the measurement.

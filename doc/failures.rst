@@ -178,3 +178,51 @@ Model trim read VREF to four digits
   The model's reader took VREF from an ngspice echo, which prints four significant digits, so the
   yield's readings came in 0.1 mV steps. It now reads the value from a wrdata file at full
   precision.
+
+Extracted core in the rows
+  The dummies that stopped the operating point (note above) carry no current and hold no
+  capacitance between nets, since all four of their terminals sit on VSS, and LVS drops them too.
+  The rows now simulate signoff's extraction with those 40 instances dropped, named by the cell's
+  `extracted` key. Every operating point converged at once at the three corners (psrr at fast_hot
+  48.79 dB, the same as on the schematic).
+
+Supply monitor tied to the die
+  On IOUT the monitor carried the die's untrimmed level, about 37 mV of threshold per sigma of
+  pre-trim spread, so a die near the top of the trim window read good only above 3.1 V at
+  slow_cold (window bench on the cell as it was). Referred to VTAP it no longer did, but on a dip
+  to 1.2 V VTAP collapsed to 0.38 V along with the core, the monitor's 110 MOhm string took about
+  100 us to follow the supply, and REF_OK came back after its second delay with VREF at 0.38 V
+  (brown-out bench, 75 us of REF_OK invalid at tt). VPRE holds at 1.2 V, so the monitor now
+  compares with VPRE, and a capacitive divider beside the string follows a dip at once. The string's
+  own substrate capacitance still made the monitor lag a 1 ms ramp by about 0.3 V with a 2/9 tap
+  (rising threshold 2.83 V at fast_hot against the window row's 2.90 V), so the tap is now a
+  quarter of VDD, with the rising threshold near 2.4 V on the ramp.
+
+Fast-drop detector too slow for small steps
+  With 40 nA of sinks against the diode's 10 nA (a trip about 70 mV into the edge) and its
+  lagging rail on 0.49 pF, a 150 mV drop in 1 us never tripped the detector at tt and fast_hot, and
+  VREF was 2.3% low for 6 us with REF_OK high. Part of the gate's swing is lost to the diode,
+  whose own impedance (about 3 MOhm at 10 nA) is close to the 5 MOhm that joins it to the gate, so
+  the diode follows the gate down. Two sinks (a trip about 20 mV in), 1 pF on the lagging rail and
+  0.66 pF on the gate now trip it before VREF leaves its band at the three corners and the seven
+  crossings of the step bench. Halving the detectors' bias to 5 nA to save supply current was tried, and
+  REF_OK then fell 0.11 us after VREF had left its band on the 150 mV drop at fast_hot.
+
+Rise detector tripped by the power-up ramp
+  With 10 MOhm and 0.66 pF the rise detector's gate lagged the 1 ms power-up ramp by 33 mV, which
+  tripped it for the whole ramp and held REF_OK off until 15 us after the ramp ended. 5 MOhm
+  halves the lag, and neither detector now trips on a 1 ms ramp.
+
+Pre-reference spread
+  A single narrow NMOS diode put VPRE anywhere from 544 to 724 mV over the MOS, rhigh and
+  temperature crossings of the block. A diode plus a PTAT voltage is flat only near 0.8 V, and a
+  PMOS diode spread as much, so VPRE is now three quarters of a long diode held near its flat
+  point (571 to 640 mV). The divider doubled VPRE's impedance, and as the buffer started its input
+  well threw enough charge onto VSEL and VPRE to lift VREF to 670 mV at fast_hot on the 1 us ramp;
+  2 pF on VPRE holds it to 643 mV.
+
+Brown-out bench stopped at fast_hot
+  With the extracted core, the brown-out transient stopped with a time step too small at a Q8 unit
+  on the falling edge of the 0 V dip at fast_hot. A step limit of 0.25 us instead of 0.5 us runs
+  through, at about 2.4 minutes a corner.
+

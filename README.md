@@ -75,11 +75,11 @@ The drawn blocks, from their own configurations in the same run (pictures in doc
 
 | cell | ports | what it does |
 |---|---|---|
-| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE from a diode NMOS, NBIAS for every sink, a kick that ties PG to a diode copy of a core source on eight NBIAS units while RUN and not ABOVED, and CORE_OK = RUN and ABOVED, where ABOVE comes from V(ISENSE) across three R2 of rhigh and ABOVED rises about 15 us after it |
+| `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE as three quarters of a long NMOS diode near its temperature-flat point (about 598 mV at tt) on 2 pF, NBIAS for every sink, a kick that ties PG to a diode copy of a core source on eight NBIAS units while RUN and not ABOVED, and CORE_OK = RUN and ABOVED, where ABOVE comes from V(ISENSE) across three R2 of rhigh and ABOVED rises about 15 us after it |
 | `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
 | `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with 5 MOhm of degeneration in every mirror device and a keep-alive tail unit from NBIAS. Its second stage is a PMOS common source from VDD, so PG follows VDD. While EN (CORE_OK) is low the first-stage output sits on a diode copy of the second stage, which then carries only its sink's current |
 | `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
-| `handover` | VDD VSS VPRE VTAP IOUT NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything is held reset unless CORE_OK, the supply monitor (2/9 of VDD against IOUT, good above about 2.80 V) and the fast-drop detector all agree. The detector is a matched PMOS pair on a lagging copy of VDD and pulls REF_OK low about 80 mV into a fast supply drop |
+| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP |
 | `buffer` | VDD VSS INP INN OUT NBIAS | PMOS-input two-stage Miller buffer in unity gain, driving 2 pF and 10 MOhm, its input pair in a well on its tail and an rhigh nulling resistor |
 
 `cells/assra.spice` wires the six blocks and adds the wire loads between them. It is not a listed
