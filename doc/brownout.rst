@@ -8,8 +8,9 @@ corner, with the code pins following the rail. benches/brownout_post.py measures
 the moment the supply starts back up: the start-up figures as the startup rows define them, the
 kicks, and the time REF_OK is high while VREF is outside 1% of its final value over the whole part.
 
-The run recorded here took 5 minutes on this 8-core machine on 2026-12-22, with error_amp
-extracted and the other blocks as schematics, and the KLU solver of the sign-off configuration.
+The run recorded here took 2 minutes 56 s on this 8-core machine on 2026-12-22 (three corners in
+parallel), with bandgap_core and error_amp extracted, the other blocks as schematics, and the KLU
+solver of the sign-off configuration with a 0.25 us step limit.
 
 .. list-table::
    :header-rows: 1
@@ -22,44 +23,44 @@ extracted and the other blocks as schematics, and the KLU solver of the sign-off
      - REF_OK invalid (us)
    * - tt
      - power-up
-     - 276.63
-     - 0.015%
+     - 280.97
+     - 0.019%
      - 1
      - 0
    * - tt
      - 1.2 V dip
-     - 173.8
-     - 0.012%
+     - 187.82
+     - 0.017%
      - 0
      - 0
    * - tt
      - 0 V dip
-     - 226.3
-     - 0.015%
+     - 230.12
+     - 0.018%
      - 1
      - 0
    * - tt
      - droop to 2.97 V
-     - 23.69
-     - 1.545%
+     - REF_OK blanked
+     - 0.006%
      - 0
-     - 36.86
+     - 0.09
    * - slow_cold
      - power-up
-     - 451.3
-     - 0.009%
+     - 457.85
+     - 0.012%
      - 1
      - 0
    * - slow_cold
      - 1.2 V dip
-     - 287.06
-     - 0.009%
+     - 315.19
+     - 0.012%
      - 0
      - 0
    * - slow_cold
      - 0 V dip
-     - 358.82
-     - 0.009%
+     - 366.55
+     - 0.012%
      - 1
      - 0
    * - slow_cold
@@ -70,40 +71,41 @@ extracted and the other blocks as schematics, and the KLU solver of the sign-off
      - 0
    * - fast_hot
      - power-up
-     - 147.28
-     - 0.005%
+     - 149.91
+     - 0.003%
      - 1
      - 0
    * - fast_hot
      - 1.2 V dip
-     - 88.69
-     - 0.053%
+     - 100.8
+     - 0.023%
      - 0
      - 0
    * - fast_hot
      - 0 V dip
-     - 125.93
-     - 0.005%
+     - 127.99
+     - 0.003%
      - 1
      - 0
    * - fast_hot
      - droop to 2.97 V
-     - 21.26
-     - 2.413%
+     - REF_OK blanked
+     - 0.252%
      - 0
-     - 39.46
+     - 0.1
 
 In the 1.2 V dip the core keeps running at a reduced current, so CORE_OK stays high and no kick
-is needed, while the fast-drop detector and the supply monitor hold the handover reset. After
-both dips the handover runs its whole sequence again, so REF_OK returns only after both delays,
-and the 0 V dip restarts the core with exactly one kick. On every 1 us falling edge REF_OK is low
-before VREF leaves its band. Schematic scratch runs of the edges alone, outside CI with a 0.1 us
-step, put REF_OK's fall 85 to 137 ns into the edge and VREF's exit from the band 179 to 385 ns
-into it, over the three corners and both dips.
+is needed. The supply monitor compares a quarter of VDD with VPRE, which the pre-reference still
+holds at 1.2 V, and its capacitive divider reads the dip within a few microseconds, so the handover
+is reset and VSEL returns to VPRE. The fast-drop detector has already pulled REF_OK low on the
+edge. After both dips the handover runs its whole sequence again, so REF_OK returns only after
+both delays, and the 0 V dip restarts the core with exactly one kick.
 
-The droop is missed. A supply that falls from the rail to 2.97 V in 10 us is inside the operating
-range and too slow for the fast-drop detector (its lagging copy follows in 2.5 us), so REF_OK stays
-high, but VREF moves out of its band on the way down and overshoots on the way back up, by 1.5%
-at tt and 2.4% at fast_hot. That is the macro's supply rejection near 30 kHz, not its handover.
-At slow_cold the rail is already 2.97 V, so there is no droop to measure. The miss stands in
-signoff/pending.
+On the droop the fast-drop detector now blanks REF_OK and restarts its second delay, and VSEL
+stays on VTAP, so the part's ready figure is the whole part (REF_OK rises twice in it) and stands
+as "REF_OK blanked" above. The blank comes about 0.1 us too late at tt and fast_hot: VREF leaves its
+band about 1.4 us into the droop, when the supply has fallen by only 100 mV, and the detector's
+excess builds more slowly than that on a 66 mV/us slope. That is the macro's supply rejection near
+30 kHz, and before the detector was reworked the same droop left REF_OK high for 36.9 us at tt and
+39.5 us at fast_hot with VREF out by 1.5 and 2.4%. At slow_cold the rail is already 2.97 V, so there
+is no droop to measure. The miss stands in signoff/pending.

@@ -35,8 +35,9 @@ Pins
      - 600 mV after trim, for loads up to 2 pF and down to 10 MOhm
    * - REF_OK
      - output, VDD logic
-     - high while VREF is valid: the core runs, VDD is above about 2.8 V, no fast supply drop is
-       in progress, and the buffer has settled onto the bandgap tap
+     - high while VREF is valid: the core runs, VDD is above the supply monitor's threshold
+       (about 2.4 V), no fast supply step is in progress, and the buffer has settled onto the
+       bandgap tap
 
 Operating conditions
 --------------------
@@ -67,10 +68,14 @@ Runs behind the figures
 -----------------------
 
 Every figure below names its run. All transistor runs use the sign-off configuration
-signoff/assra.toml: the error amplifier extracted from its layout (capacitance only), the bandgap
-core as its schematic (the extracted core is judged in signoff/bandgap_core.toml, see the README),
-and the other blocks as schematics with estimated wire loads. No figure here comes from an
-extracted core. All runs were made on 2026-12-22 on the 8-core design machine.
+signoff/assra.toml with the other blocks as schematics with estimated wire loads. Runs S, P, B, X
+and W simulate the bandgap core and the error amplifier extracted from their layouts (capacitance
+only, the core without its array's shorted dummy npn), on the cells as they are now. Runs C, T and Y
+were made on an earlier tree (commit 6433d1b), with the error amplifier extracted and the bandgap
+core as its schematic, before the handover's supply monitor and step detectors and the
+pre-reference's VPRE were reworked. Their figures concern the core, the ladder, the buffer and the
+model, which those changes did not touch, and each says so. All runs were made on 2026-12-22 on
+the 8-core design machine.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +85,10 @@ extracted core. All runs were made on 2026-12-22 on the 8-core design machine.
      - command
      - what it gives
    * - S
-     - `.ci/run` on a clean clone of commit 6433d1b, that is `signoff run signoff/assra.toml`,
-       SIGNOFF PASS
-     - every specification row at tt, slow_cold and fast_hot, and the 30-sample mismatch trim
+     - `.ci/run` on a clean clone of commit 4c54015, that is `signoff run signoff/assra.toml`,
+       every row met
+     - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim, the
+       supply steps and the window bench
    * - C
      - `make curves`
      - PSRR, loop gain, VREF against code and supply, output noise (doc/curves.rst)
@@ -99,6 +105,12 @@ extracted core. All runs were made on 2026-12-22 on the 8-core design machine.
    * - B
      - `make brownout`
      - supply dips and a droop (doc/brownout.rst)
+   * - X
+     - `signoff sim` of the startup and steps benches at the three corners and seven crossings
+     - doc/crossings.rst
+   * - W
+     - `signoff sim` of the supply bench at the three corners
+     - settled supply current at each corner's own temperature
 
 Corners are tt (3.3 V, 27 C), slow_cold (slow MOS, high rhigh, 2.97 V, 0 C) and fast_hot (fast
 MOS, low rhigh, 3.63 V, 70 C). Crossed corners (sf, fs, and MOS against rhigh) were powered up
@@ -122,16 +134,16 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - run
    * - VREF error after trim, abs(VREF - 600 mV)
      - 27 C, trimmed at 27 C
-     - 0.07
-     - 0.10
-     - 1.45
+     - 0.16
+     - 0.24
+     - 1.36
      - mV
      - S, transistors
    * - same, worst of 30 mismatch samples
      - tt
      -
      -
-     - 1.68
+     - 1.52
      - mV
      - S, transistors
    * - same, worst of 500 model draws
@@ -140,11 +152,11 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 0.93 sigma
      - 1.63
      - mV
-     - Y, model
+     - Y, model, earlier tree
    * - untrimmed VREF at code 16, sigma
      - 27 C, 30 mismatch samples
      -
-     - 8.01
+     - 8.32
      -
      - mV
      - S, transistors
@@ -157,16 +169,16 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - S, transistors
    * - largest trim step
      -
-     - 3.155
+     - 3.154
      -
-     - 3.167
+     - 3.165
      - mV
      - S, transistors
    * - temperature coefficient, box method
      - 0 to 70 C, trimmed at 27 C
-     - 15.9
-     - 25.6
-     - 27.2
+     - 16.5
+     - 25.9
+     - 27.3
      - ppm/C
      - S, transistors
    * - same, 10 mismatch samples
@@ -175,19 +187,19 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 44.5 mean, 28.1 sigma
      - 94.5
      - ppm/C
-     - T, transistors
+     - T, transistors, earlier tree
    * - VREF against VDD
      - 2.97 to 3.63 V, code 16
      - -1.95
      - -1.36
      - -1.02
      - mV/V
-     - C, transistors
+     - C, transistors, earlier tree
    * - PSRR at 100 Hz
      -
      - 48.8
      - 57.9
-     - 69.3
+     - 69.5
      - dB
      - S, transistors
    * - PSRR at 1 kHz
@@ -196,82 +208,124 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 56.7
      - 58.9
      - dB
-     - C, transistors
+     - C, transistors, earlier tree
    * - PSRR at 10 kHz
      -
      - 30.7
      - 37.3
      - 45.8
      - dB
-     - C, transistors
+     - C, transistors, earlier tree
    * - output noise, 0.1 to 10 Hz
      - integrated from .noise
      - 51.3
      - 51.8
      - 53.2
      - uV rms
-     - C, transistors
+     - C, transistors, earlier tree
    * - output noise density at 1 kHz
      -
      - 2.82
      - 3.05
      - 3.25
      - uV/rtHz
-     - C, transistors
+     - C, transistors, earlier tree
    * - supply current, settled
      - 27 C, code 16
-     - 0.678
-     - 0.870
-     - 1.211
+     - 0.700
+     - 0.897
+     - 1.248
      - uA
      - S (trim bench), transistors
    * - supply current, settled
      - corner's own temperature
-     - 0.603
-     - 0.870
-     - 1.474
+     - 0.621
+     - 0.897
+     - 1.538
      - uA
-     - P, transistors
+     - W, transistors
    * - supply current peak during power-up
      - 1 us and 1 ms ramps
-     - 45.4
-     - 59.8
-     - 71.4
+     - 38.6
+     - 59.0
+     - 71.0
      - uA
-     - P, transistors
+     - S, transistors
    * - time above 5 uA during power-up
      - 1 us ramp
-     - 8.5
-     - 18.2
-     - 18.2
+     - 9.4
+     - 21.1
+     - 21.1
      - us
-     - P, transistors
+     - S, transistors
    * - start-up time, from VDD crossing 2.97 V to REF_OK set and VREF within 1%
      - 1 us ramp
-     - 147
-     - 277
-     - 451
+     - 150
+     - 281
+     - 458
      - us
      - S, transistors
    * - same
      - 1 ms ramp
-     - 30
-     - 111
-     - 225
+     - 0
+     - 0
+     - 60
      - us
      - S, transistors
    * - overshoot of VREF after REF_OK rises
      - both ramps
-     - 0.01
-     - 0.12
-     - 0.26
+     - 0.003
+     - 0.121
+     - 0.275
      - %
      - S, transistors
+   * - highest VREF between VDD crossing 2.97 V and REF_OK
+     - both ramps
+     - 603.5
+     - 612.0
+     - 643.7
+     - mV
+     - S, transistors
+   * - highest VREF of the whole power-up
+     - 1 ms ramp
+     - 608.7
+     - 610.2
+     - 780.0
+     - mV
+     - S, transistors
+   * - supply monitor, VDD where REF_OK's supply condition is met
+     - slow ramp, trimmed dies at both window ends
+     - 2.40
+     - 2.40
+     - 2.49
+     - V
+     - S (window bench), transistors
+   * - supply monitor, VDD where it is lost
+     - 1 ms ramp down, same dies
+     - 1.84
+     - 1.95
+     - 2.15
+     - V
+     - S (window bench), transistors
+   * - largest VREF deviation on a 150 mV supply step in 1 us
+     - REF_OK low meanwhile
+     - 1.98
+     - 2.20
+     - 2.38
+     - %
+     - S (steps bench), transistors
+   * - time REF_OK stays low after a supply step in 1 us
+     - steps inside 2.97 to 3.63 V
+     - 30
+     - 62 to 101
+     - 163
+     - us
+     - S (steps bench), transistors
    * - phase margin, bandgap loop
      -
-     - 57.9
-     - 60.0
-     - 63.9
+     - 57.0
+     - 59.2
+     - 63.2
      - deg
      - S, transistors
    * - crossover, bandgap loop
@@ -280,12 +334,12 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 9.1
      - 10.5
      - kHz
-     - C, transistors
+     - C, transistors, earlier tree
    * - phase margin, buffer loop
      - 2 pF and 10 MOhm
-     - 78.0
-     - 79.5
-     - 79.5
+     - 77.3
+     - 79.2
+     - 79.2
      - deg
      - S, transistors
    * - crossover, buffer loop
@@ -294,20 +348,21 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 74.9
      - 123.8
      - kHz
-     - C, transistors
+     - C, transistors, earlier tree
    * - model against transistors, largest VREF difference
      - 0 to 70 C, at the transistors' trimmed code
-     - 0.031
-     - 0.043
-     - 0.056
+     - 0.020
+     - 0.029
+     - 0.038
      - mV
      - S, model and transistors
 
 The temperature coefficient meets the specification's 60 ppm/C at every corner, but not over
 mismatch: 3 of the 10 samples of run T exceed it (doc/tempco_mismatch.rst). The trim at 27 C sets
 the level of VREF and not its slope, so a user who needs 60 ppm/C on every die must screen at a
-second temperature. At fast_hot the settled supply current is 1.474 uA, close to the 1.5 uA that
-the specification sets at typical only.
+second temperature. At fast_hot and 70 C the settled supply current is 1.538 uA, above the 1.5 uA
+that the specification sets at typical only (signoff/pending). Start-up times of 0 us mean that
+the macro was ready before the supply reached 2.97 V on the 1 ms ramp.
 
 Curves
 ------
@@ -356,25 +411,39 @@ dominates, then that of the amplifier's PMOS devices.
 Power-up and REF_OK
 -------------------
 
-On power-up the buffer first follows the pre-reference (VSEL = VPRE). Once the core has started
-from its single kick and VTAP has risen past the handover's threshold, VSEL moves to the bandgap
-tap, and REF_OK rises after a second delay that lets the buffer settle. REF_OK also waits for VDD
-above about 2.8 V, and stays low while the fast-drop detector sees the supply falling. A power-up
-has exactly one kick at every corner and crossing that was run, and REF_OK is never high while
-VREF is more than 1% from its final value.
+On power-up the buffer first follows the pre-reference (VSEL = VPRE, about 598 mV at tt). Once the
+core has started from its single kick and VTAP has risen past the handover's threshold, VSEL moves
+to the bandgap tap, and REF_OK rises after a second delay that lets the buffer settle. REF_OK also
+waits for the supply monitor, which compares a quarter of VDD with VPRE and reads good above about
+2.4 V on a slow ramp (2.40 to 2.49 V over the corners in run S, the same for dies at both ends of
+the trim window). A power-up has exactly one kick at every corner and crossing that was run, and
+REF_OK is never high while VREF is more than 1% from its final value.
 
-Before REF_OK rises, VREF is not regulated. On the 1 ms ramp the pre-reference overdrives VPRE
-while it starts, so VSEL briefly reaches 1.2 to 1.54 V and VREF 0.73 to 0.86 V, with REF_OK
-low (plots/powerup.png). Consumers must gate on REF_OK.
+Before REF_OK rises, VREF follows the pre-reference. Between the supply crossing 2.97 V and REF_OK
+it stays within 604 to 644 mV (run S) and within 647 mV at the crossings of run X. Earlier in a
+1 ms ramp, while VDD is near 1.1 to 1.4 V, VREF can reach 780 mV at fast_hot and 835 mV at sf and
+70 C (run X), because the handover's VPRE switch has too little gate drive there to hold VSEL.
+Consumers must gate on REF_OK.
+
+Supply steps
+------------
+
+A step of the supply in 1 us inside the operating range blanks REF_OK and restarts its second
+delay, while VSEL stays on the bandgap tap, so REF_OK returns 30 to 163 us after the step, once
+VREF is back within 1% (run S, steps bench, and run X at seven crossings). REF_OK is never high
+while VREF is outside 1% of its settled value. VREF moves by about 2.2% on a 150 mV step and by 11
+to 15% on a step from 3.63 to 2.97 V before it settles, which is the macro's supply rejection above
+1 kHz. Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL to the
+pre-reference.
 
 Brown-out
 ---------
 
 From run B (doc/brownout.rst): a dip to 1.2 V for 200 us and a dip to 0 V for 10 us, both with
 1 us edges, take REF_OK low before VREF leaves its 1% band at every corner, and after both dips the
-macro starts again as on a power-up, with one kick after the 0 V dip. A droop from the rail to
-2.97 V in 10 us is inside the operating range and too slow for the fast-drop detector: VREF leaves
-its 1% band by 1.5% at tt and 2.4% at fast_hot for about 37 to 40 us while REF_OK stays high.
+macro starts again as on a power-up, with one kick after the 0 V dip. On a droop from the rail to
+2.97 V in 10 us, inside the operating range, the fast-drop detector blanks REF_OK, but about 0.1 us
+after VREF has left its band at tt and fast_hot.
 
 Trim
 ----
@@ -393,9 +462,9 @@ Model
 The Verilog-A model gives VREF against temperature, supply and code, its power-up as a first-order
 lag and REF_OK as a smooth function of its state (README, section Model). Its parameters are fitted
 at each corner from block benches of the core, the ladder and the buffer, and it agrees with the
-trimmed transistors within 0.06 mV over 0 to 70 C at every corner (run S). It does not copy the
-ladder's unit mismatch, the pre-reference phase of the power-up, the supply monitor's 2.8 V
-threshold on REF_OK, or the brown-out behaviour.
+trimmed transistors within 0.04 mV over 0 to 70 C at every corner (run S). It does not copy the
+ladder's unit mismatch, the pre-reference phase of the power-up, the supply monitor's threshold
+on REF_OK, the step detectors, or the brown-out behaviour.
 
 Layout
 ------

@@ -25,43 +25,84 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
 ## Results
 
 bandgap_core and error_amp are drawn (layout/*.py) and pass DRC and LVS in their own analog
-configurations, whose rows simulate them extracted. In `signoff/assra.toml` error_amp is simulated
-extracted (capacitance only) in every row, while bandgap_core runs as its schematic, because the
-dummy npn of its extracted array stop the op benches' operating point (signoff/pending). The other
-blocks are schematics with estimated wire loads. The figures below are from the clean-clone
-`.ci/run` of 2026-12-22 on commit 6433d1b on this 8-core machine, which ended SIGNOFF PASS on all
-three configurations; the limit column is the specification's, or ours for the rows marked "own".
-The rows judge the transistors, and model_agreement the fitted Verilog-A model against them.
+configurations. In `signoff/assra.toml` every row simulates both of them extracted (capacitance
+only): error_amp from signoff's extraction, and bandgap_core from signoff's extraction less the 40
+shorted dummy npn of its array, which `make extracted` drops (assra/extraction.py). The other four
+blocks are schematics with estimated wire loads, which is why signoff words each status "on the
+schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 4c54015
+on this 8-core machine, in which all 23 gating rows of signoff/assra.toml were met. Its fault check failed
+there, because the top-level fault's patch still carried the handover's old IOUT port as context.
+The patch was regenerated in the next commit, and `signoff run signoff/assra.toml --only faults`
+then caught both faults. The limit column is the specification's, or ours for the rows marked
+"own". The rows judge the transistors, and model_agreement the fitted Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vref_trimmed (code) | at most 3 mV | 0.10 mV (15) | 1.45 mV (15) | 0.07 mV (15) |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.68 mV (sample 6) | | |
-| vref_pretrim_spread (reported) | | 8.01 mV sigma | | |
-| trim_window_margin (own) | at least 36 mV | 46.7 mV | 48.3 mV | 46.9 mV |
+| vref_trimmed (code) | at most 3 mV | 0.24 mV (15) | 1.36 mV (15) | 0.16 mV (15) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.52 mV (sample 21) | | |
+| vref_pretrim_spread (reported) | | 8.32 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 46.6 mV | 48.2 mV | 46.7 mV |
 | trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
-| tempco | at most 60 ppm/C | 25.6 ppm/C | 15.9 ppm/C | 27.2 ppm/C |
-| supply_current | at most 1.5 uA | 0.870 uA | | |
-| psrr at 100 Hz | at least 40 dB | 57.9 dB | 69.3 dB | 48.8 dB |
-| phase_margin_bandgap | at least 50 deg | 60.0 deg | 57.9 deg | 63.9 deg |
-| phase_margin_buffer | at least 50 deg | 79.5 deg | 79.0 deg | 78.0 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 277 / 111 us | 451 / 225 us | 147 / 30 us |
-| startup_overshoot, 1 us / 1 ms | at most 5% | 0.02 / 0.12% | 0.01 / 0.01% | 0.01 / 0.26% |
+| tempco | at most 60 ppm/C | 25.9 ppm/C | 16.5 ppm/C | 27.3 ppm/C |
+| supply_current | at most 1.5 uA | 0.897 uA | | |
+| psrr at 100 Hz | at least 40 dB | 57.9 dB | 69.5 dB | 48.8 dB |
+| phase_margin_bandgap | at least 50 deg | 59.2 deg | 57.0 deg | 63.2 deg |
+| phase_margin_buffer | at least 50 deg | 79.2 deg | 78.8 deg | 77.3 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 281 / 0 us | 458 / 60 us | 150 / 0 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.02 / 0.12% | 0.01 / 0.06% | 0.00 / 0.28% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
+| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 612 / 604 mV | 608 / 606 mV | 644 / 604 mV |
+| steps_refok_valid (own) | 0 us | 0 | 0 | 0 |
+| steps_vsel_on_tap (own) | 0 us | 0 | 0 | 0 |
+| steps_refok_back (own) | 0 steps | 0 | 0 | 0 |
+| window_supply_threshold (own) | at most 2.90 V | 2.40 V | 2.41 V | 2.49 V |
+| window_refok_ramp_down (own) | 0 us | 0 | 0 | 0 |
 | trim_range | at least 8% | 8.12% | 8.11% | 8.14% |
-| trim_step | at most 3.2 mV | 3.155 mV | 3.167 mV | 3.160 mV |
-| model_agreement | at most 1 mV | 0.043 mV | 0.056 mV | 0.031 mV |
+| trim_step | at most 3.2 mV | 3.154 mV | 3.165 mV | 3.159 mV |
+| model_agreement | at most 1 mV | 0.029 mV | 0.038 mV | 0.020 mV |
 
-The smallest margins are the start-up time at slow_cold on the 1 us ramp (49 us) and the trim
-step (0.03 mV). The stretch rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and
-27.2 ppm/C at fast_hot against 25. The pre-trim sigma of 8.01 mV is just above the plan's 8 mV
-budget, where the run on commit 7559f47 gave 7.47 mV; a 30-sample estimate is known to about 13%
-(doc/mismatch.rst). The supply current, reported at every corner by the trim bench, is 0.870 uA
-at tt, 0.678 uA at slow_cold and 1.211 uA at fast_hot. During a power-up the supply current peaks
-at 45 to 71 uA for a few nanoseconds at the logic edges and spends 1 to 18 us above 5 uA (startup
-bench, idd_peak_ua and idd_above_5ua_us). Start-up at crossings of MOS, rhigh, supply and
-temperature is in doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
+A start-up time of 0 us means that REF_OK was set and VREF settled before the supply reached
+2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (42 us), the trim
+step (0.035 mV) and the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV). The stretch
+rows hold at every corner but tempco_stretch, 25.9 ppm/C at tt and 27.3 ppm/C at fast_hot against
+25. The pre-trim sigma of 8.32 mV is above the plan's 8 mV budget (8.01 mV on commit 7cf3510 with
+the core as its schematic); a 30-sample estimate is known to about 13% (doc/mismatch.rst). The
+supply current, reported at every corner by the trim bench at 27 C, is 0.897 uA at tt, 0.700 uA
+at slow_cold and 1.248 uA at fast_hot. At each corner's own temperature the supply bench read
+0.621 uA at slow_cold and 1.538 uA at fast_hot (signoff sim of the supply bench on the final
+cells, outside CI), above the 1.5 uA that the specification sets at typical (signoff/pending).
+During a power-up the supply current peaks at 39 to 71 uA for a few nanoseconds at the logic
+edges and spends up to 21 us above 5 uA.
+
+Before REF_OK the always-on consumers see VREF on the pre-reference: at most 644 mV between the
+supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 612,
+609 and 644 mV on the 1 us ramp and at 610, 609 and 780 mV on the 1 ms ramp (tt, slow_cold,
+fast_hot, startup bench figure vref_peak_mv). The 780 mV comes while VDD is near 1.2 V, where the
+handover's VPRE switch has too little gate drive to hold VSEL (doc/crossings.rst).
+
+Supply steps of 1 us inside the operating range (steps bench, same run) never leave REF_OK high
+while VREF is outside 1% of its settled value, and VSEL stays on VTAP throughout. A fast drop or
+rise blanks REF_OK and restarts its second delay, so REF_OK is low for 30 to 163 us after a step.
+The largest VREF deviations are these, in percent of the settled VREF:
+
+| step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| corner's supply to 3.63 V | 4.2% | 7.8% | |
+| 3.63 to 2.97 V | 13.0% | 14.9% | 11.2% |
+| 2.97 to 3.63 V | 7.4% | 7.9% | 8.8% |
+| 3.63 V back to the corner's supply | 5.6% | 14.9% | |
+| 150 mV down | 2.2% | 2.3% | 2.3% |
+| 150 mV up | 2.1% | 2.0% | 2.4% |
+
+The window bench (assra/window.py) scales the core's output source in its own copy of the
+netlist until the untrimmed midscale sits 5 mV inside each end of the trim window (561.8 and
+649.9 mV), trims both dies at 27 C (codes 29 and 1) and ramps the supply slowly at the corner's
+temperature. The supply monitor then reads good from 2.40, 2.41 and 2.49 V and bad below 1.95,
+1.84 and 2.15 V (tt, slow_cold, fast_hot), the same for both dies to 0.1 mV, since it compares a
+quarter of VDD with VPRE. VTAP holds within 1% of its value down to 1.37 to 1.51 V. Start-up at
+crossings of MOS, rhigh, supply and temperature, with the step bench at the same crossings, is in
+doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
 
 The drawn blocks, from their own configurations in the same run (pictures in doc/, written by
 `make pictures`):
@@ -245,8 +286,9 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | target | what it does |
 |---|---|
 | `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
+| `make extracted` | extracts bandgap_core with `signoff extract` and writes build/netlist/bandgap_core.spice without the array's shorted dummy npn (assra/extraction.py), the netlist that signoff/assra.toml simulates; never committed |
 | `make blocks` | runs the block benches at the three corners |
-| `make brownout` | runs the brown-out bench at the three corners (5 minutes on this 8-core machine), recorded in doc/brownout.rst |
+| `make brownout` | runs the brown-out bench at the three corners (about 2.5 minutes a corner on this 8-core machine), recorded in doc/brownout.rst |
 | `make model` | compiles model/assra.va with OpenVAF into build/model/assra.osdi |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
 | `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
@@ -259,29 +301,32 @@ install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and p
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 6433d1b took 490 s (8 minutes) on this
-8-core machine: 466 s for signoff/assra.toml, of which 344 s were the rows and 122 s the two
-planted faults (the ladder fault reruns the ladder bench and the top-level fault the model bench at
-every corner), and 14 s for the two drawn blocks' own configurations. The model bench takes about
-105 s a corner on one core: three block fits, the transistors' trim and temperature sweep, and the
-model. The run on commit 7cf3510, before the model bench, took 480 s, and the one on commit
-7559f47 took 43 minutes with the Sparse 1.3
-solver and a 60 us dwell a code in the ladder bench; KLU factors the macro's matrix about seven
-times faster. Single runs through `signoff sim` on one
-core, with the other benches running beside them, took 27 to 39 s for psrr and loop (a 1 ms
-power-up and an operating point), 43 to 51 s for startup (both ramps), 54 to 73 s for trim, 67 to
-72 s for the ladder bench (a 1.64 ms transient stepping all 32 codes) and 90 to 98 s for tempco
-(the trim's two power-ups, one more and a DC sweep over temperature).
+The clean-clone `.ci/run` of 2026-12-22 on commit 4c54015 took 749 s (12.5 minutes, 81 CPU-minutes)
+on this 8-core machine: 718 s for signoff/assra.toml, of which 641 s were the rows and 77 s the
+ladder fault (the top-level fault did not apply there, see Results), and 20 s for the two drawn
+blocks' own configurations. The rows now run with the extracted core, the supply step bench and
+the window bench; the run on commit 6433d1b, with the core as its schematic and neither bench,
+took 490 s. Single runs through `signoff sim` on this machine, with other benches beside them,
+took about 60 s a corner for the steps bench (a 2.8 ms transient), about 2.5 minutes a corner for
+the window bench (two dies trimmed and ramped in parallel, 4.5 CPU-minutes), 27 to 39 s for psrr
+and loop, 43 to 51 s for startup (both ramps), 54 to 73 s for trim and 90 to 98 s for tempco. The
+model bench takes about 105 s a corner on one core. The run on commit 7559f47 took 43 minutes with
+the Sparse 1.3 solver and a 60 us dwell a code in the ladder bench; KLU factors the macro's matrix
+about seven times faster.
 
 ## Open work
 
-`signoff/pending` lists what is not met: the brown-out bench's slow droop, on which VREF leaves its
-band while REF_OK stays high; the tempco under mismatch, which exceeds 60 ppm/C on 3 of 10 samples
-because the 27 C trim sets the level and not the slope; the pre-trim spread, just above the plan's
-8 mV; and the extracted core in the rows, which the simulator's start of the dummy npn junctions
-keeps out. Before REF_OK rises on a 1 ms ramp, VREF follows the starting pre-reference up to about
-0.86 V (doc/datasheet.rst). The pre-reference, ladder, handover and buffer are not drawn. The
-pre-reference block bench drives ISENSE and KICK from the bench to measure the block's thresholds.
+`signoff/pending` lists what is not met. On a 10 us droop from the rail to 2.97 V the fast-drop
+detector now blanks REF_OK, but about 0.1 us after VREF has left its band at tt and fast_hot. The
+tempco under mismatch exceeded 60 ppm/C on 3 of 10 samples because the 27 C trim sets the level
+and not the slope. The pre-trim spread is 8.32 mV sigma, above the plan's 8 mV. The settled supply
+current at fast_hot and 70 C is 1.538 uA, above the 1.5 uA that the specification binds at
+typical. Before the supply reaches 2.97 V on a 1 ms ramp, VREF can rise to 780 mV at fast_hot
+while VDD is near 1.2 V, because the VPRE switch has too little gate drive there. The supply
+rejection above 1 kHz, which sets the deviations of the step table, the trim's reading against the
+macro's noise and the model's REF_OK are not reworked yet. The pre-reference, ladder, handover and
+buffer are not drawn. The pre-reference block bench drives ISENSE and KICK from the bench to
+measure the block's thresholds.
 
 `doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review table,
 `doc/failures.rst` the design failures, `doc/crossings.rst` the start-up at corners and crossings,
