@@ -23,11 +23,10 @@ tempco-mismatch: deps extracted
 	signoff sim $(CONFIG) tempco --corner tt --samples 10 -j 3 --out build/signoff/tempco_mismatch
 	python3 doc/plots/draw_tempco_mismatch.py
 
-# Power-up, VREF against temperature and settled supply current at the three corners, with the
-# plots into doc/plots (3 minutes on 3 cores)
+# Power-up and VREF against temperature at the three corners, with the plots into doc/plots
+# (4 minutes on 3 cores)
 corner-curves: deps extracted
 	signoff sim $(CONFIG) startup --corner tt,slow_cold,fast_hot -j 3
-	signoff sim $(CONFIG) supply --corner tt,slow_cold,fast_hot -j 3
 	signoff sim $(CONFIG) tempco --corner tt,slow_cold,fast_hot -j 3
 	python3 doc/plots/draw_powerup.py
 	python3 doc/plots/draw_vref_temp.py

@@ -94,8 +94,7 @@ the 8-core design machine.
      - PSRR, loop gain, VREF against code and supply, output noise (doc/curves.rst)
    * - P
      - `make corner-curves`
-     - power-up waveforms, VREF against temperature, settled supply current at each corner's
-       own temperature
+     - power-up waveforms and VREF against temperature at the three corners
    * - T
      - `make tempco-mismatch`
      - tempco of 10 mismatch samples at tt (doc/tempco_mismatch.rst)
@@ -109,7 +108,9 @@ the 8-core design machine.
      - `signoff sim` of the startup and steps benches at the three corners and seven crossings
      - doc/crossings.rst
    * - W
-     - `signoff sim` of the supply bench at the three corners
+     - `signoff sim signoff/assra.toml supply --corner tt,slow_cold,fast_hot`, which reports
+       supply_current missed at fast_hot because the row's 1.5 uA, set for typical, is applied
+       at every corner named
      - settled supply current at each corner's own temperature
 
 Corners are tt (3.3 V, 27 C), slow_cold (slow MOS, high rhigh, 2.97 V, 0 C) and fast_hot (fast

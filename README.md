@@ -293,7 +293,7 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
 | `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
 | `make tempco-mismatch` | runs the tempco bench on 10 mismatch samples at tt (5 minutes on 3 cores), recorded in doc/tempco_mismatch.rst |
-| `make corner-curves` | runs startup, supply and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (3 minutes on 3 cores) |
+| `make corner-curves` | runs startup and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (4 minutes on 3 cores) |
 | `make curves` | runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, two benches at a time, and draws the datasheet curves in doc/plots/ with doc/plots/draw.py (7 minutes on this 8-core machine), recorded in doc/curves.rst |
 
 The tools are ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
