@@ -49,7 +49,7 @@ XC4P cmp cmpb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 
 * blank = fast supply drop or rise
 * A fast step only blanks REF_OK and restarts the second delay. VSEL stays on VTAP, because
-* the core rides through an in-range step and the pre-reference is further off than VTAP.
+* the core rides through an in-range step, and a trip to VPRE and back costs both delays.
 XFA blankb fdrop VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 0.6 V, well before a VDD/2 inverter
 XUA blankb frise VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XFA
 XFL blankb pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
@@ -135,8 +135,9 @@ XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * supply monitor
 * A quarter of VDD against VPRE. The pair is three units on VPRE against one, so the supply reads
-* good above 4 (VPRE - n Vt ln 3), near 2.25 V, and bad again about 0.15 V lower, and the
-* divider's lag adds about 0.2 V to both on a 1 ms ramp. VPRE is the pre-reference's, so the
+* good above 4 (VPRE - n Vt ln 3), near 2.25 V, and the switched 0.35 unit adds hysteresis. The
+* string's own substrate load makes it lag a slow ramp, so on a 1 ms ramp the monitor reads good
+* from about 2.4 V and bad below about 1.95 V at tt. VPRE is the pre-reference's, so the
 * threshold carries neither the die's untrimmed level nor the trim code, and VPRE still holds at
 * 1.2 V, where VTAP and IOUT have collapsed. The core keeps VTAP within 1% down to about 1.5 V.
 * The pair has its own well on stail, which keeps the supply edge off VPRE.
@@ -177,7 +178,7 @@ XCM vmem VSS cap_cmim w=26u l=26u $ 1 pF, 5 us with XRM
 XFG fref fref vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, 2.3 mV pair sigma against XFD
 XFB fref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
 XRF fref fgate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCG
-XCG fgate VDD cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate and the resistor's substrate load
+XCG fgate VDD cap_cmim w=21u l=21u $ 0.66 pF, several times the gate and the resistor's substrate load
 XFD fdrop fgate vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XFG, shared drain keeps fdrop light
 XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 20 nA
 XFK2 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
@@ -191,7 +192,7 @@ XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 XUG uref uref VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, matches XUD
 XUB uref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
 XRU uref ugate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCU
-XCU ugate VSS cap_cmim w=21u l=21u $ 0.66 pF, ten times the gate's coupling to its well on VDD
+XCU ugate VSS cap_cmim w=21u l=21u $ 0.66 pF, several times the gate's coupling to its well on VDD
 XUD frise ugate VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XUG
 XUK1 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units, 30 nA
 XUK2 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink unit
