@@ -86,7 +86,7 @@ the 8-core design machine.
      - what it gives
    * - S
      - `.ci/run` on a clean clone of commit 4c54015, that is `signoff run signoff/assra.toml`,
-       every row met
+       every row met (the same figures and SIGNOFF PASS on commit 4e2600a)
      - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim, the
        supply steps and the window bench
    * - C

@@ -32,8 +32,9 @@ blocks are schematics with estimated wire loads, which is why signoff words each
 schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 4c54015
 on this 8-core machine, in which all 23 gating rows of signoff/assra.toml were met. Its fault check failed
 there, because the top-level fault's patch still carried the handover's old IOUT port as context.
-The patch was regenerated in the next commit, and `signoff run signoff/assra.toml --only faults`
-then caught both faults. The limit column is the specification's, or ours for the rows marked
+The patch was regenerated in the next commit, and the clean-clone `.ci/run` on commit 4e2600a,
+which changed no circuit but comments, ended SIGNOFF PASS on all three configurations with every
+figure below the same to the last printed digit and both faults caught. The limit column is the specification's, or ours for the rows marked
 "own". The rows judge the transistors, and model_agreement the fitted Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
@@ -301,10 +302,10 @@ install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and p
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 4c54015 took 749 s (12.5 minutes, 81 CPU-minutes)
-on this 8-core machine: 718 s for signoff/assra.toml, of which 641 s were the rows and 77 s the
-ladder fault (the top-level fault did not apply there, see Results), and 20 s for the two drawn
-blocks' own configurations. The rows now run with the extracted core, the supply step bench and
+The clean-clone `.ci/run` of 2026-12-22 on commit 4e2600a took 914 s (15.2 minutes, 99 CPU-minutes)
+on this 8-core machine: 876 s for signoff/assra.toml, of which 680 s were the rows and 196 s the
+two planted faults (the ladder fault reruns the ladder bench and the top-level fault the model
+bench at every corner), and 24 s for the two drawn blocks' own configurations. The rows now run with the extracted core, the supply step bench and
 the window bench; the run on commit 6433d1b, with the core as its schematic and neither bench,
 took 490 s. Single runs through `signoff sim` on this machine, with other benches beside them,
 took about 60 s a corner for the steps bench (a 2.8 ms transient), about 2.5 minutes a corner for
