@@ -237,7 +237,7 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
         if args.bench == "psrr":
-            run_ac_bench("psrr", header, netlist, folder, vdd, ["state_ok", "psrr_db"])
+            run_ac_bench("psrr", header, netlist, folder, vdd, ["state_ok", "psrr_db", "psrr_1khz_db", "psrr_10khz_db", "tap_10khz_db"])
         elif args.bench == "loop":
             run_ac_bench("loop", header, netlist, folder, vdd, ["state_ok", "pm_bandgap_deg", "pm_buffer_deg"])
         elif args.bench == "noise":

@@ -1,4 +1,4 @@
-ASSRA supply rejection at 100 Hz from the running state
+ASSRA supply rejection at 100 Hz, 1 kHz and 10 kHz from the running state
 .include ../cells/assra.spice
 * assra/bench.py adds the nodesets of every net from a settled power-up, so op
 * starts at the running state; the state is checked before anything is measured.
@@ -25,13 +25,25 @@ set running = $&state_ok
 ac dec 10 10 100k
 let rejection = db(v(VDD) / v(VREF))
 let tracking = mag(v(XASSRA.PG) / v(VDD))
+* where the ripple enters: the core's mirror error (VDD - PG), the tap, the buffer's input
+let pg_error = db(v(VDD) / (v(VDD) - v(XASSRA.PG)))
+let tap_rejection = db(v(VDD) / v(XASSRA.VTAP))
+let sel_rejection = db(v(VDD) / v(XASSRA.VSEL))
 meas ac psrr_db find rejection at=100
+meas ac psrr_1khz_db find rejection at=1k
+meas ac psrr_10khz_db find rejection at=10k
+meas ac tap_10khz_db find tap_rejection at=10k
 meas ac pg_tracking find tracking at=100
-wrdata psrr_ac.txt rejection tracking
+wrdata psrr_ac.txt rejection tracking pg_error tap_rejection sel_rejection
 * an operating point off the running state gets a failing figure
 if $running = 0
   let psrr_db = 0
+  let psrr_1khz_db = 0
+  let psrr_10khz_db = 0
 end
 echo "psrr_db = $&psrr_db"
+echo "psrr_1khz_db = $&psrr_1khz_db"
+echo "psrr_10khz_db = $&psrr_10khz_db"
+echo "tap_10khz_db = $&tap_10khz_db"
 .endc
 .end

@@ -129,9 +129,22 @@ XGTN2 gtap gpre VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 XGTP1 gt1 latchb VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 XGTP2 gtap gpre gt1 VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, long for soft edges
 
+* VTAP filter
+* Above the bandgap loop's bandwidth the core's sources carry the supply's ripple into IOUT, and
+* the ladder turns it into 15% of a fast supply step at VTAP. The buffer gets VTAP through a
+* 2 kHz low pass instead. The bypass holds vfilt on VTAP through the power-up and opens once
+* delay1 has run on past the latch to about two NMOS thresholds, near the end of the second
+* delay, when VTAP has settled. A blank leaves it open, and only a reset closes it again.
+XRT VTAP vfilt VSS rhigh w=0.5u l=6618u $ 18 MOhm, with the ladder's 6.9 MOhm and XCT2 75 us
+XCT2 vfilt VSS cap_cmim w=45u l=45u $ 3 pF
+XNT VTAP t3b vfilt VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypass
+XT3N t3b delay1 t3s VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 1.1 V with XT3D
+XT3D t3s t3s VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, lifts the trip by one VGS
+XT3L t3b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+
 * mux switches
 XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS above 2.2 V when on, fA when off
-XMT VTAP gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
+XMT vfilt gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
 * supply monitor
 * A quarter of VDD against VPRE. The pair is three units on VPRE against one, so the supply reads
