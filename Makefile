@@ -3,7 +3,7 @@ CONFIG := signoff/assra.toml
 CORNERS := tt slow_cold fast_hot
 BLOCKS := prereference_block core_block handover_block buffer_block ladder_block
 
-.PHONY: deps test typical signoff blocks layout extracted pictures brownout model yield curves clean
+.PHONY: deps test typical signoff blocks layout extracted pictures brownout model yield noise-density trim-noise curves clean
 
 # Python packages the project imports
 deps:
@@ -49,6 +49,27 @@ yield: deps extracted
 	signoff sim $(CONFIG) model_fit --corner tt --samples 30
 	python3 -m assra.trim_yield build/signoff/assra.sim.model_fit/spec/model_fit/tt_sample_* --draws 500 --seed 1 --out build/trim_yield
 	python3 doc/plots/draw_yield.py --runs build/trim_yield
+
+# VREF noise density at tt for the trim's settling rule, written to tests/cases/ from a fresh run
+# of the noise bench (1 minute)
+NOISE_RUN ?= build/signoff/noise_density
+noise-density: deps extracted
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(NOISE_RUN)
+	python3 -m assra.noise $(NOISE_RUN)/spec/noise/tt tests/cases/noise_density_tt.txt --corner tt
+
+# Trims against that density: 1000 of the nominal die and the 500 yield draws, at the old and the
+# new settling rule, on the model. The block fits, nominal and 30 samples at tt, run on one core
+# (23 minutes) and are kept in NOISE_FITS; the trims take 3 minutes. doc/trim_yield.rst records a run.
+NOISE_FITS ?= build/signoff/trim_noise
+trim-noise: deps extracted $(NOISE_FITS)/nominal/spec/values.csv $(NOISE_FITS)/samples/spec/values.csv
+	python3 -m assra.trim_noise tests/cases/noise_density_tt.txt $(NOISE_FITS)/nominal/spec/model_fit/tt \
+	  $(NOISE_FITS)/samples/spec/model_fit/tt_sample_* --trims 1000 --draws 500 --seed 1 --out build/trim_noise
+
+$(NOISE_FITS)/nominal/spec/values.csv:
+	signoff sim $(CONFIG) model_fit --corner tt -j 1 --out $(NOISE_FITS)/nominal
+
+$(NOISE_FITS)/samples/spec/values.csv:
+	signoff sim $(CONFIG) model_fit --corner tt --samples 30 -j 1 --out $(NOISE_FITS)/samples
 
 # Datasheet curves in doc/plots/, drawn by doc/plots/draw.py from fresh runs of their benches
 # at the three corners, two benches at a time (7 minutes on this 8-core machine)

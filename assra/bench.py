@@ -82,7 +82,11 @@ def nodeset_cards(nets):
 
 
 class NgspiceReader:
-    """Powers the circuit up at the code and reads VREF every 100 us once REF_OK is high."""
+    """Powers the circuit up at the code and reads VREF every 100 us once REF_OK is high.
+
+    The readings are noiseless points of a settled VREF, which stand for the tester's readings
+    averaged over trim.APERTURE_S, so the transient stays 1.2 ms long instead of 40 ms.
+    """
 
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd

@@ -10,8 +10,16 @@ LIMIT_V = 3e-3            # bin PASS within TARGET_V +/- LIMIT_V, edges included
 BASE_UNITS = 175          # Rb / Ru of the trim ladder
 MIDSCALE = 16
 CODES = 32
-SPACING_S = 100e-6        # settled: two readings at least this far apart ...
-TOLERANCE_V = 50e-6       # ... that agree within this
+# A reading is VREF integrated over APERTURE_S (one 50 Hz line cycle), readings back to back.
+# Two such readings differ by the macro's noise alone by
+#   sqrt( integral S(f) |H_T(f)|^2 |1 - exp(-j 2 pi f D)|^2 df ),  H_T(f) = sin(pi f T) / (pi f T),
+# with S the output noise density at VREF, T the aperture and D the spacing of their starts. This is
+# 39 uV at T = D = 20 ms from the tt density (tests/cases/noise_density_tt.txt), so TOLERANCE_V is
+# 4 times that, rounded up, and a settled die fails a read about once in 23 000 from noise.
+# Simulated readers return noiseless point samples of a settled VREF, which stand for such averages.
+APERTURE_S = 20e-3
+SPACING_S = 100e-6        # settled: two readings whose starts are at least this far apart ...
+TOLERANCE_V = 160e-6      # ... that agree within this
 CORRECTIONS = 2           # one-code steps after the computed code, at most
 
 
@@ -94,8 +102,8 @@ def step_v(midscale_v):
     return midscale_v / (BASE_UNITS + MIDSCALE)
 
 
-def settled_value(readings):
-    """The later of the first two readings at least SPACING_S apart that agree within TOLERANCE_V."""
+def settled_value(readings, tolerance_v=TOLERANCE_V):
+    """The later of the first two readings at least SPACING_S apart that agree within tolerance_v."""
     if readings is None:
         raise TrimError("no reading")
     checked = []
@@ -113,9 +121,9 @@ def settled_value(readings):
     # 1 ns of slack lets float32 times (a few ms into the read) still count as 100 us apart
     for late_s, late_v in checked:
         for early_s, early_v in checked:
-            if late_s - early_s >= SPACING_S - 1e-9 and abs(late_v - early_v) <= TOLERANCE_V:
+            if late_s - early_s >= SPACING_S - 1e-9 and abs(late_v - early_v) <= tolerance_v:
                 return late_v
-    raise TrimError(f"VREF did not settle within {TOLERANCE_V * 1e6:.0f} uV over {len(checked)} readings")
+    raise TrimError(f"VREF did not settle within {tolerance_v * 1e6:.0f} uV over {len(checked)} readings")
 
 
 def _taken(returned):
@@ -129,7 +137,7 @@ def _taken(returned):
         raise TrimError(f"garbled reading {returned!r}") from None
 
 
-def read_settled(reader, code, attempts=3, records=None):
+def read_settled(reader, code, attempts=3, records=None, tolerance_v=TOLERANCE_V):
     """Read VREF at code until a settled value comes back, at most attempts times.
 
     Every call of the reader is appended to records when a list is given.
@@ -140,7 +148,7 @@ def read_settled(reader, code, attempts=3, records=None):
             readings = _taken(reader.read(code, attempt))
             if records is not None:
                 records.append(Record(code, attempt, readings))
-            return settled_value(readings)
+            return settled_value(readings, tolerance_v)
         except TrimError as error:
             problems.append(f"attempt {attempt}: {error}")
     raise TrimError(f"code {code}: " + "; ".join(problems))
@@ -171,24 +179,25 @@ def window_margin_v(midscale_v):
     return min(midscale_v - low, high - midscale_v)
 
 
-def trim(reader, attempts=3):
+def trim(reader, attempts=3, tolerance_v=TOLERANCE_V):
     """Read at midscale, compute and apply the code, verify it and step toward the target if needed.
 
     A verified reading more than half a step from TARGET_V moves the code one step toward it,
     at most CORRECTIONS times, never past 0 or 31 and never back to a code this trim has
     already verified. The code kept is the one whose verified reading is nearest TARGET_V,
     the earlier one on a tie. The last step can overshoot when the ladder's real ratio is
-    off, so the last code is not always the best one.
+    off, so the last code is not always the best one. tolerance_v replaces TOLERANCE_V, for
+    studies of the settling rule.
     """
     records = []
     try:
-        midscale_v = read_settled(reader, MIDSCALE, attempts, records)
+        midscale_v = read_settled(reader, MIDSCALE, attempts, records, tolerance_v)
         settled = {MIDSCALE: midscale_v}
 
         # The midscale reading stands for code 16 too, so code 16 is never read twice
         def verify(code):
             if code not in settled:
-                settled[code] = read_settled(reader, code, attempts, records)
+                settled[code] = read_settled(reader, code, attempts, records, tolerance_v)
             return settled[code]
 
         visited = [code_for(midscale_v)]

@@ -73,6 +73,13 @@ def test_readings_within_50_uv_are_settled_in_both_orders(early, late):
     assert trim.settled_value([Reading(600e-6, early), Reading(700e-6, late)]) == late
 
 
+def test_readings_150_uv_apart_settle_under_the_new_tolerance_only():
+    readings = [Reading(600e-6, 0.600000), Reading(20.6e-3, 0.600150)]
+    assert trim.settled_value(readings) == 0.600150
+    with pytest.raises(trim.TrimError):
+        trim.settled_value(readings, tolerance_v=50e-6)
+
+
 def test_readings_closer_than_100_us_are_not_enough():
     with pytest.raises(trim.TrimError):
         trim.settled_value([Reading(600e-6, 0.6), Reading(650e-6, 0.6)])

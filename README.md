@@ -133,13 +133,29 @@ stalled the solver; the layout draws R1 and R2 as 200 um units, which LVS merges
 
 ## Trim
 
-Test engineering runs `assra/trim.py`. It reads VREF at midscale (code 16) at 27 C, takes the value
-only once two readings at least 100 us apart agree within 50 uV, computes the code from the ladder's
-ratio Rb/Ru = 175 as round(600 mV / V16 x 191 - 175), clamped to 0 to 31, applies it and reads
-again. A missing, garbled or unsettled reading fails the trim. Every reading must be a finite real
+Test engineering runs `assra/trim.py`. A reading is VREF integrated by the tester's voltmeter over
+a 20 ms aperture (one 50 Hz line cycle), and the readings of one read are taken back to back. The
+procedure reads VREF at midscale (code 16) at 27 C, takes the value only once two readings whose
+starts are at least 100 us apart agree within 160 uV, computes the code from the ladder's ratio
+Rb/Ru = 175 as round(600 mV / V16 x 191 - 175), clamped to 0 to 31, applies it and reads again. A
+missing, garbled or unsettled reading fails the trim. Every reading must be a finite real
 number (numpy scalars are fine, a bool, a string or NaN is not). The procedure talks to whatever
 reads VREF through one method, `read(code, attempt)`, so the same code drives ngspice now
 (`assra/bench.py`), the model later and a tester channel in production.
+
+The 160 uV come from the macro's own noise. Two readings of aperture T whose starts are D apart
+differ by sqrt( integral S(f) |H_T(f)|^2 |1 - exp(-j 2 pi f D)|^2 df ) rms, where S is the output
+noise density at VREF and H_T(f) = sin(pi f T) / (pi f T) is the aperture's response. With the
+density of the noise bench at tt (tests/cases/noise_density_tt.txt, written by `make
+noise-density`) this is 39 uV at T = D = 20 ms, so the tolerance is 4.1 sigma and a settled die
+fails a read from noise about once in 23 000. The trim fails only after three failed reads at one
+code. Shorter readings are noisier (99 uV at 1 ms, where the flat 3 uV/rtHz up to 15 kHz
+dominates), and longer ones gain little because the 1/f part stays. ngspice and the model return
+noiseless points of a settled VREF 100 us apart, which stand for such averages. A new density
+(after a filter on VTAP, say) is written with `make noise-density`, and tests/test_noise.py then
+fails until TOLERANCE_V is again 4.0 to 4.3 times the new figure. Trims of the model with
+synthesized noise at this rule and at the earlier one (100 us, 50 uV) are in Trim yield, section
+Trim against the macro's noise.
 
 One step of the ladder is V16 / 191 (about 3.1 mV) at every code. When the verified reading misses
 600 mV by more than half a step, the code moves one step toward the target and is verified again,
