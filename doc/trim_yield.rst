@@ -103,3 +103,88 @@ of each resistor about 1 rather than 0, so every resistor moves by one sigma of 
 and a short Ru unit moves more than the long Rb. Every mismatch run of the macro carries this
 shift. The trim procedure assumes 175, which is why 19 of the 500 draws missed by more than half a
 step after the computed code and took one step correction.
+
+Trim against the macro's noise
+------------------------------
+
+The trims above read a noiseless VREF. On a tester every reading also carries the macro's own
+noise, about 52 uV rms from 0.1 to 10 Hz and a flat 3 uV/rtHz from about 30 Hz to 15 kHz. The
+procedure therefore defines a reading as VREF integrated over a 20 ms aperture, with the readings
+of one read taken back to back, and accepts a read when two readings agree within 160 uV. Two
+readings of aperture T whose starts are D apart differ by
+
+.. code-block:: text
+
+   sqrt( integral S(f) |H_T(f)|^2 |1 - exp(-j 2 pi f D)|^2 df ),   H_T(f) = sin(pi f T) / (pi f T)
+
+rms, with S the output noise density at VREF. From the tt density this is
+
+.. list-table::
+   :header-rows: 1
+
+   * - aperture T = D
+     - 1 ms
+     - 20 ms
+   * - one reading, rms
+     - 102 uV
+     - 72 uV
+   * - difference of two, rms
+     - 99 uV
+     - 39 uV
+
+The 160 uV are 4.1 times the 39 uV, so a settled die fails a read from noise about once in 23 000
+and fails the trim (three failed reads at one code) practically never. At a 60 Hz site a 16.7 ms
+aperture gives 40 uV, still 4.0 sigma. Longer apertures gain little, because the 1/f part stays.
+The earlier rule, 50 uV between readings at least 100 us apart, left the aperture to the tester.
+It is 0.5 sigma for 1 ms readings and 1.3 sigma for 20 ms readings.
+
+`make trim-noise` checks this on the model. It fits the model's blocks at tt without mismatch
+(the nominal die) and on the 30 mismatch samples, and `python3 -m assra.trim_noise` then trims
+the nominal die 1000 times and the 500 draws of the yield run (seed 1) once each, under three
+rules. Each die's settled VREF per code comes from one operating point of the model. The noise is
+a Gaussian time series synthesized with numpy (seed 1, the population and the die's number)
+whose spectrum is the density, sampled 64 times an aperture, and each reading adds its mean over
+the aperture to the settled VREF. A die keeps its noise under every rule. The density is read from
+tests/cases/noise_density_tt.txt, which `make noise-density` writes from a fresh run of the noise
+bench at tt, resampled to 10 points a decade from 10 mHz to 1 MHz. Lines outside that range and
+below 1/record (61 mHz for 1 ms readings) are left out of the synthesis.
+
+The run recorded here was made on 2026-12-22 on this 8-core machine on one core, on commit 41e615c
+with the density file written by `make noise-density` on the same commit. The figures come from
+the Verilog-A model plus synthesized noise, not from the transistors. The 30-sample fit took
+24 min 13 s with other simulations beside it, the nominal fit about 40 s and the 4500 trims 233 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - nominal die, 1000 trims: PASS / unsettled
+     - worst verified error
+     - 500 draws: PASS / unsettled
+     - worst verified error
+   * - old, 1 ms readings, 50 uV
+     - 601 / 399
+     - 0.456 mV
+     - 307 / 193
+     - 1.653 mV
+   * - old, 20 ms readings, 50 uV
+     - 980 / 20
+     - 0.425 mV
+     - 491 / 9
+     - 1.640 mV
+   * - new, 20 ms readings, 160 uV
+     - 1000 / 0
+     - 0.430 mV
+     - 500 / 0
+     - 1.608 mV
+
+No trim binned FAIL. An unsettled die needed three failed reads at one code, so under the old
+rule at 1 ms 40% of good dies are lost, and at 20 ms 2%. A trim took 2.0 reads on average under
+the new rule against 3.5 (1 ms) and 2.5 (20 ms) under the old one, nominal die.
+
+The nominal die (tap_mid 602.9 mV, Rb/Ru 175.27) trims to code 15, 599.785 mV settled, in every
+trim that settles. Its verified reading moves by the noise of one reading, up to 0.43 mV from 600 mV. The draws'
+settled VREF at the kept code is at most 1.683 mV from 600 mV under every rule, against 1.606 mV
+when the same 500 draws from the same fits are trimmed without noise (`python3 -m
+assra.trim_yield`, 56 s on one core). Under the new rule six draws sit near the middle between two codes, and
+the noise on the midscale reading moves them to the neighbouring code, up to half a step away.
