@@ -80,7 +80,7 @@ XD1S delay1 run1b d1b VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd
 XD1R delay1 run1b d1k VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XD1K d1k NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA unwind
 XD1Z delay1 okb VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while not enabled
-XD1C delay1 VSS cap_cmim w=9.5u l=9.5u $ 135 fF, covers the core's settling after the kick
+XD1C delay1 VSS cap_cmim w=8.9u l=8.9u $ 117 fF, with the gates of XT3N and XT3P 135 fF, covers the core's settling after the kick
 * The latch is this capacitor. The loop through the latch only steers nA
 * currents, so no single time step can flip it. A plain cross-coupled latch
 * here changed state in transient runs with nothing driving it.
@@ -133,14 +133,13 @@ XGTP2 gtap gpre gt1 VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 * Above the bandgap loop's bandwidth the core's sources carry the supply's ripple into IOUT, and
 * the ladder turns it into 15% of a fast supply step at VTAP. The buffer gets VTAP through a
 * 2 kHz low pass instead. The bypass holds vfilt on VTAP through the power-up and opens once
-* delay1 has run on past the latch to about two NMOS thresholds, near the end of the second
-* delay, when VTAP has settled. A blank leaves it open, and only a reset closes it again.
+* delay1 has run on past the latch to half the supply, after REF_OK has risen and VTAP has
+* settled. A blank leaves it open, and only a reset closes it again.
 XRT VTAP vfilt VSS rhigh w=0.5u l=6618u $ 18 MOhm, with the ladder's 6.9 MOhm and XCT2 75 us
 XCT2 vfilt VSS cap_cmim w=45u l=45u $ 3 pF
 XNT VTAP t3b vfilt VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypass
-XT3N t3b delay1 t3s VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trips near 1.1 V with XT3D
-XT3D t3s t3s VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, lifts the trip by one VGS
-XT3L t3b pbias VDD VDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA load
+XT3N t3b delay1 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, delay1 moves slowly
+XT3P t3b delay1 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits crossbar current
 
 * mux switches
 XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS above 2.2 V when on, fA when off
