@@ -226,3 +226,19 @@ Brown-out bench stopped at fast_hot
   on the falling edge of the 0 V dip at fast_hot. A step limit of 0.25 us instead of 0.5 us runs
   through, at about 2.4 minutes a corner.
 
+
+VTAP filter bypassed only until the latch
+  The first filter had 20 MOhm and 5 pF, and its bypass was closed while the latch was low. The
+  5 pF on VTAP slowed the tap's rise, so at the latch VTAP was still 3% below its final value at
+  tt. The filter froze that error and VREF crept up over 150 us after REF_OK had risen
+  (startup_refok_valid 157 us at tt, start-up 603 us at slow_cold). With 3 pF and the same bypass,
+  REF_OK was still 12 us early at fast_hot on the 1 us ramp. The bypass now stays closed until
+  delay1 passes half the supply, after REF_OK, and the capacitor is 3 pF.
+
+Bypass threshold on delay1
+  A threshold of two NMOS gate voltages on delay1 drew its 5 nA load for as long as the macro ran
+  and left the bypass gate at 0.5 V. A CMOS inverter draws nothing once delay1 has reached the
+  rail, but its gates slowed delay1 and moved the start-up at slow_cold to 478 us. With
+  3 um gates the inverter's crossbar current kept the supply above 5 uA for 16 us longer at
+  fast_hot. The inverter keeps 10 um gates, and delay1's capacitor is smaller by their
+  capacitance (117 instead of 135 fF), which brings slow_cold back to 463 us.
