@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import bench, measure, spice, trim
+from . import bench, measure, spice, trim, window
 
 ROOT = bench.ROOT
 FIXTURES = ROOT / "benches" / "model"
@@ -22,12 +22,15 @@ FIT_TEMP_C = 27
 # the supply range of the specification, for the supply terms
 SUPPLY_LOW_V, SUPPLY_HIGH_V = 2.97, 3.63
 SUPPLY_STEPS = 6
-# Middle of the model's power-up step, not fitted. It sits 0.47 V below the lowest operating supply,
-# so that the step is flat to 1e-8 over 2.97 to 3.63 V; the transistors' REF_OK also waits for the
-# handover's supply monitor (about 2.4 V on a slow ramp), which the model does not copy.
-SUPPLY_ON_V = 2.5
-SUPPLY_WIDTH_V = 0.05
-
+# The handover bench ramps the supply as the window bench does. The monitor's thresholds move with
+# the ramp rate, because its divider lags the supply, so the model copies them on this ramp only.
+RAMP = {"rise": window.RISE_S, "top": window.TOP_V, "hold": window.HOLD_S, "fall": window.FALL_S}
+RAMP_STEP_S = 2e-6
+# VREF holds VPRE from here to the monitor's rising threshold. VPRE on the rising ramp below it gives
+# the pre-reference's power-up step.
+HOLD_FROM_V = 1.8
+# VDD on the rising ramp where the model's VREF is read while it holds
+HOLD_CHECK_V = 2.2
 
 def _deck(title, header, netlist, fixture, params, body):
     """A block deck: the corner's header and cells, the fixture with its parameters, then body."""
@@ -192,24 +195,92 @@ def fit_buffer(header, netlist, folder, vdd, vtap):
     sets = _nodesets(header, netlist, folder, "buffer.cir", params, "buffer_settle",
                      _running(vdd, {"core_ok": vdd / 2, "vref": 0.4}))
     table = _sweeps(header, netlist, folder, "buffer.cir", params, "buffer", sets, vdd,
-                    ["v(VREF)", "v(VSEL)", "i(VBUFFER)"])
+                    ["v(VREF)", "v(VSEL)", "i(VBUFFER)", "v(VPRE)"])
     offsets = {}
     for part, data in table.items():
         offsets[part] = numpy.column_stack([data[:, 0], data[:, 1] - data[:, 3]])
     temps, offset = _temperature_curve(offsets, 0)
     slope, at_fit = numpy.polyfit(temps - FIT_TEMP_C, offset, 1)
     residual = numpy.max(numpy.abs(numpy.polyval([slope, at_fit], temps - FIT_TEMP_C) - offset))
+
+    # VPRE of the pre-reference that biases the buffer
+    temps, pre = _temperature_curve(table, 3)
+    pre_slope, pre_at_fit = numpy.polyfit(temps - FIT_TEMP_C, pre, 1)
+    pre_residual = numpy.max(numpy.abs(numpy.polyval([pre_slope, pre_at_fit], temps - FIT_TEMP_C) - pre))
     return {"buffer_offset": at_fit, "buffer_offset_slope": slope, "buffer_supply": _supply_slope(offsets, 0, vdd),
-            "_ibuffer": table["op"][0, 5], "_offset_fit_uv": residual * 1e6}
+            "vpre": pre_at_fit, "vpre_slope": pre_slope,
+            "_ibuffer": table["op"][0, 5], "_offset_fit_uv": residual * 1e6, "_vpre_fit_uv": pre_residual * 1e6}
+
+
+def _edge(edges, after, what):
+    """First (time, VDD) of the edges at or after a time."""
+    found = [edge for edge in edges if edge[0] >= after]
+    if not found:
+        raise measure.MeasureError(f"{what} never comes")
+    return found[0]
+
+
+def fit_handover(header, netlist, folder, vdd, vtap, vpre):
+    """The supply monitor's thresholds, the two delays of the hand-over, the pre-reference's
+    power-up step and VPRE's supply term over the hold, from the pre-reference and the handover on
+    a slow supply ramp. vpre is VPRE at vdd from an operating point."""
+    params = {"vdd": vdd, "vtap": vtap, **RAMP}
+    fall_from = RAMP["rise"] + RAMP["hold"]
+    saves = ["v(VDD)", "v(VPRE)", "v(XHAND.SUPPLY_OK)", "v(XHAND.LATCH)", "v(REF_OK)"]
+    # The default tolerances (1 pA, 10 fC) let a node of 10 fF on nA move by a volt unchecked,
+    # and the handover's block bench then stopped at logic edges with a time step too small.
+    body = f""".options abstol=1e-15 chgtol=1e-16
+.control
+tran {RAMP_STEP_S:.6g} {fall_from + RAMP["fall"] + window.TAIL_S:.6g} 0 {RAMP_STEP_S:.6g}
+wrdata handover_ramp.txt {" ".join(saves)}
+.endc"""
+    spice.run(_deck("ASSRA model fit: handover ramp", header, netlist, "handover.cir", params, body), "handover_ramp",
+              folder)
+    columns = numpy.loadtxt(Path(folder) / "handover_ramp.txt", ndmin=2)
+    if columns.shape[1] != 2 * len(saves):
+        raise spice.SimulationError(f"handover_ramp.txt has {columns.shape[1]} columns, expected {2 * len(saves)}")
+    times, supply, pre, supply_ok, latch, ref_ok = (columns[:, k] for k in (0, 1, 3, 5, 7, 9))
+
+    # thresholds and delays
+    rise_v, fall_v = measure.ramp_thresholds(times, supply_ok, supply, fall_from)
+    good_s = [edge for edge in measure.logic_edges(times, supply_ok, supply)[0] if edge[0] < fall_from][-1][0]
+    latch_s = _edge(measure.logic_edges(times, latch, supply)[0], good_s, "the latch's rise after the supply reads good")[0]
+    refok_s, refok_v = _edge(measure.logic_edges(times, ref_ok, supply)[0], latch_s, "REF_OK's rise after the latch")
+
+    # pre-reference's power-up step, on VPRE below HOLD_FROM_V
+    up = times < RAMP["rise"]
+    rising = up & (supply < HOLD_FROM_V)
+    if numpy.count_nonzero(rising) < 20 or pre[rising][-1] < 0.4:
+        raise measure.MeasureError(f"VPRE is {pre[rising][-1] if rising.any() else 0:.3g} V at {HOLD_FROM_V} V")
+
+    def law(volts, level, middle, width):
+        return level * 0.5 * (1 + numpy.tanh((volts - middle) / width))
+
+    (_, middle, width), _ = optimize.curve_fit(law, supply[rising], pre[rising], p0=[pre[rising][-1], 1.0, 0.1],
+                                              bounds=([0.3, 0.3, 0.01], [1.0, HOLD_FROM_V, 0.5]))
+
+    # VPRE's supply term: the chord from vpre at vdd to the middle of the hold. The ramps move
+    # VPRE by about 1 mV each way, so the static VPRE is taken as the mean of the two ramps.
+    down = (times > fall_from) & (supply > 0.2)
+    grid = numpy.linspace(HOLD_FROM_V, rise_v, 25)
+    static = (numpy.interp(grid, supply[up], pre[up]) + numpy.interp(grid, supply[down][::-1], pre[down][::-1])) / 2
+    middle_v = (HOLD_FROM_V + rise_v) / 2
+    supply_term = (vpre - numpy.interp(middle_v, grid, static)) / (vdd - middle_v)
+    hold_error = numpy.max(numpy.abs(vpre + supply_term * (grid - vdd) - static))
+    return {"monitor_rise": rise_v, "monitor_fall": fall_v, "handover_delay": latch_s - good_s,
+            "refok_delay": refok_s - latch_s, "supply_on": middle, "supply_width": width,
+            "vpre_supply": supply_term, "_refok_rise_v": refok_v,
+            "_vpre_check_v": float(numpy.interp(HOLD_CHECK_V, grid, static)), "_hold_fit_uv": hold_error * 1e6}
 
 
 def fit(header, netlist, folder, vdd):
-    """Every model parameter at this corner, from the three block benches."""
+    """Every model parameter at this corner, from the four block benches."""
     core = fit_core(header, netlist, folder, vdd)
     ladder = fit_ladder(header, netlist, folder, vdd, core["_iout"])
     buffer = fit_buffer(header, netlist, folder, vdd, core["tap_mid"])
-    parameters = {**core, **ladder, **buffer, "vdd_fit": vdd, "supply_on": SUPPLY_ON_V,
-                  "supply_width": SUPPLY_WIDTH_V, "supply_current": core["_idd"] + buffer["_ibuffer"]}
+    handover = fit_handover(header, netlist, folder, vdd, core["tap_mid"], buffer["vpre"])
+    parameters = {**core, **ladder, **buffer, **handover, "vdd_fit": vdd,
+                  "supply_current": core["_idd"] + buffer["_ibuffer"]}
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise measure.MeasureError(f"the fit gave {name} = {value}")
@@ -232,14 +303,14 @@ def compile_model(folder):
     return library
 
 
-def model_deck(library, parameters, code, vdd, body):
-    """The model on the tester's load, its code pins through 10 kOhm."""
+def model_deck(library, parameters, code, vdd, body, supply=None):
+    """The model on the tester's load, its code pins through 10 kOhm, the supply at vdd or as given."""
     return f"""* ASSRA Verilog-A model at code {code}
 .control
 pre_osdi {library}
 .endc
 .temp {FIT_TEMP_C}
-VSUP VSUPPLY 0 DC {vdd}
+VSUP VSUPPLY 0 {supply or f"DC {vdd}"}
 RSUP VSUPPLY VDD 1
 {bench._pins(code, vdd, steady=True)}
 NASSRA VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra_fit
@@ -260,6 +331,30 @@ wrdata model_curve.txt v(VREF)
     spice.run(model_deck(library, parameters, code, vdd, body), "model_curve", folder)
     data = numpy.loadtxt(Path(folder) / "model_curve.txt", ndmin=2)
     return data[:, 0], data[:, 1]
+
+
+def model_ramp(folder, library, parameters, code, vdd):
+    """The model on the handover bench's ramp: its monitor's thresholds, REF_OK's rise and the
+    hold level."""
+    fall_from = RAMP["rise"] + RAMP["hold"]
+    supply = (f"PWL(0 0 {RAMP['rise']:.6g} {RAMP['top']:.6g} {fall_from:.6g} {RAMP['top']:.6g} "
+              f"{fall_from + RAMP['fall']:.6g} 0)")
+    body = f""".control
+tran {RAMP_STEP_S:.6g} {fall_from + RAMP["fall"] + window.TAIL_S:.6g} 0 {RAMP_STEP_S:.6g}
+wrdata model_ramp.txt v(VDD) v(VREF) v(REF_OK) v(nassra#monitor)
+.endc"""
+    spice.run(model_deck(library, parameters, code, vdd, body, supply), "model_ramp", folder)
+    columns = numpy.loadtxt(Path(folder) / "model_ramp.txt", ndmin=2)
+    if columns.shape[1] != 8:
+        raise spice.SimulationError(f"model_ramp.txt has {columns.shape[1]} columns, expected 8")
+    times, supply, vref, ref_ok, monitor = (columns[:, k] for k in (0, 1, 3, 5, 7))
+
+    # the monitor's state is 0 or 1, scaled to the supply for the logic edges
+    rise_v, fall_v = measure.ramp_thresholds(times, monitor * supply, supply, fall_from)
+    refok_v = measure.ramp_thresholds(times, ref_ok, supply, fall_from)[0]
+    up = times < RAMP["rise"]
+    return {"vth_rise_v": rise_v, "vth_fall_v": fall_v, "refok_rise_v": refok_v,
+            "vref_hold_v": float(numpy.interp(HOLD_CHECK_V, supply[up], vref[up]))}
 
 
 class ModelReader:
@@ -294,6 +389,7 @@ def run_model(header, netlist, folder, vdd):
     model_at = numpy.interp(temps, model_temps, model)
     errors = numpy.abs(model_at - transistors) * 1e3
     own = trim.trim(ModelReader(folder, library, parameters, vdd))
+    ramp = model_ramp(folder, library, parameters, result.code, vdd)
     (Path(folder) / "model_card.txt").write_text(model_card(parameters) + "\n")
     (Path(folder) / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
     numpy.savetxt(Path(folder) / "model_compare.txt", numpy.column_stack([temps, transistors, model_at]),
@@ -310,6 +406,22 @@ def run_model(header, netlist, folder, vdd):
     print(f"startup_tau_us = {parameters['startup_tau'] * 1e6:.2f}")
     print(f"tap_fit_uv = {parameters['_tap_fit_uv']:.2f}")
     print(f"ladder_fit_uv = {parameters['_ladder_fit_uv']:.2f}")
+
+    # power-up and hand-over on the slow ramp, the transistors from the handover bench
+    print(f"vth_rise_transistors_v = {parameters['monitor_rise']:.4f}")
+    print(f"vth_rise_model_v = {ramp['vth_rise_v']:.4f}")
+    print(f"vth_fall_transistors_v = {parameters['monitor_fall']:.4f}")
+    print(f"vth_fall_model_v = {ramp['vth_fall_v']:.4f}")
+    print(f"refok_rise_transistors_v = {parameters['_refok_rise_v']:.4f}")
+    print(f"refok_rise_model_v = {ramp['refok_rise_v']:.4f}")
+    print(f"vpre_mv = {parameters['vpre'] * 1e3:.4f}")
+    print(f"vpre_slope_uv = {parameters['vpre_slope'] * 1e6:.3f}")
+    print(f"vpre_fit_uv = {parameters['_vpre_fit_uv']:.2f}")
+    print(f"vpre_hold_transistors_mv = {parameters['_vpre_check_v'] * 1e3:.4f}")
+    print(f"vref_hold_model_mv = {ramp['vref_hold_v'] * 1e3:.4f}")
+    print(f"hold_fit_uv = {parameters['_hold_fit_uv']:.2f}")
+    print(f"handover_delay_us = {parameters['handover_delay'] * 1e6:.2f}")
+    print(f"refok_delay_us = {parameters['refok_delay'] * 1e6:.2f}")
 
 
 def run_fit(header, netlist, folder, vdd):

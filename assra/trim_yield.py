@@ -20,7 +20,10 @@ BLOCKS = {
     "ladder": ["base_units"],
     "buffer": ["buffer_offset", "buffer_offset_slope", "buffer_supply", "_ibuffer"],
 }
-FIXED = ["vdd_fit", "supply_on", "supply_width"]
+# Copied from the first sample. The trim reads VREF at vdd_fit after the hand-over, where the
+# pre-reference, the monitor and the delays play no part.
+FIXED = ["vdd_fit", "supply_on", "supply_width", "vpre", "vpre_slope", "vpre_supply", "monitor_rise", "monitor_fall",
+         "handover_delay", "refok_delay"]
 
 
 def load_samples(folders):

@@ -14,7 +14,9 @@ CARD = {"tap_mid": 0.6012, "tap_slope": 2e-5, "tap_curvature": -1.1e-6, "tap_cub
         "buffer_offset_slope": 4e-6, "buffer_supply": 2e-4}
 LOAD = 10e6 / (10e6 + 100)
 TAU = 60e-6
-SUPPLY_ON = 1.8
+# Pre-reference, supply monitor and hand-over, the model's defaults but VPRE 2.5% below the target
+HOLD = {"vpre": 0.59, "vpre_slope": 0, "vpre_supply": 2e-3, "monitor_rise": 2.4, "monitor_fall": 1.95,
+        "handover_delay": 85e-6, "refok_delay": 50e-6}
 
 
 def target(temp_c, code, vdd=3.3):
@@ -56,10 +58,16 @@ def read(path):
     return numpy.loadtxt(path, skiprows=1, ndmin=2)
 
 
-def instance(name, code, high="VDD"):
+def held(vdd, temp_c=27):
+    """VREF before the hand-over at the default buffer offset."""
+    return HOLD["vpre"] + HOLD["vpre_supply"] * (vdd - 3.3)
+
+
+def instance(name, code, high="VDD", supply="VDD"):
     pins = "\n".join(f"R{name}{k} {high if code >> k & 1 else 0} {name}T{k} 10k" for k in range(5))
     trims = " ".join(f"{name}T{k}" for k in range(5))
-    return f"{pins}\nN{name} VDD 0 {trims} {name}VREF {name}OK assra_fit\nC{name} {name}VREF 0 2p\nRL{name} {name}VREF 0 10Meg"
+    return (f"{pins}\nN{name} {supply} 0 {trims} {name}VREF {name}OK assra_fit\nC{name} {name}VREF 0 2p\n"
+            f"RL{name} {name}VREF 0 10Meg")
 
 
 def test_static_levels(osdi, tmp_path):
@@ -83,20 +91,60 @@ def test_static_levels(osdi, tmp_path):
 
 
 def test_power_up(osdi, tmp_path):
-    circuit = "\n".join([".model assra_fit assra", "VSUP VSUPPLY 0 PWL(0 0 1u 3.3)", "RSUP VSUPPLY VDD 1",
+    card = " ".join(f"{key}={value}" for key, value in HOLD.items())
+    circuit = "\n".join([f".model assra_fit assra {card}", "VSUP VSUPPLY 0 PWL(0 0 1u 3.3)", "RSUP VSUPPLY VDD 1",
                          "VTRIM PINHI 0 PWL(0 0 1u 3.3)", instance("B", 16, high="PINHI"),
-                         ".options klu", ".tran 1u 600u 0 0.5u"])
+                         ".options klu", ".tran 1u 800u 0 0.5u"])
     simulate(osdi, tmp_path, circuit, "run\nwrdata ramp.txt v(BVREF) v(BOK) v(VDD)")
     time, vref, ready, vdd = read(tmp_path / "ramp.txt").T
     final = 0.605 * LOAD
 
-    # First-order rise from the supply_on crossing
-    start = numpy.interp(SUPPLY_ON, vdd, time)
-    assert numpy.interp(start + TAU, time, vref) == pytest.approx(final * (1 - math.exp(-1)), rel=0.01)
+    # The core's state enters the 1% band ln(100) time constants after the supply, the hand-over
+    # follows one delay later and REF_OK the other.
+    settled = TAU * math.log(100)
+    handover = settled + HOLD["handover_delay"]
+    refok = handover + HOLD["refok_delay"]
 
-    # REF_OK low while VREF is more than 1% low, high at the end
-    low = vref < 0.99 * final
-    assert low.sum() > 100
-    assert numpy.all(ready[low] <= vdd[low] / 2)
-    assert vref[-1] == pytest.approx(final, rel=1e-3)
-    assert ready[-1] > vdd[-1] / 2
+    # VREF on the pre-reference until the hand-over, then on the target
+    before = (time > 5e-6) & (time < handover - 10e-6)
+    assert numpy.allclose(vref[before], held(3.3) * LOAD, rtol=1e-4)
+    assert vref[-1] == pytest.approx(final, rel=1e-4)
+
+    # REF_OK low while VREF is more than 1% off, high from one delay after the hand-over
+    off = numpy.abs(vref - final) > 0.01 * final
+    assert off.sum() > 100
+    assert numpy.all(ready[off] < 1e-3)
+    high = time[(ready > vdd / 2) & (vdd > 1)]
+    assert high[0] == pytest.approx(refok, abs=5e-6)
+    assert numpy.all(numpy.diff(high) < 1e-6 + 1e-9)
+
+
+def test_supply_between_the_thresholds(osdi, tmp_path):
+    # Three supplies stop at 2.2 V, between the monitor's thresholds: a slow rise from zero, and a
+    # fall from 3.3 V, and the third falls on to 1.8 V, below the falling threshold.
+    stop, below = 2.2, 1.8
+    card = " ".join(f"{key}={value}" for key, value in HOLD.items())
+    circuit = "\n".join([
+        f".model assra_fit assra {card}",
+        f"VUP UP 0 PWL(0 0 1m {stop} 3m {stop})",
+        f"VDOWN DOWN 0 PWL(0 0 1m 3.3 1.5m 3.3 2m {stop} 3m {stop})",
+        f"VBELOW BELOW 0 PWL(0 0 1m 3.3 1.5m 3.3 2m {stop} 2.2m {below} 3m {below})",
+        instance("A", 16, high="UP", supply="UP"), instance("B", 16, high="DOWN", supply="DOWN"),
+        instance("C", 16, high="BELOW", supply="BELOW"), ".options klu", ".tran 2u 3m 0 2u"])
+    simulate(osdi, tmp_path, circuit, "run\nwrdata ramps.txt v(AVREF) v(AOK) v(BVREF) v(BOK) v(CVREF) v(COK) v(UP)")
+    time, rising, rising_ok, falling, falling_ok, below_vref, below_ok, up = read(tmp_path / "ramps.txt").T
+    late = time > 2.5e-3
+
+    # rising: the monitor still reads bad, so REF_OK is low and VREF holds VPRE
+    assert numpy.all(rising_ok[time > 0.5e-3] < 1e-3)
+    assert numpy.allclose(rising[late], held(stop) * LOAD, rtol=1e-5)
+    assert numpy.allclose(up[late], stop)
+
+    # falling: the monitor still reads good, so REF_OK stays high and VREF on the target
+    assert numpy.allclose(falling_ok[time > 1.4e-3], numpy.interp(time[time > 1.4e-3], [1.5e-3, 2e-3], [3.3, stop]),
+                          rtol=1e-3)
+    assert numpy.allclose(falling[late], 0.605 * LOAD, rtol=1e-5)
+
+    # below the falling threshold REF_OK falls and VREF returns to VPRE
+    assert numpy.all(below_ok[late] < 1e-3)
+    assert numpy.allclose(below_vref[late], held(below) * LOAD, rtol=1e-5)

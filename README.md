@@ -187,28 +187,42 @@ the log lacks, or a reading that never settles exits 1 with the reason on stderr
 ## Model
 
 `model/assra.va` is a Verilog-A model of the macro for test and system engineering. It gives VREF
-against temperature, supply and trim code, the power-up as a first-order lag, and REF_OK as a smooth
-function of the model's own state. Every input enters through a smooth function, so the code pins,
-the supply and the temperature can all be swept. Its parameters are fitted from block simulations
-and written onto a `.model` card, and the defaults below are typical values at 3.3 V and 27 C.
+against temperature, supply and trim code, the power-up of the core as a first-order lag, the
+pre-reference's hold before the hand-over, the supply monitor with its hysteresis, the two delays
+of the hand-over and REF_OK. Every input enters through a smooth function, so the code pins, the
+supply and the temperature can all be swept. Its parameters are fitted from block simulations and
+written onto a `.model` card, and the defaults below are typical values at 3.3 V and 27 C.
 
-With dT the temperature above 27 C and every voltage taken from VSS, the model is
+With dT the temperature above 27 C, step(x, w) = (1 + tanh(x / w)) / 2, and every voltage taken
+from VSS, the model is
 
 ```
-bit_k       = (1 + tanh((V(TRIMk) - VDD/2) / code_width)) / 2        code = sum of bit_k 2^k
+code        = sum of step(V(TRIMk) - VDD/2, code_width) 2^k
 vtap        = (tap_mid + tap_slope dT + tap_curvature dT^2 + tap_cubic dT^3 + tap_supply (VDD - vdd_fit))
               (base_units + code) / (base_units + 16)
-target      = vtap + buffer_offset + buffer_offset_slope dT + buffer_supply (VDD - vdd_fit)
-powered     = (1 + tanh((VDD - supply_on) / supply_width)) / 2
+offset      = buffer_offset + buffer_offset_slope dT + buffer_supply (VDD - vdd_fit)
+target      = vtap + offset
+held        = vpre + vpre_slope dT + vpre_supply (VDD - vdd_fit) + offset
+powered     = step(VDD - supply_on, supply_width)
 startup_tau ds/dt = powered target - s
-VREF        = s behind output_resistance
-REF_OK      = VDD powered (1 + tanh((s - (1 - refok_band) target) / (refok_width target))) / 2
+monitor_tau dm/dt = step(VDD - monitor_rise + (monitor_rise - monitor_fall) step(m - 1/2, 0.05), monitor_width) - m
+handover_delay / ln 2  dh/dt = m settled - h        settled = 1 while s is within refok_band of target
+refok_delay / ln 2     dr/dt = step(h - 1/2, 0.01) - r
+VREF        = step(h - 1/2, 0.01) s + (1 - step(h - 1/2, 0.01)) powered held, behind output_resistance
+REF_OK      = VDD step(r - 1/2, 0.01) (1 while VREF is within refok_band of target)
 I(VDD)      = powered supply_current
 ```
 
-The state s is an internal node on a 1 S scale, and the 10 MOhm load pulls VREF 10 ppm below it.
-REF_OK is a voltage source to VSS, so its load current is not in I(VDD). The width of REF_OK's step
-is held at refok_width x 1 mV or more, because the target can pass through zero while VDD is low.
+The states s, m, h and r are internal nodes on a 1 S scale. The monitor state m switches its own
+threshold from monitor_rise to monitor_fall once it passes 1/2, which gives the hysteresis, so at a
+supply between the two thresholds the model keeps whichever state it had. The delay states h and r
+cross 1/2 one delay after their input rises, and they clear at the monitor's pace (monitor_tau)
+once their input falls, so a supply that reads bad returns VREF to VPRE and drops REF_OK at once,
+as the handover's reset does. The first delay waits for the core's state to settle, which stands
+for the handover's comparator and the core's settling that its first delay covers. The 10 MOhm
+load pulls VREF 10 ppm below the level. REF_OK is a voltage source to VSS, so its load current is
+not in I(VDD). The edges of the band tests are refok_width x target wide, and at least refok_width
+x 1 mV, because the target can pass through zero while VDD is low.
 
 | parameter | default | unit | meaning |
 |---|---|---|---|
@@ -221,15 +235,33 @@ is held at refok_width x 1 mV or more, because the target can pass through zero 
 | `buffer_offset` | 0 | V | VREF - VTAP of the buffer at 27 C and vdd_fit |
 | `buffer_offset_slope` | 0 | V/K | temperature term of the offset |
 | `buffer_supply` | 0 | V/V | supply term of the offset |
+| `vpre` | 0.598 | V | VPRE at 27 C and vdd_fit |
+| `vpre_slope` | 0 | V/K | temperature term of VPRE |
+| `vpre_supply` | 0 | V/V | supply term of VPRE over the hold |
 | `vdd_fit` | 3.3 | V | supply of the fit |
-| `supply_on` | 1.8 | V | VDD in the middle of the power-up step |
-| `supply_width` | 0.05 | V | width of the power-up step |
-| `startup_tau` | 60e-6 | s | time constant of the power-up |
-| `refok_band` | 0.01 | | REF_OK rises when VREF is within this fraction below the target |
-| `refok_width` | 1e-3 | | width of REF_OK's step, as a fraction of the target |
+| `supply_on` | 1.0 | V | VDD in the middle of the pre-reference's power-up step |
+| `supply_width` | 0.1 | V | width of that step |
+| `startup_tau` | 60e-6 | s | time constant of the core's power-up |
+| `monitor_rise` | 2.4 | V | the supply monitor reads good above this on a rising supply |
+| `monitor_fall` | 1.95 | V | and bad below this on a falling supply |
+| `monitor_width` | 0.01 | V | width of the monitor's step |
+| `monitor_tau` | 1e-6 | s | time constant of the monitor, and of the delays' reset |
+| `handover_delay` | 85e-6 | s | from the supply reading good, with the core settled, to VREF on the core |
+| `refok_delay` | 50e-6 | s | from the hand-over to REF_OK |
+| `refok_band` | 0.01 | | REF_OK needs VREF within this fraction of the target, either side |
+| `refok_width` | 1e-3 | | width of the band's edges, as a fraction of the target |
 | `supply_current` | 0.87e-6 | A | settled VDD current while powered |
 | `output_resistance` | 100 | Ohm | VREF output resistance |
 | `code_width` | 0.05 | V | width of each code pin's threshold at VDD/2 |
+
+The model leaves out what the transistors do below the pre-reference's start, where VREF follows
+VPRE through a step, and from 1 to 2 V, where the handover's VPRE switch has too little gate drive
+(on the transistors the startup bench saw VREF reach 780 mV at fast_hot on the 1 ms ramp). It does not copy the supply monitor's short
+good reading near 0.7 V on a power-up, which never reaches REF_OK, nor the fast-step detectors that
+blank REF_OK after a supply step. The thresholds and delays are those of the fit's ramp at 27 C.
+The monitor's divider lags the supply, so a slower or faster ramp moves its thresholds, and the
+model does not follow that or the temperature. VPRE moves by about 1 mV with the ramp, which the
+hold level leaves out.
 
 `make model` compiles it with OpenVAF into build/model/assra.osdi. ngspice 45 loads the file with
 `pre_osdi` in a `.control` section, which runs before the netlist is parsed (a plain `osdi` there
@@ -246,26 +278,34 @@ pre_osdi build/model/assra.osdi
 ```
 
 `tests/test_model.py` compiles the model and checks the midscale level, codes 0 and 31, VREF at
-70 C and the power-up on a 1 us ramp against these equations.
+70 C, the power-up on a 1 us ramp (VREF on VPRE until the hand-over, REF_OK one delay later) and a
+supply that stops at 2.2 V, between the monitor's thresholds. On the way up REF_OK stays low and
+VREF on VPRE there, on the way down REF_OK stays high and VREF on the target, and a supply that
+falls on to 1.8 V drops REF_OK and returns VREF to VPRE.
 
 ### Fit and agreement
 
 The model bench (`python3 -m assra.model`, bench `model`) fits the parameters at each corner from
-three block benches that it wires itself from the cells, never from cells/assra.spice, so that a
+four block benches that it wires itself from the cells, never from cells/assra.spice, so that a
 slip in the top level shows as a disagreement rather than being fitted in:
 
 | block bench | fixture | parameters |
 |---|---|---|
 | core | benches/model/core.cir: pre-reference, bandgap_core and error_amp into the trim_ladder at code 16, loaded as the handover and buffer load it | tap_mid to tap_cubic from a temperature sweep 0 to 70 C, tap_supply from a supply sweep 2.97 to 3.63 V, startup_tau from a 1 us power-up (1% settling over ln 100), the core's output current |
 | ladder | benches/model/ladder.cir: the trim_ladder alone on the core's output current, codes 0 to 31 | base_units, by a least-squares fit of the ladder law to the 32 taps |
-| buffer | benches/model/buffer.cir: the buffer on the VREF pin load, biased by the pre-reference, its input through 3 MOhm | buffer_offset and its temperature and supply terms |
+| buffer | benches/model/buffer.cir: the buffer on the VREF pin load, biased by the pre-reference, its input through 3 MOhm | buffer_offset and its temperature and supply terms, vpre and vpre_slope from the same pre-reference's VPRE |
+| handover | benches/model/handover.cir: the pre-reference into the handover, VTAP at tap_mid through 3 MOhm, on the window bench's ramp (0 to 3.63 V in 1.5 ms, 1 ms plateau, down to 0 V in 1 ms) | monitor_rise and monitor_fall from the monitor's output, handover_delay from its rise to the latch's, refok_delay from the latch to REF_OK, supply_on and supply_width by a least-squares fit of the step to VPRE below 1.8 V, vpre_supply as the chord from vpre to the mean of the two ramps' VPRE halfway between 1.8 V and monitor_rise |
 
 It then trims the whole circuit once at 27 C with the production procedure, sweeps the trimmed
 transistors from 0 to 70 C, runs the compiled model at the same code, and prints the largest
 difference as error_mv (row model_agreement, at most 1 mV). It also prints the code that the same
-procedure finds on the model (model_code), which is not compared. supply_on (2.5 V) is not fitted.
-The planted fault tests/faults/trim_bus_reversed.patch reverses the trim bus in the top level
-only: the trim still bins the part PASS at code 30, while the model at code 30 is 47 mV away.
+procedure finds on the model (model_code), which is not compared. Last it runs the model on the
+handover bench's ramp and prints its monitor's thresholds and REF_OK's rise beside the handover
+bench's (vth_rise_model_v and vth_rise_transistors_v, the same for vth_fall and refok_rise), and
+VPRE at 2.2 V on the ramp beside the model's VREF there (vpre_hold_transistors_mv,
+vref_hold_model_mv). monitor_tau, monitor_width, refok_band and the widths of the steps are not
+fitted. The planted fault tests/faults/trim_bus_reversed.patch reverses the trim bus in the top
+level only: the trim still bins the part PASS at code 30, while the model at code 30 is 47 mV away.
 
 ## Using it
 
