@@ -95,6 +95,7 @@ module assra(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, VREF, REF_OK);
         target = vtap + buffer_offset + buffer_offset_slope * dtemp
                  + buffer_supply * (supply - vdd_fit);
 
+        // Hold level, VPRE through the buffer
         held = vpre + vpre_slope * dtemp + vpre_supply * (supply - vdd_fit)
                + buffer_offset + buffer_offset_slope * dtemp + buffer_supply * (supply - vdd_fit);
 
