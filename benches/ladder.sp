@@ -1,18 +1,21 @@
 ASSRA VREF at all 32 trim codes, stepped in the running state
 .include ../cells/assra.spice
 
-* The part powers up at code 0, then a binary count on the pins steps through
-* every code, 20 us each, and VREF is read at the end of each step.
-.param settle=1m width=20u
+* The part powers up at code 0, then a binary count on the pins steps through every code and
+* VREF is read at the end of each step. The buffer takes VTAP through the handover's 75 us low
+* pass, so each code dwells 500 us, nearly seven time constants. A 5 us step limit keeps the
+* 17 ms run near 80 s a corner. The code pins move in 1 us, because with 100 ns edges and that
+* limit the transient stopped with a time step too small at a Q8 unit at fast_hot.
+.param settle=1m width=500u
 
 VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
 RSUP VSUPPLY VDD 1
 
-VT0 PIN0 0 PULSE(0 {vdd} {settle+width} 100n 100n {width-100n} {2*width})
-VT1 PIN1 0 PULSE(0 {vdd} {settle+2*width} 100n 100n {2*width-100n} {4*width})
-VT2 PIN2 0 PULSE(0 {vdd} {settle+4*width} 100n 100n {4*width-100n} {8*width})
-VT3 PIN3 0 PULSE(0 {vdd} {settle+8*width} 100n 100n {8*width-100n} {16*width})
-VT4 PIN4 0 PULSE(0 {vdd} {settle+16*width} 100n 100n {16*width-100n} {32*width})
+VT0 PIN0 0 PULSE(0 {vdd} {settle+width} 1u 1u {width-1u} {2*width})
+VT1 PIN1 0 PULSE(0 {vdd} {settle+2*width} 1u 1u {2*width-1u} {4*width})
+VT2 PIN2 0 PULSE(0 {vdd} {settle+4*width} 1u 1u {4*width-1u} {8*width})
+VT3 PIN3 0 PULSE(0 {vdd} {settle+8*width} 1u 1u {8*width-1u} {16*width})
+VT4 PIN4 0 PULSE(0 {vdd} {settle+16*width} 1u 1u {16*width-1u} {32*width})
 RT0 PIN0 TRIM0 10k
 RT1 PIN1 TRIM1 10k
 RT2 PIN2 TRIM2 10k
@@ -23,13 +26,13 @@ XASSRA VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF REF_OK assra
 CLOAD VREF 0 2p
 RLOAD VREF 0 10Meg
 
-.tran 1u {settle+32*width} 0 0.5u
+.tran 1u {settle+32*width} 0 5u
 
 .control
 run
-meas tran refok_low min v(REF_OK) from=1m to=1.64m
-meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=1.64m
-meas tran rail find v(VDD) at=1.639m
+meas tran refok_low min v(REF_OK) from=1m to=16.999m
+meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=16.999m
+meas tran rail find v(VDD) at=16.999m
 set running = 1
 if refok_low lt rail / 2 or coreok_low lt rail / 2
   set running = 0
@@ -37,7 +40,7 @@ end
 let table = vector(32)
 let k = 0
 while k lt 32
-  let when = 1m + (k + 1) * 20u - 1u
+  let when = 1m + (k + 1) * 500u - 1u
   meas tran here find v(VREF) at=$&when
   meas tran gap find v(XASSRA.VSEL) at=$&when
   meas tran tap find v(XASSRA.VTAP) at=$&when
