@@ -108,7 +108,8 @@ Trim against the macro's noise
 ------------------------------
 
 The trims above read a noiseless VREF. On a tester every reading also carries the macro's own
-noise, about 52 uV rms from 0.1 to 10 Hz and a flat 3 uV/rtHz from about 30 Hz to 15 kHz. The
+noise, about 52 uV rms from 0.1 to 10 Hz and 261 uV rms from 10 Hz to 1 MHz, which the handover's
+VTAP filter rolls off above about 2 kHz. The
 procedure therefore defines a reading as VREF integrated over a 20 ms aperture, with the readings
 of one read taken back to back, and accepts a read when two readings agree within 160 uV. Two
 readings of aperture T whose starts are D apart differ by
@@ -126,13 +127,13 @@ rms, with S the output noise density at VREF. From the tt density this is
      - 1 ms
      - 20 ms
    * - one reading, rms
-     - 102 uV
+     - 100 uV
      - 72 uV
    * - difference of two, rms
-     - 99 uV
+     - 94 uV
      - 39 uV
 
-The 160 uV are 4.1 times the 39 uV, so a settled die fails a read from noise about once in 23 000
+The 160 uV are 4.1 times the 39 uV, so a settled die fails a read from noise about once in 22 000
 and fails the trim (three failed reads at one code) practically never. At a 60 Hz site a 16.7 ms
 aperture gives 40 uV, still 4.0 sigma. Longer apertures gain little, because the 1/f part stays.
 The earlier rule, 50 uV between readings at least 100 us apart, left the aperture to the tester.
@@ -149,10 +150,11 @@ tests/cases/noise_density_tt.txt, which `make noise-density` writes from a fresh
 bench at tt, resampled to 10 points a decade from 10 mHz to 1 MHz. Lines outside that range and
 below 1/record (61 mHz for 1 ms readings) are left out of the synthesis.
 
-The run recorded here was made on 2026-12-22 on this 8-core machine on one core, on commit 41e615c
-with the density file written by `make noise-density` on the same commit. The figures come from
-the Verilog-A model plus synthesized noise, not from the transistors. The 30-sample fit took
-24 min 13 s with other simulations beside it, the nominal fit about 40 s and the 4500 trims 233 s.
+The run recorded here was made on 2026-12-22 on this 8-core machine with `make trim-noise
+NOISE_FITS=...` on commit 827be2e, whose model carries the supply monitor and the pre-reference
+hold, with the density file that `make noise-density` wrote on commit a9f1d61 (the VTAP filter in
+place). The fits ran five samples at a time and the 4500 trims took 229 s on one core. The
+figures come from the Verilog-A model plus synthesized noise, not from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +165,14 @@ the Verilog-A model plus synthesized noise, not from the transistors. The 30-sam
      - 500 draws: PASS / unsettled
      - worst verified error
    * - old, 1 ms readings, 50 uV
-     - 601 / 399
-     - 0.456 mV
-     - 307 / 193
-     - 1.653 mV
+     - 639 / 361
+     - 0.451 mV
+     - 327 / 173
+     - 1.643 mV
    * - old, 20 ms readings, 50 uV
      - 980 / 20
      - 0.425 mV
-     - 491 / 9
+     - 492 / 8
      - 1.640 mV
    * - new, 20 ms readings, 160 uV
      - 1000 / 0
@@ -179,12 +181,12 @@ the Verilog-A model plus synthesized noise, not from the transistors. The 30-sam
      - 1.608 mV
 
 No trim binned FAIL. An unsettled die needed three failed reads at one code, so under the old
-rule at 1 ms 40% of good dies are lost, and at 20 ms 2%. A trim took 2.0 reads on average under
+rule at 1 ms 36% of good dies are lost, and at 20 ms 2%. A trim took 2.0 reads on average under
 the new rule against 3.5 (1 ms) and 2.5 (20 ms) under the old one, nominal die.
 
 The nominal die (tap_mid 602.9 mV, Rb/Ru 175.27) trims to code 15, 599.785 mV settled, in every
 trim that settles. Its verified reading moves by the noise of one reading, up to 0.43 mV from 600 mV. The draws'
 settled VREF at the kept code is at most 1.683 mV from 600 mV under every rule, against 1.606 mV
 when the same 500 draws from the same fits are trimmed without noise (`python3 -m
-assra.trim_yield`, 56 s on one core). Under the new rule six draws sit near the middle between two codes, and
+assra.trim_yield`, 11 s on eight cores). A few draws sit near the middle between two codes, and
 the noise on the midscale reading moves them to the neighbouring code, up to half a step away.

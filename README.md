@@ -148,12 +148,12 @@ differ by sqrt( integral S(f) |H_T(f)|^2 |1 - exp(-j 2 pi f D)|^2 df ) rms, wher
 noise density at VREF and H_T(f) = sin(pi f T) / (pi f T) is the aperture's response. With the
 density of the noise bench at tt (tests/cases/noise_density_tt.txt, written by `make
 noise-density`) this is 39 uV at T = D = 20 ms, so the tolerance is 4.1 sigma and a settled die
-fails a read from noise about once in 23 000. The trim fails only after three failed reads at one
-code. Shorter readings are noisier (99 uV at 1 ms, where the flat 3 uV/rtHz up to 15 kHz
-dominates), and longer ones gain little because the 1/f part stays. ngspice and the model return
+fails a read from noise about once in 22 000. The trim fails only after three failed reads at one
+code. Shorter readings are noisier (94 uV at 1 ms, where the broadband part up to the VTAP filter's
+2 kHz dominates), and longer ones gain little because the 1/f part stays. ngspice and the model return
 noiseless points of a settled VREF 100 us apart, which stand for such averages. A new density
-(after a filter on VTAP, say) is written with `make noise-density`, and tests/test_noise.py then
-fails until TOLERANCE_V is again 4.0 to 4.3 times the new figure. Trims of the model with
+is written with `make noise-density`, and tests/test_noise.py then fails until TOLERANCE_V is
+again 4.0 to 4.3 times the new figure. Trims of the model with
 synthesized noise at this rule and at the earlier one (100 us, 50 uV) are in Trim yield, section
 Trim against the macro's noise.
 
