@@ -8,9 +8,9 @@ Every run uses the cells of this tree with bandgap_core and error_amp extracted 
 (capacitance only) and the other blocks as schematics with estimated wire loads, at midscale code
 with the VREF pin load, and the solver options of the sign-off configuration (KLU, 1 TOhm from
 every node to ground). They were made with `signoff sim` on a scratch configuration that adds the
-crossings as corners to signoff/assra.toml, outside CI, on this 8-core machine on 2026-12-22: the
-startup and steps benches at all ten corners in one run of 3 minutes 51 s on eight cores. The
-figures are the benches' own, from assra/measure.py.
+crossings as corners to signoff/assra.toml, outside CI, on this 8-core machine on 2026-12-22, on
+commit f1a48dc (the handover with its VTAP filter), three corners at a time. The figures are the
+benches' own, from assra/measure.py.
 
 Power-up
 --------
@@ -38,247 +38,248 @@ highest VREF between VDD crossing 2.97 V and REF_OK's rise (own row startup_hold
      - typ
      - 3.3 V, 27 C
      - 1 us
-     - 280.96
-     - 0.019%
+     - 286.74
+     - 0%
      - 1
      - 0
-     - 59.01, 21.1
-     - 611.98
-     - 611.98
-     - 602.91
+     - 59.2, 22.3
+     - 602.07
+     - 602.83
+     - 602.833
    * - tt
      - typ
      - 3.3 V, 27 C
      - 1 ms
      - 0
-     - 0.121%
+     - 0.102%
      - 1
      - 0
-     - 42.9, 0.6
-     - 603.54
-     - 610.2
-     - 602.91
+     - 42.96, 0.7
+     - 603.45
+     - 610.22
+     - 602.833
    * - ss
      - wcs
      - 2.97 V, 0 C
      - 1 us
-     - 457.83
-     - 0.012%
+     - 463.21
+     - 0%
      - 1
      - 0
-     - 44.52, 9.4
-     - 608.38
-     - 608.38
-     - 604.84
-   * - ss
-     - wcs
-     - 2.97 V, 0 C
-     - 1 ms
-     - 60.19
-     - 0.059%
-     - 1
-     - 0
-     - 44.53, 0.6
-     - 605.73
-     - 608.66
-     - 604.84
-   * - ff
-     - bcs
-     - 3.63 V, 70 C
-     - 1 us
-     - 149.9
-     - 0.003%
-     - 1
-     - 0
-     - 71, 19.6
-     - 643.67
-     - 643.67
-     - 602.32
-   * - ff
-     - bcs
-     - 3.63 V, 70 C
-     - 1 ms
-     - 0
-     - 0.275%
-     - 1
-     - 0
-     - 38.61, 0.9
-     - 603.84
-     - 779.99
-     - 602.32
-   * - ss (slow MOS, low rhigh)
-     - rhigh bcs, cap typ, npn wcs
-     - 2.97 V, 0 C
-     - 1 us
-     - 259.81
-     - 0.01%
-     - 1
-     - 0
-     - 45, 7.5
-     - 646.38
-     - 646.38
-     - 611.92
-   * - ss (slow MOS, low rhigh)
-     - rhigh bcs, cap typ, npn wcs
-     - 2.97 V, 0 C
-     - 1 ms
-     - 0
-     - 0.08%
-     - 1
-     - 0
-     - 43.58, 0.8
-     - 612.15
-     - 735.88
-     - 611.92
-   * - ff (fast MOS, high rhigh)
-     - rhigh wcs, cap typ, npn wcs
-     - 2.97 V, 70 C
-     - 1 us
-     - 253.05
-     - 0.006%
-     - 1
-     - 0
-     - 44.94, 12.5
-     - 609.01
-     - 609.01
-     - 604.08
-   * - ff (fast MOS, high rhigh)
-     - rhigh wcs, cap typ, npn wcs
-     - 2.97 V, 70 C
-     - 1 ms
-     - 0
-     - 0.121%
-     - 1
-     - 0
-     - 34.78, 0.2
-     - 604.43
-     - 652.74
-     - 604.08
-   * - ff (fast MOS, high rhigh)
-     - rhigh wcs, cap typ, npn wcs
-     - 3.63 V, 70 C
-     - 1 us
-     - 257.5
-     - 0.005%
-     - 1
-     - 0
-     - 70.88, 30.2
-     - 610.28
-     - 610.28
-     - 602.76
-   * - ff (fast MOS, high rhigh)
-     - rhigh wcs, cap typ, npn wcs
-     - 3.63 V, 70 C
-     - 1 ms
-     - 0
-     - 0.312%
-     - 1
-     - 0
-     - 38.72, 0.3
+     - 44.73, 10.1
      - 604.51
-     - 607.16
-     - 602.76
-   * - sf
-     - typ
-     - 2.97 V, 70 C
-     - 1 us
-     - 222.27
-     - 0.002%
-     - 1
-     - 0
-     - 41.12, 8.5
-     - 641.25
-     - 641.25
-     - 602.63
-   * - sf
-     - typ
-     - 2.97 V, 70 C
+     - 604.73
+     - 604.733
+   * - ss
+     - wcs
+     - 2.97 V, 0 C
      - 1 ms
-     - 0
-     - 0.082%
-     - 1
-     - 0
-     - 38.1, 0.4
-     - 602.86
-     - 834.61
-     - 602.63
-   * - fs
-     - typ
-     - 2.97 V, 70 C
-     - 1 us
-     - 213.45
-     - 0.002%
-     - 1
-     - 0
-     - 40.49, 8.1
-     - 616.46
-     - 616.46
-     - 602.66
-   * - fs
-     - typ
-     - 2.97 V, 70 C
-     - 1 ms
-     - 0
-     - 0.077%
-     - 1
-     - 0
-     - 33.21, 0.4
-     - 602.91
-     - 678.46
-     - 602.66
-   * - sf
-     - typ
-     - 3.63 V, 0 C
-     - 1 us
-     - 337.25
-     - 0.013%
-     - 1
-     - 0
-     - 80.62, 32.9
-     - 613.36
-     - 613.36
-     - 602.8
-   * - sf
-     - typ
-     - 3.63 V, 0 C
-     - 1 ms
-     - 27.98
-     - 0.212%
-     - 1
-     - 0
-     - 54.54, 1.4
-     - 604.05
-     - 609.3
-     - 602.8
-   * - fs
-     - typ
-     - 3.63 V, 0 C
-     - 1 us
-     - 324.07
+     - 55.01
      - 0.011%
      - 1
      - 0
-     - 79.31, 32.4
-     - 609.17
-     - 609.17
+     - 44.73, 0.8
+     - 604.73
+     - 604.8
+     - 604.733
+   * - ff
+     - bcs
+     - 3.63 V, 70 C
+     - 1 us
+     - 154.99
+     - 0%
+     - 1
+     - 0
+     - 71.19, 19.8
+     - 643.63
+     - 643.63
+     - 602.261
+   * - ff
+     - bcs
+     - 3.63 V, 70 C
+     - 1 ms
+     - 0
+     - 0.342%
+     - 1
+     - 0
+     - 38.85, 0.9
+     - 603.68
+     - 779.91
+     - 602.261
+   * - ss (slow MOS, low rhigh)
+     - rhigh bcs, cap typ, npn wcs
+     - 2.97 V, 0 C
+     - 1 us
+     - 262.33
+     - 0%
+     - 1
+     - 0
+     - 45.24, 8.1
+     - 646.39
+     - 646.39
+     - 611.859
+   * - ss (slow MOS, low rhigh)
+     - rhigh bcs, cap typ, npn wcs
+     - 2.97 V, 0 C
+     - 1 ms
+     - 0
+     - 0%
+     - 1
+     - 0
+     - 43.95, 1.0
+     - 611.78
+     - 735.86
+     - 611.859
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 2.97 V, 70 C
+     - 1 us
+     - 265.1
+     - 0%
+     - 1
+     - 0
+     - 45.06, 12.8
+     - 600.61
+     - 603.98
+     - 603.984
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 2.97 V, 70 C
+     - 1 ms
+     - 0
+     - 0.105%
+     - 1
+     - 0
+     - 34.89, 0.2
+     - 604.28
+     - 652.76
+     - 603.984
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 3.63 V, 70 C
+     - 1 us
+     - 264.98
+     - 0%
+     - 1
+     - 0
+     - 70.98, 30.0
+     - 599.92
+     - 602.67
+     - 602.673
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 3.63 V, 70 C
+     - 1 ms
+     - 0
+     - 0.303%
+     - 1
+     - 0
+     - 38.71, 0.4
+     - 604.47
+     - 604.5
+     - 602.673
+   * - sf
+     - typ
+     - 2.97 V, 70 C
+     - 1 us
+     - 231.56
+     - 0%
+     - 1
+     - 0
+     - 41.29, 8.4
+     - 641.22
+     - 641.22
+     - 602.552
+   * - sf
+     - typ
+     - 2.97 V, 70 C
+     - 1 ms
+     - 0
+     - 0.11%
+     - 1
+     - 0
+     - 38.28, 0.5
      - 602.9
+     - 834.55
+     - 602.552
+   * - fs
+     - typ
+     - 2.97 V, 70 C
+     - 1 us
+     - 225.05
+     - 0%
+     - 1
+     - 0
+     - 40.64, 8.2
+     - 612.85
+     - 612.85
+     - 602.585
+   * - fs
+     - typ
+     - 2.97 V, 70 C
+     - 1 ms
+     - 0
+     - 0.011%
+     - 1
+     - 0
+     - 33.33, 0.4
+     - 602.62
+     - 678.44
+     - 602.585
+   * - sf
+     - typ
+     - 3.63 V, 0 C
+     - 1 us
+     - 340.05
+     - 0%
+     - 1
+     - 0
+     - 80.83, 32.6
+     - 602.57
+     - 602.72
+     - 602.716
+   * - sf
+     - typ
+     - 3.63 V, 0 C
+     - 1 ms
+     - 25.6
+     - 0.233%
+     - 1
+     - 0
+     - 54.38, 1.4
+     - 604.15
+     - 604.25
+     - 602.716
+   * - fs
+     - typ
+     - 3.63 V, 0 C
+     - 1 us
+     - 326.56
+     - 0%
+     - 1
+     - 0
+     - 79.54, 32.0
+     - 602.44
+     - 602.81
+     - 602.812
    * - fs
      - typ
      - 3.63 V, 0 C
      - 1 ms
-     - 0
-     - 0.208%
+     - 3.68
+     - 0.171%
      - 1
      - 0
-     - 49.29, 1.0
-     - 604.09
-     - 606.47
-     - 602.9
+     - 50.07, 1.1
+     - 603.16
+     - 603.84
+     - 602.812
 
 Every corner and crossing starts with one kick, never shows REF_OK high while VREF is outside 1%,
 and is ready within the 500 us of the startup rows. The slowest is the locked slow_cold corner at
-458 us on the 1 us ramp, because the kick parks the core there only after about 200 us and both
-handover delays are longest. On the 1 ms ramp most corners are ready before the supply reaches
+463 us on the 1 us ramp, because the kick parks the core there only after about 200 us and both
+handover delays are longest. The VTAP filter's 3 pF hang on VTAP through the power-up and cost
+about 5 us there. On the 1 ms ramp most corners are ready before the supply reaches
 2.97 V, since the supply monitor reads good near 2.4 V.
 
 VREF before REF_OK stays within 647 mV at every corner and crossing. Over the whole run it reaches
@@ -311,99 +312,192 @@ largest deviation of VREF from its settled value and the time REF_OK stays low a
    * - tt
      - typ
      - 3.3 V, 27 C
-     - 4.2%, 77
-     - 13.0%, 64
-     - 7.4%, 101
-     - 5.6%, 64
-     - 2.2%, 62
-     - 2.1%, 71
+     - 0.60%, 77
+     - 1.03%, 64
+     - 0.92%, 101
+     - 0.46%, 64
+     - 0.21%, 62
+     - 0.33%, 71
    * - ss
      - wcs
      - 2.97 V, 0 C
-     - 7.8%, 163
-     - 14.9%, 108
-     - 7.9%, 163
-     - 14.9%, 108
-     - 2.3%, 105
-     - 2.0%, 118
+     - 1.13%, 163
+     - 1.00%, 108
+     - 1.09%, 163
+     - 1.00%, 108
+     - 0.20%, 105
+     - 0.37%, 118
    * - ff
      - bcs
      - 3.63 V, 70 C
      - void
-     - 11.2%, 32
-     - 8.8%, 53
+     - 1.03%, 32
+     - 0.86%, 53
      - void
-     - 2.3%, 30
-     - 2.4%, 36
+     - 0.24%, 30
+     - 0.32%, 36
    * - ss (slow MOS, low rhigh)
      - rhigh bcs, cap typ, npn wcs
      - 2.97 V, 0 C
-     - 7.5%, 89
-     - 12.1%, 58
-     - 7.5%, 89
-     - 12.1%, 58
-     - 2.1%, 56
-     - 2.0%, 64
+     - 0.83%, 89
+     - 0.97%, 58
+     - 0.83%, 89
+     - 0.97%, 58
+     - 0.17%, 56
+     - 0.27%, 64
    * - ff (fast MOS, high rhigh)
      - rhigh wcs, cap typ, npn wcs
      - 2.97 V, 70 C
-     - 7.6%, 96
-     - 12.9%, 59
-     - 7.6%, 96
-     - 12.9%, 59
-     - 2.2%, 56
-     - 2.2%, 65
+     - 1.01%, 96
+     - 1.04%, 59
+     - 0.98%, 96
+     - 1.05%, 59
+     - 0.19%, 56
+     - 0.29%, 65
    * - ff (fast MOS, high rhigh)
      - rhigh wcs, cap typ, npn wcs
      - 3.63 V, 70 C
      - void
-     - 12.9%, 59
-     - 7.6%, 96
+     - 1.08%, 59
+     - 0.98%, 96
      - void
-     - 2.3%, 57
-     - 2.3%, 67
+     - 0.22%, 57
+     - 0.38%, 67
    * - sf
      - typ
      - 2.97 V, 70 C
-     - 7.7%, 79
-     - 11.6%, 51
-     - 7.7%, 79
-     - 11.6%, 51
-     - 2.1%, 48
-     - 2.1%, 56
+     - 0.93%, 79
+     - 0.99%, 51
+     - 0.92%, 79
+     - 0.99%, 51
+     - 0.18%, 48
+     - 0.28%, 56
    * - fs
      - typ
      - 2.97 V, 70 C
-     - 7.9%, 76
-     - 11.7%, 48
-     - 7.9%, 76
-     - 11.7%, 48
-     - 2.1%, 46
-     - 2.2%, 53
+     - 0.91%, 76
+     - 0.98%, 48
+     - 0.90%, 76
+     - 0.98%, 48
+     - 0.18%, 46
+     - 0.28%, 53
    * - sf
      - typ
      - 3.63 V, 0 C
      - void
-     - 14.0%, 78
-     - 7.0%, 120
+     - 1.09%, 78
+     - 0.96%, 120
      - void
-     - 2.3%, 76
-     - 2.2%, 86
+     - 0.21%, 76
+     - 0.39%, 86
    * - fs
      - typ
      - 3.63 V, 0 C
      - void
-     - 14.1%, 74
-     - 7.3%, 116
+     - 1.10%, 74
+     - 0.95%, 116
      - void
-     - 2.3%, 72
-     - 2.2%, 83
+     - 0.21%, 72
+     - 0.38%, 83
 
 At every corner and crossing REF_OK is never high while VREF is outside 1% of its settled value
 (steps_refok_valid), VSEL never leaves VTAP (steps_vsel_on_tap), and REF_OK is back within each
 300 us window (steps_refok_back). REF_OK stays low 30 to 163 us after a step, the second delay
-after the detectors release. The deviations themselves are the macro's supply rejection above
-1 kHz.
+after the detectors release. The 150 mV steps move VREF by at most 0.39% (own rows
+steps_150mv_down and steps_150mv_up, at most 1%), and steps across the whole range by up to 1.13%,
+which the detectors' blanking covers. Before the VTAP filter the same steps moved VREF by 2.0 to
+2.4% and 11 to 15%.
+
+Supply rejection
+----------------
+
+The psrr bench at the same corners, from the running state at midscale. The last column is the
+rejection at VTAP, ahead of the filter, which shows what the filter takes out at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS
+     - passives
+     - VDD, temp
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+     - VTAP at 10 kHz
+   * - tt
+     - typ
+     - 3.3 V, 27 C
+     - 57.9 dB
+     - 56.1 dB
+     - 48.1 dB
+     - 37.1 dB
+   * - ss
+     - wcs
+     - 2.97 V, 0 C
+     - 68.7 dB
+     - 57.8 dB
+     - 44.1 dB
+     - 31.6 dB
+   * - ff
+     - bcs
+     - 3.63 V, 70 C
+     - 48.8 dB
+     - 49.0 dB
+     - 50.7 dB
+     - 43.7 dB
+   * - ss (slow MOS, low rhigh)
+     - rhigh bcs, cap typ, npn wcs
+     - 2.97 V, 0 C
+     - 69.9 dB
+     - 60.4 dB
+     - 53.7 dB
+     - 44.0 dB
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 2.97 V, 70 C
+     - 62.2 dB
+     - 57.6 dB
+     - 45.1 dB
+     - 33.1 dB
+   * - ff (fast MOS, high rhigh)
+     - rhigh wcs, cap typ, npn wcs
+     - 3.63 V, 70 C
+     - 48.7 dB
+     - 49.5 dB
+     - 45.0 dB
+     - 33.4 dB
+   * - sf
+     - typ
+     - 2.97 V, 70 C
+     - 63.2 dB
+     - 59.4 dB
+     - 48.2 dB
+     - 37.8 dB
+   * - fs
+     - typ
+     - 2.97 V, 70 C
+     - 64.5 dB
+     - 59.3 dB
+     - 48.0 dB
+     - 37.8 dB
+   * - sf
+     - typ
+     - 3.63 V, 0 C
+     - 52.8 dB
+     - 52.8 dB
+     - 48.3 dB
+     - 37.1 dB
+   * - fs
+     - typ
+     - 3.63 V, 0 C
+     - 53.5 dB
+     - 53.0 dB
+     - 48.1 dB
+     - 37.1 dB
+
+Every corner and crossing holds at least 44 dB at 10 kHz (own row psrr_10khz, at least 40 dB).
+Before the filter the locked corners gave 34.4, 28.3 and 41.0 dB there (tt, slow_cold,
+fast_hot).
 
 Earlier findings
 ----------------
@@ -415,5 +509,5 @@ of run found a second kick at tt and at slow MOS with low rhigh, REF_OK high wit
 fast MOS with high rhigh on the 1 ms ramp, and a transient that stopped at Q1 at fast MOS with
 high rhigh at 2.97 V (doc/failures.rst).
 
-Not run: the crossings of the psrr, loop, tempco, ladder, window and brown-out benches, and any
-crossing with mismatch.
+Not run: the crossings of the loop, tempco, ladder, window and brown-out benches, and any crossing
+with mismatch.

@@ -327,3 +327,19 @@ R24 (tempco over mismatch) is not closed yet, and its measured part stands in si
      - tests/test_noise.py (a seeded noisy reader against the density's integrals, both rules, a
        guard that ties the tolerance to the committed density); make trim-noise, recorded in
        doc/trim_yield.rst.
+   * - R23
+     - The Verilog-A model raised REF_OK from a fixed step at 2.5 V and ramped VREF straight to
+       its target, while the transistors hold VREF on VPRE and raise REF_OK only once the
+       handover's supply monitor reads good and both delays have run (near 2.7 V at tt on the
+       window bench's ramp). A sequence planned from the model was wrong below 2.97 V.
+     - minor
+     - The model has the monitor's rising and falling thresholds with their hysteresis, the hold
+       on VPRE and the two delays, fitted at each corner from the pre-reference and the handover
+       on the window bench's ramp at 27 C (benches/model/handover.cir), and VPRE's level and
+       temperature term from the buffer bench's pre-reference. Not modelled: how the thresholds
+       and delays move with temperature and ramp rate, VREF below the pre-reference's start and
+       in the 1 to 2 V range where the VPRE switch lacks gate drive, and the blanking of REF_OK on
+       fast steps.
+     - The model bench prints the transistors' and the model's rising and falling thresholds and
+       REF_OK's rise at each corner; tests/test_model.py stops a rising and a falling supply at
+       2.2 V, between the thresholds.

@@ -82,11 +82,13 @@ def figure(title, runs, panels=1):
 
 
 def draw_psrr(runs):
-    fig, (axis,) = figure("PSRR at VREF, midscale code", runs)
+    fig, (axis,) = figure("PSRR at VREF, and at VTAP ahead of the filter (light lines), midscale code", runs)
     for run in runs:
-        frequency, rejection, _ = run.table("psrr_ac.txt", 2)
+        frequency, rejection, _, _, tap, _ = run.table("psrr_ac.txt", 5)
         keep = (frequency >= 10) & (frequency <= 100e3)
-        axis.semilogx(frequency[keep], rejection[keep], STYLES[run.corner], label=f"{run.corner}, {run.figure('psrr_db'):.1f} dB at 100 Hz")
+        label = f"{run.corner}, {run.figure('psrr_db'):.1f} / {run.figure('psrr_10khz_db'):.1f} dB at 100 Hz / 10 kHz"
+        line, = axis.semilogx(frequency[keep], rejection[keep], STYLES[run.corner], label=label)
+        axis.semilogx(frequency[keep], tap[keep], STYLES[run.corner], color=line.get_color(), alpha=0.35, linewidth=0.8)
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("PSRR (dB)", fontsize=8)
     axis.legend(fontsize=8)
