@@ -68,14 +68,15 @@ Runs behind the figures
 -----------------------
 
 Every figure below names its run. All transistor runs use the sign-off configuration
-signoff/assra.toml with the other blocks as schematics with estimated wire loads. Runs S, P, B, X
-and W simulate the bandgap core and the error amplifier extracted from their layouts (capacitance
-only, the core without its array's shorted dummy npn), on the cells as they are now. Runs C, T and Y
-were made on an earlier tree (commit 6433d1b), with the error amplifier extracted and the bandgap
-core as its schematic, before the handover's supply monitor and step detectors and the
-pre-reference's VPRE were reworked. Their figures concern the core, the ladder, the buffer and the
-model, which those changes did not touch, and each says so. All runs were made on 2026-12-22 on
-the 8-core design machine.
+signoff/assra.toml with the other blocks as schematics with estimated wire loads. Runs S, C, P, B,
+X and W simulate the bandgap core and the error amplifier extracted from their layouts (capacitance
+only, the core without its array's shorted dummy npn), on the cells with the handover's VTAP
+filter. Runs T and Y were made on an earlier tree (commit 6433d1b), with the error amplifier
+extracted and the bandgap core as its schematic, before the handover's supply monitor, step
+detectors and VTAP filter and the pre-reference's VPRE were reworked. Their figures concern the
+core, the ladder, the buffer and the model's VREF, which those changes did not touch, and each says
+so. Run N is the model with synthesized noise. All runs were made on 2026-12-22 on the 8-core
+design machine.
 
 .. list-table::
    :header-rows: 1
@@ -85,15 +86,15 @@ the 8-core design machine.
      - command
      - what it gives
    * - S
-     - `.ci/run` on a clean clone of commit 4c54015, that is `signoff run signoff/assra.toml`,
-       every row met (the same figures and SIGNOFF PASS on commit 4e2600a)
+     - `.ci/run` on a clean clone of commit 6ce7778, that is `signoff run signoff/assra.toml`,
+       every row met and SIGNOFF PASS
      - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim, the
        supply steps and the window bench
    * - C
-     - `make curves`
+     - `make curves` on commit fb842c6
      - PSRR, loop gain, VREF against code and supply, output noise (doc/curves.rst)
    * - P
-     - `make corner-curves`
+     - `make corner-curves` on commit f1a48dc
      - power-up waveforms and VREF against temperature at the three corners
    * - T
      - `make tempco-mismatch`
@@ -102,16 +103,20 @@ the 8-core design machine.
      - `make yield`
      - trim yield of 500 model draws (doc/trim_yield.rst)
    * - B
-     - `make brownout`
+     - `make brownout` on commit f1a48dc
      - supply dips and a droop (doc/brownout.rst)
    * - X
-     - `signoff sim` of the startup and steps benches at the three corners and seven crossings
+     - `signoff sim` of the startup, steps and psrr benches at the three corners and seven
+       crossings, commit f1a48dc
      - doc/crossings.rst
+   * - N
+     - `make trim-noise` on commit 827be2e, with the density of `make noise-density`
+     - trims of the model against the macro's noise (doc/trim_yield.rst)
    * - W
      - `signoff sim signoff/assra.toml supply --corner tt,slow_cold,fast_hot`, which reports
        supply_current missed at fast_hot because the row's 1.5 uA, set for typical, is applied
        at every corner named
-     - settled supply current at each corner's own temperature
+     - settled supply current at each corner's own temperature, with the VTAP filter
 
 Corners are tt (3.3 V, 27 C), slow_cold (slow MOS, high rhigh, 2.97 V, 0 C) and fast_hot (fast
 MOS, low rhigh, 3.63 V, 70 C). Crossed corners (sf, fs, and MOS against rhigh) were powered up
@@ -135,16 +140,16 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - run
    * - VREF error after trim, abs(VREF - 600 mV)
      - 27 C, trimmed at 27 C
-     - 0.16
-     - 0.24
-     - 1.36
+     - 0.22
+     - 0.34
+     - 1.18
      - mV
      - S, transistors
    * - same, worst of 30 mismatch samples
      - tt
      -
      -
-     - 1.52
+     - 1.55
      - mV
      - S, transistors
    * - same, worst of 500 model draws
@@ -157,29 +162,29 @@ Min and max are over the three corners, and typical is tt, unless the condition 
    * - untrimmed VREF at code 16, sigma
      - 27 C, 30 mismatch samples
      -
-     - 8.32
+     - 9.20
      -
      - mV
      - S, transistors
    * - trim range, 100 (V31 - V0) / (V31 + V0)
      -
-     - 8.11
+     - 8.10
      - 8.12
      - 8.14
      - %
      - S, transistors
    * - largest trim step
      -
-     - 3.154
+     - 3.155
      -
-     - 3.165
+     - 3.162
      - mV
      - S, transistors
    * - temperature coefficient, box method
      - 0 to 70 C, trimmed at 27 C
-     - 16.5
-     - 25.9
-     - 27.3
+     - 16.1
+     - 25.6
+     - 27.0
      - ppm/C
      - S, transistors
    * - same, 10 mismatch samples
@@ -195,42 +200,42 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - -1.36
      - -1.02
      - mV/V
-     - C, transistors, earlier tree
+     - C, transistors
    * - PSRR at 100 Hz
      -
      - 48.8
      - 57.9
-     - 69.5
+     - 68.7
      - dB
      - S, transistors
    * - PSRR at 1 kHz
      -
-     - 48.8
-     - 56.7
-     - 58.9
+     - 49.0
+     - 56.1
+     - 57.8
      - dB
-     - C, transistors, earlier tree
+     - S, transistors
    * - PSRR at 10 kHz
      -
-     - 30.7
-     - 37.3
-     - 45.8
+     - 44.1
+     - 48.1
+     - 50.7
      - dB
-     - C, transistors, earlier tree
+     - S, transistors
    * - output noise, 0.1 to 10 Hz
      - integrated from .noise
      - 51.3
      - 51.8
      - 53.2
      - uV rms
-     - C, transistors, earlier tree
+     - C, transistors
    * - output noise density at 1 kHz
      -
-     - 2.82
-     - 3.05
-     - 3.25
+     - 2.52
+     - 2.66
+     - 2.69
      - uV/rtHz
-     - C, transistors, earlier tree
+     - C, transistors
    * - supply current, settled
      - 27 C, code 16
      - 0.700
@@ -247,51 +252,51 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - W, transistors
    * - supply current peak during power-up
      - 1 us and 1 ms ramps
-     - 38.6
-     - 59.0
-     - 71.0
+     - 38.9
+     - 59.2
+     - 71.2
      - uA
      - S, transistors
    * - time above 5 uA during power-up
      - 1 us ramp
-     - 9.4
-     - 21.1
-     - 21.1
+     - 10.1
+     - 22.3
+     - 22.3
      - us
      - S, transistors
    * - start-up time, from VDD crossing 2.97 V to REF_OK set and VREF within 1%
      - 1 us ramp
-     - 150
-     - 281
-     - 458
+     - 155
+     - 287
+     - 463
      - us
      - S, transistors
    * - same
      - 1 ms ramp
      - 0
      - 0
-     - 60
+     - 55
      - us
      - S, transistors
    * - overshoot of VREF after REF_OK rises
      - both ramps
-     - 0.003
-     - 0.121
-     - 0.275
+     - 0
+     - 0.102
+     - 0.342
      - %
      - S, transistors
    * - highest VREF between VDD crossing 2.97 V and REF_OK
      - both ramps
      - 603.5
-     - 612.0
-     - 643.7
+     - 603.5
+     - 643.6
      - mV
      - S, transistors
    * - highest VREF of the whole power-up
      - 1 ms ramp
-     - 608.7
+     - 604.8
      - 610.2
-     - 780.0
+     - 779.9
      - mV
      - S, transistors
    * - supply monitor, VDD where REF_OK's supply condition is met
@@ -309,10 +314,10 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - V
      - S (window bench), transistors
    * - largest VREF deviation on a 150 mV supply step in 1 us
-     - REF_OK low meanwhile
-     - 1.98
-     - 2.20
-     - 2.38
+     - up and down, worst of the two
+     - 0.32
+     - 0.33
+     - 0.37
      - %
      - S (steps bench), transistors
    * - time REF_OK stays low after a supply step in 1 us
@@ -335,26 +340,26 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 9.1
      - 10.5
      - kHz
-     - C, transistors, earlier tree
+     - C, transistors
    * - phase margin, buffer loop
      - 2 pF and 10 MOhm
-     - 77.3
-     - 79.2
-     - 79.2
+     - 83.0
+     - 84.5
+     - 84.5
      - deg
      - S, transistors
    * - crossover, buffer loop
      - 2 pF and 10 MOhm
-     - 49.5
-     - 74.9
-     - 123.8
+     - 52.8
+     - 81.0
+     - 136.4
      - kHz
-     - C, transistors, earlier tree
+     - C, transistors
    * - model against transistors, largest VREF difference
      - 0 to 70 C, at the transistors' trimmed code
-     - 0.020
-     - 0.029
-     - 0.038
+     - 0.083
+     - 0.113
+     - 0.143
      - mV
      - S, model and transistors
 
@@ -381,7 +386,8 @@ VREF against VDD at code 16 (run C, transistors).
 
 .. image:: plots/vref_vdd.png
 
-Supply rejection against frequency (run C, transistors).
+Supply rejection against frequency at VREF, and at VTAP ahead of the handover's filter in light
+lines (run C, transistors).
 
 .. image:: plots/psrr.png
 
@@ -404,8 +410,9 @@ Pre-trim and trimmed VREF of the 500 model draws of the trim yield (run Y, model
 
 Output noise density at VREF (run C, transistors, .noise with the Sparse solver, because KLU does
 not support it). The kit's rhigh makes its thermal noise in .noise (checked on a single 1 MOhm
-resistor, which gave sqrt(4kTR)). Below 100 Hz the flicker noise of the core's PMOS current sources
-dominates, then that of the amplifier's PMOS devices.
+resistor, which gave sqrt(4kTR)). The VTAP filter rolls the density off above about 2 kHz, and
+from 10 Hz to 1 MHz the noise is 261 uV rms at tt (533 uV before the filter). Below 10 Hz the
+flicker noise, which sets the 0.1 to 10 Hz figure, is unchanged.
 
 .. image:: plots/noise.png
 
@@ -421,7 +428,7 @@ the trim window). A power-up has exactly one kick at every corner and crossing t
 REF_OK is never high while VREF is more than 1% from its final value.
 
 Before REF_OK rises, VREF follows the pre-reference. Between the supply crossing 2.97 V and REF_OK
-it stays within 604 to 644 mV (run S) and within 647 mV at the crossings of run X. Earlier in a
+it stays within 603 to 644 mV (run S) and within 647 mV at the crossings of run X. Earlier in a
 1 ms ramp, while VDD is near 1.1 to 1.4 V, VREF can reach 780 mV at fast_hot and 835 mV at sf and
 70 C (run X), because the handover's VPRE switch has too little gate drive there to hold VSEL.
 Consumers must gate on REF_OK.
@@ -430,12 +437,12 @@ Supply steps
 ------------
 
 A step of the supply in 1 us inside the operating range blanks REF_OK and restarts its second
-delay, while VSEL stays on the bandgap tap, so REF_OK returns 30 to 163 us after the step, once
-VREF is back within 1% (run S, steps bench, and run X at seven crossings). REF_OK is never high
-while VREF is outside 1% of its settled value. VREF moves by about 2.2% on a 150 mV step and by 11
-to 15% on a step from 3.63 to 2.97 V before it settles, which is the macro's supply rejection above
-1 kHz. Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL to the
-pre-reference.
+delay, while VSEL stays on the bandgap tap, so REF_OK returns 30 to 163 us after the step (run S,
+steps bench, and run X at seven crossings). REF_OK is never high while VREF is outside 1% of its
+settled value. The buffer takes the tap through a 75 us low pass, so VREF moves by at most 0.39% on
+a 150 mV step and by 0.86 to 1.13% on a step across the whole range, at every corner and crossing
+that was run. Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL
+to the pre-reference.
 
 Brown-out
 ---------
@@ -443,29 +450,38 @@ Brown-out
 From run B (doc/brownout.rst): a dip to 1.2 V for 200 us and a dip to 0 V for 10 us, both with
 1 us edges, take REF_OK low before VREF leaves its 1% band at every corner, and after both dips the
 macro starts again as on a power-up, with one kick after the 0 V dip. On a droop from the rail to
-2.97 V in 10 us, inside the operating range, the fast-drop detector blanks REF_OK, but about 0.1 us
-after VREF has left its band at tt and fast_hot.
+2.97 V in 10 us, inside the operating range, the fast-drop detector blanks REF_OK, and REF_OK is
+never high while VREF is outside its band.
 
 Trim
 ----
 
-Test engineering trims each part at 27 C with assra/trim.py. It reads VREF at code 16 once two
-readings 100 us apart agree within 50 uV, computes the code from the ladder's ratio
+Test engineering trims each part at 27 C with assra/trim.py. A reading is VREF integrated over a
+20 ms aperture. It reads VREF at code 16 once two back-to-back readings agree within 160 uV, 4.1
+times the rms difference that the macro's noise gives them, computes the code from the ladder's
+ratio
 Rb/Ru = 175, clamps it to 0 to 31, applies it and verifies. If the verified reading is more than
 half a step from 600 mV it steps one code toward the target, at most twice, and keeps the code
 nearest 600 mV. The part is binned PASS within 600 mV +/- 3 mV. `python3 -m assra.replay LOG.csv`
 replays a tester's log through the same procedure. In the mismatch runs the ladder's ratio comes
 out near 172 rather than 175, and 19 of the 500 model draws used a step correction (run Y).
+Against the macro's noise, 1000 trims of the nominal die and the 500 model draws all bin PASS with
+none unsettled, worst verified errors 0.43 and 1.61 mV (run N, model plus synthesized noise). The
+earlier rule, 50 uV between readings 100 us apart, lost 361 of the 1000 and 173 of the 500 as
+unsettled with 1 ms readings.
 
 Model
 -----
 
-The Verilog-A model gives VREF against temperature, supply and code, its power-up as a first-order
-lag and REF_OK as a smooth function of its state (README, section Model). Its parameters are fitted
-at each corner from block benches of the core, the ladder and the buffer, and it agrees with the
-trimmed transistors within 0.04 mV over 0 to 70 C at every corner (run S). It does not copy the
-ladder's unit mismatch, the pre-reference phase of the power-up, the supply monitor's threshold
-on REF_OK, the step detectors, or the brown-out behaviour.
+The Verilog-A model gives VREF against temperature, supply and code, the core's power-up as a
+first-order lag, VREF held on the pre-reference until the hand-over, the supply monitor with its
+hysteresis, the two delays and REF_OK (README, section Model). Its parameters are fitted at each
+corner from block benches of the core, the ladder, the buffer and the handover, and it agrees with
+the trimmed transistors within 0.15 mV over 0 to 70 C at every corner (run S), most of it the
+64 uV that the simulator's 1 TOhm node shunts draw across the VTAP filter. Its monitor thresholds
+and REF_OK's rise agree with the handover bench within 5 mV at 27 C. It does not copy the ladder's
+unit mismatch, how the thresholds and delays move with temperature and ramp rate, VREF between 1
+and 2 V on a slow ramp, the step detectors, or the brown-out behaviour.
 
 Layout
 ------

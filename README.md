@@ -29,80 +29,108 @@ configurations. In `signoff/assra.toml` every row simulates both of them extract
 only): error_amp from signoff's extraction, and bandgap_core from signoff's extraction less the 40
 shorted dummy npn of its array, which `make extracted` drops (assra/extraction.py). The other four
 blocks are schematics with estimated wire loads, which is why signoff words each status "on the
-schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 4c54015
-on this 8-core machine, in which all 23 gating rows of signoff/assra.toml were met. Its fault check failed
-there, because the top-level fault's patch still carried the handover's old IOUT port as context.
-The patch was regenerated in the next commit, and the clean-clone `.ci/run` on commit 4e2600a,
-which changed no circuit but comments, ended SIGNOFF PASS on all three configurations with every
-figure below the same to the last printed digit and both faults caught. The limit column is the specification's, or ours for the rows marked
-"own". The rows judge the transistors, and model_agreement the fitted Verilog-A model against them.
+schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 6ce7778
+on this 8-core machine, which ended SIGNOFF PASS on all three configurations with all 26 gating
+rows of signoff/assra.toml met and both planted faults caught. The limit column is the
+specification's, or ours for the rows marked "own". The rows judge the transistors, and
+model_agreement the fitted Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vref_trimmed (code) | at most 3 mV | 0.24 mV (15) | 1.36 mV (15) | 0.16 mV (15) |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.52 mV (sample 21) | | |
-| vref_pretrim_spread (reported) | | 8.32 mV sigma | | |
-| trim_window_margin (own) | at least 36 mV | 46.6 mV | 48.2 mV | 46.7 mV |
+| vref_trimmed (code) | at most 3 mV | 0.34 mV (15) | 1.18 mV (15) | 0.22 mV (15) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.55 mV (sample 3) | | |
+| vref_pretrim_spread (reported) | | 9.20 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 46.5 mV | 48.0 mV | 46.6 mV |
 | trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
-| tempco | at most 60 ppm/C | 25.9 ppm/C | 16.5 ppm/C | 27.3 ppm/C |
+| tempco | at most 60 ppm/C | 25.6 ppm/C | 16.1 ppm/C | 27.0 ppm/C |
 | supply_current | at most 1.5 uA | 0.897 uA | | |
-| psrr at 100 Hz | at least 40 dB | 57.9 dB | 69.5 dB | 48.8 dB |
+| psrr at 100 Hz | at least 40 dB | 57.9 dB | 68.7 dB | 48.8 dB |
+| psrr_10khz (own) | at least 40 dB | 48.1 dB | 44.1 dB | 50.7 dB |
 | phase_margin_bandgap | at least 50 deg | 59.2 deg | 57.0 deg | 63.2 deg |
-| phase_margin_buffer | at least 50 deg | 79.2 deg | 78.8 deg | 77.3 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 281 / 0 us | 458 / 60 us | 150 / 0 us |
-| startup_overshoot, 1 us / 1 ms | at most 5% | 0.02 / 0.12% | 0.01 / 0.06% | 0.00 / 0.28% |
+| phase_margin_buffer | at least 50 deg | 84.5 deg | 83.7 deg | 83.0 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 287 / 0 us | 463 / 55 us | 155 / 0 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.00 / 0.10% | 0.00 / 0.01% | 0.00 / 0.34% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
-| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 612 / 604 mV | 608 / 606 mV | 644 / 604 mV |
+| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 602 / 603 mV | 605 / 605 mV | 644 / 604 mV |
 | steps_refok_valid (own) | 0 us | 0 | 0 | 0 |
 | steps_vsel_on_tap (own) | 0 us | 0 | 0 | 0 |
 | steps_refok_back (own) | 0 steps | 0 | 0 | 0 |
+| steps_150mv_down (own) | at most 1% | 0.21% | 0.20% | 0.24% |
+| steps_150mv_up (own) | at most 1% | 0.33% | 0.37% | 0.32% |
 | window_supply_threshold (own) | at most 2.90 V | 2.40 V | 2.41 V | 2.49 V |
 | window_refok_ramp_down (own) | 0 us | 0 | 0 | 0 |
-| trim_range | at least 8% | 8.12% | 8.11% | 8.14% |
-| trim_step | at most 3.2 mV | 3.154 mV | 3.165 mV | 3.159 mV |
-| model_agreement | at most 1 mV | 0.029 mV | 0.038 mV | 0.020 mV |
+| trim_range | at least 8% | 8.12% | 8.10% | 8.14% |
+| trim_step | at most 3.2 mV | 3.155 mV | 3.162 mV | 3.159 mV |
+| model_agreement | at most 1 mV | 0.113 mV | 0.143 mV | 0.083 mV |
 
 A start-up time of 0 us means that REF_OK was set and VREF settled before the supply reached
-2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (42 us), the trim
-step (0.035 mV) and the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV). The stretch
-rows hold at every corner but tempco_stretch, 25.9 ppm/C at tt and 27.3 ppm/C at fast_hot against
-25. The pre-trim sigma of 8.32 mV is above the plan's 8 mV budget (8.01 mV on commit 7cf3510 with
-the core as its schematic); a 30-sample estimate is known to about 13% (doc/mismatch.rst). The
-supply current, reported at every corner by the trim bench at 27 C, is 0.897 uA at tt, 0.700 uA
-at slow_cold and 1.248 uA at fast_hot. At each corner's own temperature the supply bench read
-0.621 uA at slow_cold and 1.538 uA at fast_hot (signoff sim of the supply bench on the final
-cells, outside CI), above the 1.5 uA that the specification sets at typical (signoff/pending).
-During a power-up the supply current peaks at 39 to 71 uA for a few nanoseconds at the logic
-edges and spends up to 21 us above 5 uA.
+2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (37 us), the trim
+step (0.038 mV) and the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV). The stretch
+rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and 27.0 ppm/C at fast_hot against
+25. The pre-trim sigma of 9.20 mV is above the plan's 8 mV budget. It was 8.32 mV in the previous
+clean-clone run on commit 4e2600a: the handover's new devices changed the samples' mismatch draws,
+and the first six samples moved by 0.1 to 1.9 mV each (a 30-sample estimate is known to about 13%,
+doc/mismatch.rst). The supply current, reported at every corner by the trim bench at 27 C, is
+0.897 uA at tt, 0.700 uA at slow_cold and 1.248 uA at fast_hot. At each corner's own temperature
+the supply bench read 1.538 uA at fast_hot (signoff sim of the supply bench with the VTAP filter,
+outside CI), above the 1.5 uA that the specification sets at typical (signoff/pending). During a
+power-up the supply current peaks at 39 to 71 uA for a few nanoseconds at the logic edges and
+spends up to 22 us above 5 uA.
+
+In every transistor run VSEL sits about 64 uV below VTAP at 27 C. The configuration's rshunt puts
+1 TOhm from every node to ground, and its 2.6 pA through the filter's 25 MOhm make the drop: with
+10 TOhm it fell to 6.4 uV in an operating point at tt (a scratch run outside CI). The trim takes it
+out with the rest of the level, and the model, which does not carry it, differs from the
+transistors by about 0.1 mV at 27 C for that reason (model_agreement above, 0.029 mV before the
+filter).
 
 Before REF_OK the always-on consumers see VREF on the pre-reference: at most 644 mV between the
-supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 612,
-609 and 644 mV on the 1 us ramp and at 610, 609 and 780 mV on the 1 ms ramp (tt, slow_cold,
+supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 603,
+605 and 644 mV on the 1 us ramp and at 610, 605 and 780 mV on the 1 ms ramp (tt, slow_cold,
 fast_hot, startup bench figure vref_peak_mv). The 780 mV comes while VDD is near 1.2 V, where the
 handover's VPRE switch has too little gate drive to hold VSEL (doc/crossings.rst).
+
+Above about 5 kHz the bandgap loop no longer holds PG on VDD, and the core's sources carry the
+supply's ripple into IOUT, which the ladder turns into 15 to 18% of the ripple at VTAP from 30 kHz
+up. The buffer therefore takes VTAP through a 75 us low pass in the handover, bypassed through the
+power-up. Supply rejection at VREF, psrr bench in the same run (10 kHz is row psrr_10khz, and
+1 kHz is printed by the same bench):
+
+| frequency | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 Hz | 57.9 dB | 68.7 dB | 48.8 dB |
+| 1 kHz | 56.1 dB | 57.8 dB | 49.0 dB |
+| 10 kHz | 48.1 dB | 44.1 dB | 50.7 dB |
+| 10 kHz, before the filter (commit 92b6c6f) | 34.4 dB | 28.3 dB | 41.0 dB |
 
 Supply steps of 1 us inside the operating range (steps bench, same run) never leave REF_OK high
 while VREF is outside 1% of its settled value, and VSEL stays on VTAP throughout. A fast drop or
 rise blanks REF_OK and restarts its second delay, so REF_OK is low for 30 to 163 us after a step.
-The largest VREF deviations are these, in percent of the settled VREF:
+The largest VREF deviations are these, in percent of the settled VREF (before the filter they were
+2.0 to 2.4% on the 150 mV steps and 11 to 15% from 3.63 to 2.97 V):
 
 | step | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| corner's supply to 3.63 V | 4.2% | 7.8% | |
-| 3.63 to 2.97 V | 13.0% | 14.9% | 11.2% |
-| 2.97 to 3.63 V | 7.4% | 7.9% | 8.8% |
-| 3.63 V back to the corner's supply | 5.6% | 14.9% | |
-| 150 mV down | 2.2% | 2.3% | 2.3% |
-| 150 mV up | 2.1% | 2.0% | 2.4% |
+| corner's supply to 3.63 V | 0.60% | 1.13% | |
+| 3.63 to 2.97 V | 1.03% | 1.00% | 1.03% |
+| 2.97 to 3.63 V | 0.92% | 1.09% | 0.86% |
+| 3.63 V back to the corner's supply | 0.46% | 1.00% | |
+| 150 mV down | 0.21% | 0.20% | 0.24% |
+| 150 mV up | 0.33% | 0.37% | 0.32% |
+
+The output noise at tt (noise bench, `make curves` on commit fb842c6) is 51.8 uV rms from 0.1 to
+10 Hz, the same as before the filter, and 261 uV rms from 10 Hz to 1 MHz against 533 uV before it
+(both integrated from the bench's density by a scratch script outside CI). The density at 1 kHz is
+2.66 uV/rtHz and at 10 kHz 0.69 uV/rtHz (3.18 before).
 
 The window bench (assra/window.py) scales the core's output source in its own copy of the
 netlist until the untrimmed midscale sits 5 mV inside each end of the trim window (561.8 and
 649.9 mV), trims both dies at 27 C (codes 29 and 1) and ramps the supply slowly at the corner's
 temperature. The supply monitor then reads good from 2.40, 2.41 and 2.49 V and bad below 1.95,
 1.84 and 2.15 V (tt, slow_cold, fast_hot), the same for both dies to 0.1 mV, since it compares a
-quarter of VDD with VPRE. VTAP holds within 1% of its value down to 1.37 to 1.51 V. Start-up at
-crossings of MOS, rhigh, supply and temperature, with the step bench at the same crossings, is in
+quarter of VDD with VPRE. VTAP holds within 1% of its value down to 1.26 to 1.47 V. Start-up,
+supply steps and supply rejection at crossings of MOS, rhigh, supply and temperature are in
 doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
 
 The drawn blocks, from their own configurations in the same run (pictures in doc/, written by
@@ -121,7 +149,7 @@ The drawn blocks, from their own configurations in the same run (pictures in doc
 | `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
 | `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with 5 MOhm of degeneration in every mirror device and a keep-alive tail unit from NBIAS. Its second stage is a PMOS common source from VDD, so PG follows VDD. While EN (CORE_OK) is low the first-stage output sits on a diode copy of the second stage, which then carries only its sink's current |
 | `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
-| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP |
+| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP. The buffer takes VTAP through a 75 us low pass (18 MOhm and 3 pF with the ladder's own 6.9 MOhm), whose bypass holds it on VTAP through the power-up until delay1 passes half the supply |
 | `buffer` | VDD VSS INP INN OUT NBIAS | PMOS-input two-stage Miller buffer in unity gain, driving 2 pF and 10 MOhm, its input pair in a well on its tail and an rhigh nulling resistor |
 
 `cells/assra.spice` wires the six blocks and adds the wire loads between them. It is not a listed
@@ -348,6 +376,8 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make brownout` | runs the brown-out bench at the three corners (about 2.5 minutes a corner on this 8-core machine), recorded in doc/brownout.rst |
 | `make model` | compiles model/assra.va with OpenVAF into build/model/assra.osdi |
 | `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
+| `make noise-density` | runs the noise bench at tt and writes tests/cases/noise_density_tt.txt, the density that the trim's settling tolerance and the noisy reader of tests/test_noise.py use (about 45 s) |
+| `make trim-noise` | fits the model's blocks at tt, nominal and on 30 mismatch samples, then trims the nominal die 1000 times and the 500 yield draws against that density at the old and the new settling rule (23 minutes on one core for the fits, 4 minutes for the trims), recorded in doc/trim_yield.rst |
 | `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
 | `make tempco-mismatch` | runs the tempco bench on 10 mismatch samples at tt (5 minutes on 3 cores), recorded in doc/tempco_mismatch.rst |
 | `make corner-curves` | runs startup and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (4 minutes on 3 cores) |
@@ -358,32 +388,29 @@ install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and p
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 4e2600a took 914 s (15.2 minutes, 99 CPU-minutes)
-on this 8-core machine: 876 s for signoff/assra.toml, of which 680 s were the rows and 196 s the
-two planted faults (the ladder fault reruns the ladder bench and the top-level fault the model
-bench at every corner), and 24 s for the two drawn blocks' own configurations. The rows now run with the extracted core, the supply step bench and
-the window bench; the run on commit 6433d1b, with the core as its schematic and neither bench,
-took 490 s. Single runs through `signoff sim` on this machine, with other benches beside them,
-took about 60 s a corner for the steps bench (a 2.8 ms transient), about 2.5 minutes a corner for
-the window bench (two dies trimmed and ramped in parallel, 4.5 CPU-minutes), 27 to 39 s for psrr
-and loop, 43 to 51 s for startup (both ramps), 54 to 73 s for trim and 90 to 98 s for tempco. The
-model bench takes about 105 s a corner on one core. The run on commit 7559f47 took 43 minutes with
-the Sparse 1.3 solver and a 60 us dwell a code in the ladder bench; KLU factors the macro's matrix
-about seven times faster.
+The clean-clone `.ci/run` of 2026-12-22 on commit 6ce7778 took 804 s (13.4 minutes) on this 8-core
+machine, with an empty HOME: 775 s for signoff/assra.toml, of which 598 s were the rows and 177 s
+the two planted faults (the ladder fault reruns the ladder bench and the top-level fault the model
+bench at every corner), and 15 s for the two drawn blocks' own configurations. The run on commit
+4e2600a, before the VTAP filter, took 914 s. Single runs through `signoff sim` on this machine,
+with other benches beside them, took about 100 s a corner for the steps bench (a 2.8 ms
+transient), about 80 s a corner for the ladder bench (17 ms at a 5 us step limit), 3 minutes 49 s
+for the window bench at three corners in parallel (two dies trimmed and ramped in each), about
+40 s for psrr, about 45 s for the noise bench, about 60 s for trim at tt, and 150 to 180 s a corner
+for the model bench on one core, which now also runs the handover's ramp.
+KLU factors the macro's matrix about seven times faster than Sparse 1.3.
 
 ## Open work
 
-`signoff/pending` lists what is not met. On a 10 us droop from the rail to 2.97 V the fast-drop
-detector now blanks REF_OK, but about 0.1 us after VREF has left its band at tt and fast_hot. The
-tempco under mismatch exceeded 60 ppm/C on 3 of 10 samples because the 27 C trim sets the level
-and not the slope. The pre-trim spread is 8.32 mV sigma, above the plan's 8 mV. The settled supply
-current at fast_hot and 70 C is 1.538 uA, above the 1.5 uA that the specification binds at
-typical. Before the supply reaches 2.97 V on a 1 ms ramp, VREF can rise to 780 mV at fast_hot
-while VDD is near 1.2 V, because the VPRE switch has too little gate drive there. The supply
-rejection above 1 kHz, which sets the deviations of the step table, the trim's reading against the
-macro's noise and the model's REF_OK are not reworked yet. The pre-reference, ladder, handover and
-buffer are not drawn. The pre-reference block bench drives ISENSE and KICK from the bench to
-measure the block's thresholds.
+`signoff/pending` lists what is not met. The tempco under mismatch exceeded 60 ppm/C on 3 of 10
+samples because the 27 C trim sets the level and not the slope. The pre-trim spread is 9.20 mV
+sigma, above the plan's 8 mV. The settled supply current at fast_hot and 70 C is 1.538 uA, above
+the 1.5 uA that the specification binds at typical. Before the supply reaches 2.97 V on a 1 ms
+ramp, VREF can rise to 780 mV at fast_hot while VDD is near 1.2 V, because the VPRE switch has too
+little gate drive there. The core's own tracking of the supply above 5 kHz is not reworked, and
+the VTAP filter takes its ripple out. The pre-reference, ladder, handover and buffer are not
+drawn. The pre-reference block bench drives ISENSE and KICK from the bench to measure the block's
+thresholds.
 
 `doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review table,
 `doc/failures.rst` the design failures, `doc/crossings.rst` the start-up at corners and crossings,
