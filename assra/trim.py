@@ -15,7 +15,7 @@ CODES = 32
 #   sqrt( integral S(f) |H_T(f)|^2 |1 - exp(-j 2 pi f D)|^2 df ),  H_T(f) = sin(pi f T) / (pi f T),
 # with S the output noise density at VREF, T the aperture and D the spacing of their starts. This is
 # 39 uV at T = D = 20 ms from the tt density (tests/cases/noise_density_tt.txt), so TOLERANCE_V is
-# 4 times that, rounded up, and a settled die fails a read about once in 23 000 from noise.
+# 4 times that, rounded up, and a settled die fails a read about once in 22 000 from noise.
 # Simulated readers return noiseless point samples of a settled VREF, which stand for such averages.
 APERTURE_S = 20e-3
 SPACING_S = 100e-6        # settled: two readings whose starts are at least this far apart ...
