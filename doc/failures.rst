@@ -242,3 +242,11 @@ Bypass threshold on delay1
   3 um gates the inverter's crossbar current kept the supply above 5 uA for 16 us longer at
   fast_hot. The inverter keeps 10 um gates, and delay1's capacitor is smaller by their
   capacitance (117 instead of 135 fF), which brings slow_cold back to 463 us.
+
+Ladder bench behind the VTAP filter
+  With the filter in, the ladder bench's 20 us a code left VREF far from each code's value, and the
+  bench reported range 0 and step 999 mV. Operating points per code from the running state's
+  nodesets fell into the core's zero-current state at most codes, and so did a dc sweep of the
+  code. The bench now dwells 500 us a code (about seven time constants) at a 5 us step limit. With
+  100 ns code edges that limit stopped the transient at a Q8 unit at fast_hot, so the edges take
+  1 us.
