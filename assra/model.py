@@ -32,6 +32,7 @@ HOLD_FROM_V = 1.8
 # VDD on the rising ramp where the model's VREF is read while it holds
 HOLD_CHECK_V = 2.2
 
+
 def _deck(title, header, netlist, fixture, params, body):
     """A block deck: the corner's header and cells, the fixture with its parameters, then body."""
     cards = " ".join(f"{name}={value:.9g}" for name, value in params.items())

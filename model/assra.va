@@ -77,7 +77,7 @@ module assra(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, VREF, REF_OK);
         end
     endfunction
 
-    real supply, dtemp, code, vtap, target, held, powered, threshold, starting, handed, level;
+    real supply, dtemp, code, vtap, offset, target, held, powered, threshold, starting, handed, level;
 
     analog begin
         supply = V(VDD, VSS);
@@ -92,12 +92,11 @@ module assra(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, VREF, REF_OK);
         vtap = (tap_mid + tap_slope * dtemp + tap_curvature * dtemp * dtemp
                 + tap_cubic * dtemp * dtemp * dtemp + tap_supply * (supply - vdd_fit))
                * (base_units + code) / (base_units + 16);
-        target = vtap + buffer_offset + buffer_offset_slope * dtemp
-                 + buffer_supply * (supply - vdd_fit);
+        offset = buffer_offset + buffer_offset_slope * dtemp + buffer_supply * (supply - vdd_fit);
+        target = vtap + offset;
 
         // Hold level, VPRE through the buffer
-        held = vpre + vpre_slope * dtemp + vpre_supply * (supply - vdd_fit)
-               + buffer_offset + buffer_offset_slope * dtemp + buffer_supply * (supply - vdd_fit);
+        held = vpre + vpre_slope * dtemp + vpre_supply * (supply - vdd_fit) + offset;
 
         // Core's power-up state, on a 1 S scale: startup_tau ds/dt = powered target - s
         powered = step(supply - supply_on, supply_width);
