@@ -92,6 +92,8 @@ class NgspiceReader:
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
         self.last = {}
         self.kicks = []
+        # every net at the end of the last read at each code, where a temperature sweep starts
+        self.states = {}
 
     def read(self, code, attempt):
         until = READ_UNTIL_S * (1 + attempt)
@@ -101,8 +103,11 @@ class NgspiceReader:
         lines += [f"meas tran refok_s when v(REF_OK)={self.vdd / 2} rise=1",
                   f"meas tran idd avg i(VSUP) from={until - 100e-6:.6g} to={until:.6g}"]
         name = f"read_code{code}_try{attempt}"
-        deck = circuit(self.header, self.netlist, code, self.vdd) + f""".control
+        # Every net is saved, and the binary raw file is read for its last point and removed
+        deck = circuit(self.header, self.netlist, code, self.vdd, saves="") + f""".control
 tran 1u {until:.6g} 0 0.5u
+set filetype=binary
+write {name}_state.raw
 {chr(10).join(lines)}
 wrdata {name}_kick.txt v(VDD) v(XASSRA.XPRE.KICKEN)
 .endc
@@ -111,6 +116,9 @@ wrdata {name}_kick.txt v(VDD) v(XASSRA.XPRE.KICKEN)
         wanted = [f"r{k}" for k in range(len(times))] + [f"h{k}" for k in range(len(times))] + ["refok_s", "idd"]
         values = spice.run(deck, name, self.folder, wanted)
         self.last = values
+        state = Path(self.folder) / f"{name}_state.raw"
+        self.states[code] = spice.last_binary_values(state)
+        state.unlink()
         columns = numpy.loadtxt(Path(self.folder) / f"{name}_kick.txt")
         self.kicks.append(measure.kicks(columns[:, 0], columns[:, 3], columns[:, 1]))
         return [trim.Reading(time, values[f"r{k}"]) for k, time in enumerate(times) if values[f"h{k}"] > self.vdd / 2]
@@ -192,11 +200,15 @@ def run_trim(header, netlist, folder, vdd):
     print(f"idd_ua = {-reader.last['idd'] * 1e6:.4f}")
     print(f"kicks = {max(reader.kicks)}")
     print(f"margin_mv = {trim.window_margin_v(result.midscale_v) * 1e3:.3f}")
+    # The trimmed die over 0 to 70 C, so that every mismatch sample's tempco is judged
+    temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code, reader.states[result.code])
+    print_tempco(temps, volts)
 
 
-def temperature_sweep(header, netlist, folder, vdd, code, step_c=SWEEP_STEP_C):
-    """VREF of the running macro at the code from 0 to 70 C, by DC sweeps from 25 C each way."""
-    nets = settled_nodesets(header, netlist, folder, vdd, code, "tempco_settle")
+def temperature_sweep(header, netlist, folder, vdd, code, nets, step_c=SWEEP_STEP_C):
+    """VREF of the running macro at the code from 0 to 70 C, by DC sweeps from 25 C each way,
+    starting from nets, every net at the end of a power-up at the code (NgspiceReader.states)."""
+    nets = {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
     # Both sweeps start next to the running state at 27 C and follow it step by step.
     deck = circuit(header, netlist, code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
 {nodeset_cards(nets)}
@@ -224,10 +236,21 @@ wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
     return numpy.array(temps)[order], numpy.array(volts)[order]
 
 
+def trimmed_sweep(header, netlist, folder, vdd):
+    """The production trim at 27 C, then VREF against temperature at its code."""
+    reader = NgspiceReader(header, netlist, folder, vdd)
+    result = trim.trim(reader)
+    temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code, reader.states[result.code])
+    return result, temps, volts
+
+
 def run_tempco(header, netlist, folder, vdd):
-    result = trim.trim(NgspiceReader(header, netlist, folder, vdd))
-    temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code)
+    result, temps, volts = trimmed_sweep(header, netlist, folder, vdd)
     print(f"code = {result.code}")
+    print_tempco(temps, volts)
+
+
+def print_tempco(temps, volts):
     print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.3f}")
     for temp in (0, 27, 70):
         print(f"vref_{temp}_mv = {numpy.interp(temp, temps, volts) * 1e3:.4f}")

@@ -377,8 +377,7 @@ class ModelReader:
 
 def transistor_curve(header, netlist, folder, vdd):
     """The production trim of the whole circuit at 27 C, then VREF against temperature at its code."""
-    result = trim.trim(bench.NgspiceReader(header, netlist, folder, vdd))
-    temps, volts = bench.temperature_sweep(header, netlist, folder, vdd, result.code)
+    result, temps, volts = bench.trimmed_sweep(header, netlist, folder, vdd)
     return result, numpy.array(temps), numpy.array(volts)
 
 

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 _FAULT = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -47,6 +49,37 @@ def run(deck, name, folder, wanted=(), minutes=30):
     if missing:
         raise SimulationError(f"{path} printed no {', '.join(missing)}")
     return values
+
+
+def last_binary_values(path):
+    """Node voltages at the last point of an ngspice binary raw file of real vectors, by lower-case
+    net name. Only the header and the last point are read."""
+    try:
+        with open(path, "rb") as raw:
+            head = b""
+            while not head.endswith(b"Binary:\n"):
+                line = raw.readline()
+                if not line:
+                    raise ValueError("no Binary: section")
+                head += line
+            lines = head.decode().splitlines()
+            table = lines.index("Variables:")
+            fields = dict(line.split(":", 1) for line in lines[:table] if ":" in line)
+            if fields["Flags"].strip() != "real":
+                raise ValueError(f"flags {fields['Flags'].strip()}")
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+            names = [line.split()[1] for line in lines[table + 1:] if line.strip() and line != "Binary:"]
+            if len(names) != count or points < 1:
+                raise ValueError(f"{len(names)} names for {count} variables, {points} points")
+            start = raw.tell()
+            raw.seek(start + (points - 1) * count * 8)
+            last = numpy.frombuffer(raw.read(count * 8), dtype="<f8")
+            if len(last) != count:
+                raise ValueError("the last point is incomplete")
+    except (OSError, ValueError, KeyError, UnicodeDecodeError) as problem:
+        raise SimulationError(f"{path}: unreadable binary raw file ({problem})") from None
+    return {name[2:-1].lower(): float(value) for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name}
 
 
 def last_values(path):
