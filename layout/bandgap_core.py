@@ -64,12 +64,15 @@ def ptap_strip(x1, y1, x2, y2):
 
 RES_PITCH = 1.5
 RES_LENGTH = 200.0
+# R1's two units are shorter than R2's: R2/R1 = 9.63 (cells/bandgap_core.spice)
+R1_LENGTH = 187.0
 # A is a unit of R2A, B of R2B, R of R1 and D a dummy; the row mirrors about R1
 left_half = "ABBAABBAABBAABBAABR"
 pattern = ["D"] + list(left_half) + list(reversed(left_half)) + ["D"]
 res_x = [index * RES_PITCH + 0.25 for index in range(len(pattern))]
-for index in range(len(pattern)):
-    place("rhigh", {"w": "0.5u", "l": "200u", "b": 0, "ps": "0.18u"}, index * RES_PITCH, 0)
+for index, kind in enumerate(pattern):
+    length = R1_LENGTH if kind == "R" else RES_LENGTH
+    place("rhigh", {"w": "0.5u", "l": "%gu" % length, "b": 0, "ps": "0.18u"}, index * RES_PITCH, 0)
 
 BOTTOM_HEAD = -0.28
 TOP_HEAD = RES_LENGTH + 0.28
@@ -96,7 +99,7 @@ for name in "AB":
         wire(2, res_x[members[step]], y, res_x[members[step + 1]], y)
 
 r1_first, r1_second = [index for index, kind in enumerate(pattern) if kind == "R"]
-wire(1, res_x[r1_first], TOP_HEAD, res_x[r1_second], TOP_HEAD, 0.26)
+wire(1, res_x[r1_first], R1_LENGTH + 0.28, res_x[r1_second], R1_LENGTH + 0.28, 0.26)
 
 a_first, a_last = [index for index, kind in enumerate(pattern) if kind == "A"][::17]
 b_first, b_last = [index for index, kind in enumerate(pattern) if kind == "B"][::17]
@@ -124,26 +127,29 @@ for index in (a_last, b_last):
 wire(2, res_x[b_last], LINK_Y, BANK_RIGHT - 0.5, LINK_Y)
 via(1, 2, BANK_RIGHT - 0.5, LINK_Y)
 
-# npn array: 11 x 11 units, Q1 the centre 3 x 3, Q8 the 72 around it, dummies outside
+# npn array: 17 x 17 units, Q1 the centre 5 x 5, Q8 the 200 around it, a ring of dummies outside
 
 NPN_X = 78.5
 NPN_Y = 5.5
 NPN_PITCH_X = 7.1
 NPN_PITCH_Y = 7.5
+SIDE = 17
+LAST = SIDE - 1
+Q1_FIRST, Q1_LAST = 6, 10
 STRAP_X = 1.3
-VA_BUS = NPN_X + 10 * NPN_PITCH_X + 5.0
+VA_BUS = NPN_X + LAST * NPN_PITCH_X + 5.0
 E8_BUS = NPN_X - 5.0
 VSS_LEFT = NPN_X - 8.0
-VSS_RIGHT = NPN_X + 10 * NPN_PITCH_X + 8.0
+VSS_RIGHT = NPN_X + LAST * NPN_PITCH_X + 8.0
 NPN_BOTTOM = NPN_Y - 5.5
-NPN_TOP = NPN_Y + 10 * NPN_PITCH_Y + 5.5
+NPN_TOP = NPN_Y + LAST * NPN_PITCH_Y + 5.5
 
-for row in range(11):
+for row in range(SIDE):
     y0 = NPN_Y + row * NPN_PITCH_Y
 
     # Emitter rail of the row, VSS
     wire(2, VSS_LEFT, y0, VSS_RIGHT, y0, 1.5)
-    for column in range(11):
+    for column in range(SIDE):
         x0 = NPN_X + column * NPN_PITCH_X
         place("npn13G2", {"Nx": 1}, x0, y0)
         xs = x0 + STRAP_X
@@ -154,18 +160,18 @@ for row in range(11):
         rect(METAL[1], xs - 0.15, y0 - 1.26, xs + 0.15, y0 + 1.25)
 
         # Dummies onto the rail, Q1 down to a VA track, Q8 up to an E8 track
-        if row in (0, 10) or column in (0, 10):
+        if row in (0, LAST) or column in (0, LAST):
             via(1, 2, xs, y0)
-        elif 4 <= row <= 6 and 4 <= column <= 6:
+        elif Q1_FIRST <= row <= Q1_LAST and Q1_FIRST <= column <= Q1_LAST:
             wire(1, xs, y0 - 1.2, xs, y0 - 2.0)
             via(1, 3, xs, y0 - 2.0)
         else:
             wire(1, xs, y0 + 1.2, xs, y0 + 2.0)
             via(1, 3, xs, y0 + 2.0)
-    if 1 <= row <= 9:
-        wire(3, E8_BUS, y0 + 2.0, NPN_X + 9 * NPN_PITCH_X + STRAP_X, y0 + 2.0, 0.5)
-    if 4 <= row <= 6:
-        wire(3, NPN_X + 4 * NPN_PITCH_X + STRAP_X, y0 - 2.0, VA_BUS, y0 - 2.0, 0.5)
+    if 1 <= row <= LAST - 1:
+        wire(3, E8_BUS, y0 + 2.0, NPN_X + (LAST - 1) * NPN_PITCH_X + STRAP_X, y0 + 2.0, 0.5)
+    if Q1_FIRST <= row <= Q1_LAST:
+        wire(3, NPN_X + Q1_FIRST * NPN_PITCH_X + STRAP_X, y0 - 2.0, VA_BUS, y0 - 2.0, 0.5)
 
 # Ties of the array: a ptap ring under the VSS buses
 ptap_strip(VSS_LEFT - 0.5, NPN_BOTTOM, VSS_LEFT + 0.5, NPN_TOP)
@@ -184,7 +190,7 @@ wire(1, BANK_RIGHT - 0.5, 40.0, VSS_LEFT, 40.0, 2.0)
 
 # PMOS sources: nine rows, the matched branches in the order 1A 2A 3A 3B 2B 1B
 
-PMOS_Y = 125.6
+PMOS_Y = NPN_TOP + 39.6
 ROW_PITCH = 3.6
 contact_x = [0.15, 40.53, 80.91]
 spine = {"P1": 30.0, "P2": 31.5, "P3": 33.0, "IOUT": 75.5, "VB": 77.0, "VA": 78.5,
@@ -313,7 +319,7 @@ wire(4, res_x[a_first], VA_RUN, va_x, VA_RUN, 0.5)
 via(2, 3, res_x[r1_second], EXIT_Y)
 wire(3, res_x[r1_second], EXIT_Y, res_x[r1_second], E8_RUN, 0.5)
 via(3, 4, res_x[r1_second], E8_RUN)
-wire(3, E8_BUS, NPN_Y + 9 * NPN_PITCH_Y + 2.0, E8_BUS, E8_RUN, 0.5)
+wire(3, E8_BUS, NPN_Y + (LAST - 1) * NPN_PITCH_Y + 2.0, E8_BUS, E8_RUN, 0.5)
 via(3, 4, E8_BUS, E8_RUN)
 wire(4, res_x[r1_second], E8_RUN, E8_BUS, E8_RUN, 0.5)
 
