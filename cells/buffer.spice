@@ -15,10 +15,10 @@ XMN1 MIR MIR VSS VSS sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.6
 XMN2 X MIR VSS VSS sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as XMN1
 
 * output stage
-XMN3 OUT X VSS VSS sg13_hv_nmos w=10u l=2.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ deep subthreshold at 190 nA, short L keeps X light
-XMP3A OUT PBIAS VDD VDD sg13_hv_pmos w=9u l=10u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 27 units in all, 250 nA for the load and for slewing 2 pF
-XMP3B OUT PBIAS VDD VDD sg13_hv_pmos w=9u l=10u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ same as XMP3A
-XMP3C OUT PBIAS VDD VDD sg13_hv_pmos w=9u l=10u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ same as XMP3A
+XMN3 OUT X VSS VSS sg13_hv_nmos w=10u l=2.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ deep subthreshold at 150 nA, short L keeps X light
+XMP3A OUT PBIAS VDD VDD sg13_hv_pmos w=7u l=10u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 21 units in all, 210 nA at tt: the 60 nA load and slewing 2 pF, 120 nA at slow_cold
+XMP3B OUT PBIAS VDD VDD sg13_hv_pmos w=7u l=10u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as XMP3A
+XMP3C OUT PBIAS VDD VDD sg13_hv_pmos w=7u l=10u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as XMP3A
 
 * Miller compensation with a nulling resistor
 * 1.35 MOhm moves the Miller zero into the left half plane near the 2 pF output pole.
