@@ -17,11 +17,24 @@ test: deps
 typical: deps extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# Tempco of 10 mismatch samples at tt, recorded in doc/tempco_mismatch.rst (5 minutes on 3 cores)
-.PHONY: tempco-mismatch corner-curves
+# Tempco of the 30 mismatch samples at tt, each after its own trim, as the row tempco_mismatch
+# reads it; doc/tempco_mismatch.rst records a run (9 minutes on 8 cores)
+.PHONY: tempco-mismatch corner-curves contributions
 tempco-mismatch: deps extracted
-	signoff sim $(CONFIG) tempco --corner tt --samples 10 -j 3 --out build/signoff/tempco_mismatch
+	signoff sim $(CONFIG) trim --corner tt --samples 30 --out build/signoff/tempco_mismatch
 	python3 doc/plots/draw_tempco_mismatch.py
+
+# Shares of the pre-trim spread and of the tempco spread by device group: 10 samples at tt with
+# only that group's mismatch drawn, in copies of the cells under build/mismatch (assra/contributions.py);
+# doc/mismatch.rst records a run (about 25 minutes on 8 cores)
+GROUPS = npn core_resistors core_sources amp_pair amp_mirrors ladder buffer rest
+contributions: deps extracted
+	signoff extract signoff/error_amp.toml error_amp
+	python3 -m assra.contributions setup
+	@for group in $(GROUPS); do \
+	  signoff sim build/mismatch/$$group.toml trim --corner tt --samples 10 --out build/mismatch/$$group/run || exit 1; done
+	signoff sim $(CONFIG) trim --corner tt --samples 10 --out build/mismatch/all/run
+	python3 -m assra.contributions table
 
 # Power-up and VREF against temperature at the three corners, with the plots into doc/plots
 # (4 minutes on 3 cores)

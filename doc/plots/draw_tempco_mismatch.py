@@ -1,4 +1,6 @@
-"""Tempco of every mismatch sample at tt: a table on stdout and doc/plots/tempco_mismatch.png."""
+"""Tempco of every mismatch sample at tt, each after its own trim: a table on stdout and
+doc/plots/tempco_mismatch.png. It reads the trim bench's runs of a signoff run or sim, by default
+those of make tempco-mismatch; another run folder's spec/ may be given as the argument."""
 
 import re
 import sys
@@ -11,10 +13,10 @@ import numpy  # noqa: E402
 from plotting import need, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build/signoff/tempco_mismatch/spec"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/tempco_mismatch/spec"
 PNG = ROOT / "doc/plots/tempco_mismatch.png"
 FIGURES = ["code", "tc_ppm", "vref_0_mv", "vref_27_mv", "vref_70_mv"]
-TITLE = "signoff sim tempco, 10 mismatch samples at tt, schematic core, 2026-12-22"
+TITLE = "trim bench, 30 mismatch samples at tt, both drawn blocks extracted"
 
 
 def figures(folder):
@@ -36,10 +38,10 @@ def curve(folder):
 
 
 need(RUNS / "values.csv")
-samples = sorted((path for path in (RUNS / "tempco").glob("tt_sample_*")), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+samples = sorted((path for path in (RUNS / "trim").glob("tt_sample_*")), key=lambda path: int(path.name.rsplit("_", 1)[1]))
 if not samples:
-    sys.exit(f"no tt_sample_* folders in {RUNS / 'tempco'}")
-nominal = figures(RUNS / "tempco" / "tt")
+    sys.exit(f"no tt_sample_* folders in {RUNS / 'trim'}")
+nominal = figures(RUNS / "trim" / "tt")
 rows = [(path.name.rsplit("_", 1)[1], figures(path)) for path in samples]
 
 print(f"{'sample':>8} {'code':>5} {'tc_ppm':>8} {'vref_0_mv':>10} {'vref_27_mv':>11} {'vref_70_mv':>11}")
@@ -52,14 +54,20 @@ print(f"samples = {len(tc)}")
 print(f"tc_mean_ppm = {tc.mean():.3f}")
 print(f"tc_sigma_ppm = {tc.std(ddof=1):.3f}")
 print(f"tc_max_ppm = {tc.max():.3f} (sample {worst})")
+print(f"above_60_ppm = {int((tc > 60).sum())}")
 
 figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-colours = plt.cm.tab10(numpy.linspace(0, 1, 10))
-for (label, values), path, colour in zip(rows, samples, colours):
+LIMIT_PPM = 60
+colours = iter(plt.cm.tab10(numpy.linspace(0, 1, 10)))
+for (label, values), path in zip(rows, samples):
     temps, volts = curve(path)
-    axes.plot(temps, volts * 1e3, color=colour, lw=1.2,
-              label=f"{label}: code {values['code']:.0f}, {values['tc_ppm']:.1f} ppm/C")
-temps, volts = curve(RUNS / "tempco" / "tt")
+    if values["tc_ppm"] > LIMIT_PPM:
+        axes.plot(temps, volts * 1e3, color=next(colours), lw=1.4,
+                  label=f"sample {label}: code {values['code']:.0f}, {values['tc_ppm']:.1f} ppm/C")
+    else:
+        axes.plot(temps, volts * 1e3, color="0.6", lw=0.8)
+axes.plot([], [], color="0.6", lw=0.8, label=f"{sum(values['tc_ppm'] <= LIMIT_PPM for _, values in rows)} samples within {LIMIT_PPM} ppm/C")
+temps, volts = curve(RUNS / "trim" / "tt")
 axes.plot(temps, volts * 1e3, color="black", lw=1.6, ls="--", label=f"nominal: code {nominal['code']:.0f}, {nominal['tc_ppm']:.1f} ppm/C")
 axes.set_xlabel("temperature (C)")
 axes.set_ylabel("VREF (mV)")
