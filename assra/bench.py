@@ -103,9 +103,11 @@ class NgspiceReader:
         lines += [f"meas tran refok_s when v(REF_OK)={self.vdd / 2} rise=1",
                   f"meas tran idd avg i(VSUP) from={until - 100e-6:.6g} to={until:.6g}"]
         name = f"read_code{code}_try{attempt}"
-        # Every net is saved, and the binary raw file is read for its last point and removed
+        # Every net is saved, and the binary raw file is read for its last point and removed. A 2 us
+        # step limit gave the figures of a 0.5 us one within 1 uV and 0.1 us at the three corners,
+        # in 15% less time.
         deck = circuit(self.header, self.netlist, code, self.vdd, saves="") + f""".control
-tran 1u {until:.6g} 0 0.5u
+tran 1u {until:.6g} 0 2u
 set filetype=binary
 write {name}_state.raw
 {chr(10).join(lines)}

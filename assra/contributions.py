@@ -2,9 +2,10 @@
 
 `python3 -m assra.contributions setup` writes, for each group, copies of the schematic cells and of
 the two extracted blocks in which every kit device outside the group has mm_ok=0 (the kit's switch
-that leaves a device at its nominal values), and a copy of signoff/assra.toml that points at them,
-under build/mismatch/GROUP. `make contributions` then runs the tempco bench on 10 samples of each
-and `python3 -m assra.contributions table` summarises the runs.
+that leaves a device at its nominal values), a copy of signoff/common/macro.toml that points at
+them and a copy of signoff/assra.toml that includes it, under build/mismatch/GROUP. `make
+contributions` then runs the trim bench, which sweeps each trimmed die over temperature, on 10
+samples of each, and `python3 -m assra.contributions table` summarises the runs.
 """
 
 import argparse
@@ -16,6 +17,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "assra.toml"
+MACRO = ROOT / "signoff" / "common" / "macro.toml"
 OUT = ROOT / "build" / "mismatch"
 CELLS = ["prereference", "bandgap_core", "error_amp", "trim_ladder", "handover", "buffer"]
 EXTRACTED = {"bandgap_core": ROOT / "build" / "netlist" / "bandgap_core.spice",
@@ -111,15 +113,15 @@ def _logical(text):
     return "\n".join(out) + "\n"
 
 
-def _replace_once(text, old, new):
+def _replace_once(text, old, new, name):
     if text.count(old) != 1:
-        raise ContributionError(f"signoff/assra.toml no longer has exactly one '{old}'")
+        raise ContributionError(f"{name} no longer has exactly one '{old}'")
     return text.replace(old, new)
 
 
 def setup(out=OUT):
     """Writes every group's copies and configuration; returns {group: devices that draw}."""
-    config = CONFIG.read_text()
+    config, macro = CONFIG.read_text(), MACRO.read_text()
     counts = {}
     for group in GROUPS:
         folder = out / group
@@ -140,12 +142,16 @@ def setup(out=OUT):
         if kept == 0:
             raise ContributionError(f"group {group} matches no device")
         relative = folder.relative_to(ROOT)
-        text = _replace_once(config, 'schematic = "cells/{cell}.spice"', f'schematic = "{relative}/cells/{{cell}}.spice"')
-        text = _replace_once(text, 'extracted = "build/netlist/{cell}.spice"', f'extracted = "{relative}/netlist/{{cell}}.spice"')
+        name = "signoff/common/macro.toml"
+        text = _replace_once(macro, 'schematic = "cells/{cell}.spice"', f'schematic = "{relative}/cells/{{cell}}.spice"', name)
+        text = _replace_once(text, 'extracted = "build/netlist/{cell}.spice"', f'extracted = "{relative}/netlist/{{cell}}.spice"', name)
         text = _replace_once(text, 'name = "error_amp"\nlayout = "build/gds/{cell}.gds"\n',
-                             f'name = "error_amp"\nlayout = "build/gds/{{cell}}.gds"\nextracted = "{relative}/netlist/{{cell}}.spice"\n')
-        header = (f"# Written by python3 -m assra.contributions from signoff/assra.toml: mismatch of the group "
+                             f'name = "error_amp"\nlayout = "build/gds/{{cell}}.gds"\nextracted = "{relative}/netlist/{{cell}}.spice"\n', name)
+        header = (f"# Written by python3 -m assra.contributions from signoff/common/macro.toml: mismatch of the group "
                   f"'{group}' alone ({GROUPS[group][0]}), {kept} devices drawing.\n")
+        (folder / "macro.toml").write_text(header + text)
+        text = _replace_once(config, '"signoff/common/macro.toml"', f'"{relative}/macro.toml"', "signoff/assra.toml")
+        header = f"# Written by python3 -m assra.contributions from signoff/assra.toml, with the cells of {relative}/macro.toml.\n"
         (out / f"{group}.toml").write_text(header + text)
         counts[group] = kept
     return counts

@@ -2,43 +2,45 @@
 
 .subckt trim_ladder VDD VSS IN TAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* Base resistor Rb = 175 units, drawn as 175 units of 11.04 um; here one
+* Base resistor Rb = 175 units, drawn as 175 units of 10.92 um; here one
 * device of the same body, since its contact heads are a few tenths of a
 * percent of Rb (simulated Rb/Ru is 175.2 at typical).
-XRB T0 VSS VSS rhigh w=0.5u l=1953u
+XRB T0 VSS VSS rhigh w=0.5u l=1932u
 
-* Ladder units Ru, one per code step (36.1 kOhm, 0.525% of Rb + 15.5 Ru)
-XRU01 T1 T0 VSS rhigh w=0.5u l=11.04u
-XRU02 T2 T1 VSS rhigh w=0.5u l=11.04u
-XRU03 T3 T2 VSS rhigh w=0.5u l=11.04u
-XRU04 T4 T3 VSS rhigh w=0.5u l=11.04u
-XRU05 T5 T4 VSS rhigh w=0.5u l=11.04u
-XRU06 T6 T5 VSS rhigh w=0.5u l=11.04u
-XRU07 T7 T6 VSS rhigh w=0.5u l=11.04u
-XRU08 T8 T7 VSS rhigh w=0.5u l=11.04u
-XRU09 T9 T8 VSS rhigh w=0.5u l=11.04u
-XRU10 T10 T9 VSS rhigh w=0.5u l=11.04u
-XRU11 T11 T10 VSS rhigh w=0.5u l=11.04u
-XRU12 T12 T11 VSS rhigh w=0.5u l=11.04u
-XRU13 T13 T12 VSS rhigh w=0.5u l=11.04u
-XRU14 T14 T13 VSS rhigh w=0.5u l=11.04u
-XRU15 T15 T14 VSS rhigh w=0.5u l=11.04u
-XRU16 T16 T15 VSS rhigh w=0.5u l=11.04u
-XRU17 T17 T16 VSS rhigh w=0.5u l=11.04u
-XRU18 T18 T17 VSS rhigh w=0.5u l=11.04u
-XRU19 T19 T18 VSS rhigh w=0.5u l=11.04u
-XRU20 T20 T19 VSS rhigh w=0.5u l=11.04u
-XRU21 T21 T20 VSS rhigh w=0.5u l=11.04u
-XRU22 T22 T21 VSS rhigh w=0.5u l=11.04u
-XRU23 T23 T22 VSS rhigh w=0.5u l=11.04u
-XRU24 T24 T23 VSS rhigh w=0.5u l=11.04u
-XRU25 T25 T24 VSS rhigh w=0.5u l=11.04u
-XRU26 T26 T25 VSS rhigh w=0.5u l=11.04u
-XRU27 T27 T26 VSS rhigh w=0.5u l=11.04u
-XRU28 T28 T27 VSS rhigh w=0.5u l=11.04u
-XRU29 T29 T28 VSS rhigh w=0.5u l=11.04u
-XRU30 T30 T29 VSS rhigh w=0.5u l=11.04u
-XRU31 IN T30 VSS rhigh w=0.5u l=11.04u
+* Ladder units Ru, one per code step (35.7 kOhm, 0.525% of Rb + 15.5 Ru). Rb and the units are
+* 1.1% shorter than first drawn, so that midscale sits near 604 mV with Q1 of 25 units and the
+* step stays under 3.2 mV at slow_cold
+XRU01 T1 T0 VSS rhigh w=0.5u l=10.92u
+XRU02 T2 T1 VSS rhigh w=0.5u l=10.92u
+XRU03 T3 T2 VSS rhigh w=0.5u l=10.92u
+XRU04 T4 T3 VSS rhigh w=0.5u l=10.92u
+XRU05 T5 T4 VSS rhigh w=0.5u l=10.92u
+XRU06 T6 T5 VSS rhigh w=0.5u l=10.92u
+XRU07 T7 T6 VSS rhigh w=0.5u l=10.92u
+XRU08 T8 T7 VSS rhigh w=0.5u l=10.92u
+XRU09 T9 T8 VSS rhigh w=0.5u l=10.92u
+XRU10 T10 T9 VSS rhigh w=0.5u l=10.92u
+XRU11 T11 T10 VSS rhigh w=0.5u l=10.92u
+XRU12 T12 T11 VSS rhigh w=0.5u l=10.92u
+XRU13 T13 T12 VSS rhigh w=0.5u l=10.92u
+XRU14 T14 T13 VSS rhigh w=0.5u l=10.92u
+XRU15 T15 T14 VSS rhigh w=0.5u l=10.92u
+XRU16 T16 T15 VSS rhigh w=0.5u l=10.92u
+XRU17 T17 T16 VSS rhigh w=0.5u l=10.92u
+XRU18 T18 T17 VSS rhigh w=0.5u l=10.92u
+XRU19 T19 T18 VSS rhigh w=0.5u l=10.92u
+XRU20 T20 T19 VSS rhigh w=0.5u l=10.92u
+XRU21 T21 T20 VSS rhigh w=0.5u l=10.92u
+XRU22 T22 T21 VSS rhigh w=0.5u l=10.92u
+XRU23 T23 T22 VSS rhigh w=0.5u l=10.92u
+XRU24 T24 T23 VSS rhigh w=0.5u l=10.92u
+XRU25 T25 T24 VSS rhigh w=0.5u l=10.92u
+XRU26 T26 T25 VSS rhigh w=0.5u l=10.92u
+XRU27 T27 T26 VSS rhigh w=0.5u l=10.92u
+XRU28 T28 T27 VSS rhigh w=0.5u l=10.92u
+XRU29 T29 T28 VSS rhigh w=0.5u l=10.92u
+XRU30 T30 T29 VSS rhigh w=0.5u l=10.92u
+XRU31 IN T30 VSS rhigh w=0.5u l=10.92u
 
 * Switch tree, LSB first: each pair passes one of two nodes on to the next level
 XN0_0L S1_0 SELB0 T0 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
