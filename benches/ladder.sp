@@ -4,18 +4,19 @@ ASSRA VREF at all 32 trim codes, stepped in the running state
 * The part powers up at code 0, then a binary count on the pins steps through every code and
 * VREF is read at the end of each step. The buffer takes VTAP through the handover's 75 us low
 * pass, so each code dwells 500 us, nearly seven time constants. A 5 us step limit keeps the
-* 17 ms run near 80 s a corner. The code pins move in 1 us, because with 100 ns edges and that
-* limit the transient stopped with a time step too small at a Q8 unit at fast_hot.
+* 17 ms run near 80 s a corner. The code pins move in 5 us: with 100 ns edges and that limit the
+* transient stopped with a time step too small at a Q8 unit at fast_hot, and with 1 us edges so
+* did the planted swapped-LSB ladder at slow_cold once the array had 225 units.
 .param settle=1m width=500u
 
 VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
 RSUP VSUPPLY VDD 1
 
-VT0 PIN0 0 PULSE(0 {vdd} {settle+width} 1u 1u {width-1u} {2*width})
-VT1 PIN1 0 PULSE(0 {vdd} {settle+2*width} 1u 1u {2*width-1u} {4*width})
-VT2 PIN2 0 PULSE(0 {vdd} {settle+4*width} 1u 1u {4*width-1u} {8*width})
-VT3 PIN3 0 PULSE(0 {vdd} {settle+8*width} 1u 1u {8*width-1u} {16*width})
-VT4 PIN4 0 PULSE(0 {vdd} {settle+16*width} 1u 1u {16*width-1u} {32*width})
+VT0 PIN0 0 PULSE(0 {vdd} {settle+width} 5u 5u {width-5u} {2*width})
+VT1 PIN1 0 PULSE(0 {vdd} {settle+2*width} 5u 5u {2*width-5u} {4*width})
+VT2 PIN2 0 PULSE(0 {vdd} {settle+4*width} 5u 5u {4*width-5u} {8*width})
+VT3 PIN3 0 PULSE(0 {vdd} {settle+8*width} 5u 5u {8*width-5u} {16*width})
+VT4 PIN4 0 PULSE(0 {vdd} {settle+16*width} 5u 5u {16*width-5u} {32*width})
 RT0 PIN0 TRIM0 10k
 RT1 PIN1 TRIM1 10k
 RT2 PIN2 TRIM2 10k
