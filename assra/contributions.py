@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy
 
+from .extraction import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "assra.toml"
 MACRO = ROOT / "signoff" / "common" / "macro.toml"
@@ -103,16 +105,6 @@ def frozen_copy(text, cell, group):
     return "\n".join(lines) + "\n", kept
 
 
-def _logical(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def _replace_once(text, old, new, name):
     if text.count(old) != 1:
         raise ContributionError(f"{name} no longer has exactly one '{old}'")
@@ -136,7 +128,7 @@ def setup(out=OUT):
         for cell, path in EXTRACTED.items():
             if not path.exists():
                 raise ContributionError(f"{path} is missing: run make extracted and signoff extract of error_amp")
-            text, count = frozen_copy(_logical(path.read_text()), cell, group)
+            text, count = frozen_copy("\n".join(logical_lines(path.read_text())) + "\n", cell, group)
             (folder / "netlist" / f"{cell}.spice").write_text(text)
             kept += count
         if kept == 0:

@@ -11,7 +11,7 @@ class ExtractionError(RuntimeError):
     """The extracted netlist is missing or is not one subcircuit."""
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """SPICE lines with their '+' continuations joined."""
     lines = []
     for line in text.splitlines():
@@ -32,7 +32,7 @@ def is_shorted_npn(line):
 
 def drop_shorted_npn(text):
     """The netlist without its shorted npn13G2, and the names of those dropped."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     starts = [line for line in lines if line.lower().startswith(".subckt")]
     ends = [line for line in lines if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1:
