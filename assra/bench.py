@@ -192,8 +192,8 @@ def report_noise_sources(folder):
 
 
 def run_trim(header, netlist, folder, vdd):
-    reader = NgspiceReader(header, netlist, folder, vdd)
-    result = trim.trim(reader)
+    # The trimmed die is also swept over 0 to 70 C, so that every mismatch sample's tempco is judged
+    reader, result, temps, volts = trimmed_sweep(header, netlist, folder, vdd)
     print(f"code = {result.code}")
     print(f"pretrim_mv = {result.pretrim_mv:.4f}")
     print(f"vref_mv = {result.trimmed_v * 1e3:.4f}")
@@ -202,8 +202,6 @@ def run_trim(header, netlist, folder, vdd):
     print(f"idd_ua = {-reader.last['idd'] * 1e6:.4f}")
     print(f"kicks = {max(reader.kicks)}")
     print(f"margin_mv = {trim.window_margin_v(result.midscale_v) * 1e3:.3f}")
-    # The trimmed die over 0 to 70 C, so that every mismatch sample's tempco is judged
-    temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code, reader.states[result.code])
     print_tempco(temps, volts)
 
 
@@ -239,15 +237,16 @@ wrdata tempco_cold.txt v(VREF) v(REF_OK) v(XASSRA.VSEL) v(XASSRA.VTAP)
 
 
 def trimmed_sweep(header, netlist, folder, vdd):
-    """The production trim at 27 C, then VREF against temperature at its code."""
+    """The production trim at 27 C, then VREF against temperature at its code: the reader, the
+    trim's result and the sweep."""
     reader = NgspiceReader(header, netlist, folder, vdd)
     result = trim.trim(reader)
     temps, volts = temperature_sweep(header, netlist, folder, vdd, result.code, reader.states[result.code])
-    return result, temps, volts
+    return reader, result, temps, volts
 
 
 def run_tempco(header, netlist, folder, vdd):
-    result, temps, volts = trimmed_sweep(header, netlist, folder, vdd)
+    _, result, temps, volts = trimmed_sweep(header, netlist, folder, vdd)
     print(f"code = {result.code}")
     print_tempco(temps, volts)
 

@@ -377,7 +377,7 @@ class ModelReader:
 
 def transistor_curve(header, netlist, folder, vdd):
     """The production trim of the whole circuit at 27 C, then VREF against temperature at its code."""
-    result, temps, volts = bench.trimmed_sweep(header, netlist, folder, vdd)
+    _, result, temps, volts = bench.trimmed_sweep(header, netlist, folder, vdd)
     return result, numpy.array(temps), numpy.array(volts)
 
 
