@@ -4,9 +4,9 @@ Datasheet curves
 `make curves` runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, one
 `signoff sim signoff/assra.toml BENCH --corner tt,slow_cold,fast_hot -j 1` for each bench, two
 benches at a time, and then draws the five pictures in doc/plots/ with doc/plots/draw.py. The run
-recorded here took 7 minutes 18 s on this 8-core machine on 2026-12-22, on commit fb842c6 with the
-handover's VTAP filter, bandgap_core and error_amp extracted (capacitance only) and the other blocks
-as schematics. Every bench starts at midscale (code 16) and checks the running state (REF_OK,
+recorded here took 9 minutes 30 s on this 8-core machine on 2026-12-22, with make corner-curves
+beside it, on commit 13a0bab (Q1 of 25 units, the buffer's output stage of 21 units), with
+bandgap_core and error_amp extracted (capacitance only) and the other blocks as schematics. Every bench starts at midscale (code 16) and checks the running state (REF_OK,
 CORE_OK, VSEL = VTAP) before it measures.
 
 The curves
@@ -29,15 +29,15 @@ Figures
 -------
 
 Supply rejection. The buffer takes VTAP through the handover's 75 us low pass, which takes 7 to
-13 dB off the tap's ripple at 10 kHz. Above about 30 kHz the buffer's own rejection, near 40 dB,
+12 dB off the tap's ripple at 10 kHz. Above about 30 kHz the buffer's own rejection, near 40 dB,
 sets the curve.
 
 =========  =======  =======  =======
 corner     100 Hz   1 kHz    10 kHz
 =========  =======  =======  =======
-tt         57.9 dB  56.1 dB  48.1 dB
-slow_cold  68.7 dB  57.8 dB  44.1 dB
-fast_hot   48.8 dB  49.0 dB  50.7 dB
+tt         57.5 dB  56.1 dB  47.7 dB
+slow_cold  68.5 dB  58.1 dB  43.5 dB
+fast_hot   48.3 dB  48.6 dB  50.2 dB
 =========  =======  =======  =======
 
 Loop gain, crossover frequency and phase margin.
@@ -45,9 +45,9 @@ Loop gain, crossover frequency and phase margin.
 =========  ===================  ===================
 corner     bandgap loop         buffer loop
 =========  ===================  ===================
-tt         9.07 kHz, 59.2 deg   81.0 kHz, 84.5 deg
-slow_cold  7.87 kHz, 57.0 deg   52.8 kHz, 83.7 deg
-fast_hot   10.48 kHz, 63.2 deg  136.4 kHz, 83.0 deg
+tt         8.77 kHz, 60.2 deg   77.6 kHz, 78.5 deg
+slow_cold  7.64 kHz, 57.8 deg   49.1 kHz, 75.1 deg
+fast_hot   10.08 kHz, 64.4 deg  132.5 kHz, 78.4 deg
 =========  ===================  ===================
 
 Trim ladder, untrimmed part.
@@ -55,9 +55,9 @@ Trim ladder, untrimmed part.
 =========  =========  =========  =========  ============  =====
 corner     code 0     code 16    code 31    largest step  range
 =========  =========  =========  =========  ============  =====
-tt         552.42 mV  602.82 mV  650.09 mV  3.155 mV      8.12%
-slow_cold  554.24 mV  604.64 mV  651.99 mV  3.162 mV      8.10%
-fast_hot   551.77 mV  602.26 mV  649.61 mV  3.159 mV      8.14%
+tt         553.16 mV  603.63 mV  650.96 mV  3.161 mV      8.12%
+slow_cold  555.08 mV  605.56 mV  652.97 mV  3.174 mV      8.10%
+fast_hot   552.80 mV  603.39 mV  650.83 mV  3.165 mV      8.14%
 =========  =========  =========  =========  ============  =====
 
 VREF against VDD at midscale. The slope is taken between the settled values at 2.97 and 3.63 V.
@@ -68,9 +68,9 @@ The ends of the curve carry the loop's response to the corners of the ramp, abou
 =========  =========  =========  =========  ==========  ==============================
 corner     2.97 V     3.30 V     3.63 V     slope       falling minus rising at 3.30 V
 =========  =========  =========  =========  ==========  ==============================
-tt         603.10 mV  602.83 mV  602.21 mV  -1.36 mV/V  -154.4 uV
-slow_cold  604.73 mV  604.53 mV  604.06 mV  -1.02 mV/V  -191.9 uV
-fast_hot   603.55 mV  603.14 mV  602.26 mV  -1.95 mV/V  -116.5 uV
+tt         603.92 mV  603.64 mV  602.98 mV  -1.43 mV/V  -153.1 uV
+slow_cold  605.64 mV  605.43 mV  604.94 mV  -1.07 mV/V  -190.4 uV
+fast_hot   604.74 mV  604.32 mV  603.39 mV  -2.05 mV/V  -116.3 uV
 =========  =========  =========  =========  ==========  ==============================
 
 Output noise at VREF with 2 pF and 10 MOhm. The 0.1 to 10 Hz figure is the rms that .noise
@@ -79,9 +79,9 @@ integrates over that band, not a peak-to-peak reading of a transient.
 =========  ============  ============  ============
 corner     1 Hz          1 kHz         0.1 to 10 Hz
 =========  ============  ============  ============
-tt         23.7 uV/rtHz  2.66 uV/rtHz  51.8 uV rms
-slow_cold  24.3 uV/rtHz  2.52 uV/rtHz  53.2 uV rms
-fast_hot   23.5 uV/rtHz  2.69 uV/rtHz  51.3 uV rms
+tt         24.0 uV/rtHz  2.74 uV/rtHz  52.4 uV rms
+slow_cold  24.5 uV/rtHz  2.58 uV/rtHz  53.6 uV rms
+fast_hot   23.9 uV/rtHz  2.77 uV/rtHz  52.1 uV rms
 =========  ============  ============  ============
 
 The noise bench

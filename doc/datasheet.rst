@@ -68,15 +68,14 @@ Runs behind the figures
 -----------------------
 
 Every figure below names its run. All transistor runs use the sign-off configuration
-signoff/assra.toml with the other blocks as schematics with estimated wire loads. Runs S, C, P, B,
-X and W simulate the bandgap core and the error amplifier extracted from their layouts (capacitance
-only, the core without its array's shorted dummy npn), on the cells with the handover's VTAP
-filter. Runs T and Y were made on an earlier tree (commit 6433d1b), with the error amplifier
-extracted and the bandgap core as its schematic, before the handover's supply monitor, step
-detectors and VTAP filter and the pre-reference's VPRE were reworked. Their figures concern the
-core, the ladder, the buffer and the model's VREF, which those changes did not touch, and each says
-so. Run N is the model with synthesized noise. All runs were made on 2026-12-22 on the 8-core
-design machine.
+signoff/assra.toml with the other blocks as schematics with estimated wire loads, and simulate the
+bandgap core and the error amplifier extracted from their layouts (capacitance only, the core
+without its array's shorted dummy npn). Runs S, P, C and X are on the cells of this release: Q1
+of 25 and Q8 of 200 units, the centred slope, the ladder 1.1% shorter and the buffer's output
+stage of 21 units. Runs B and N were made on commits f1a48dc and 827be2e, with Q1 of nine units
+and the buffer's stage of 27, and run Y on commit 6433d1b, before the handover's supply monitor,
+step detectors and VTAP filter were reworked; each of their figures says so. Run N is the model
+with synthesized noise. All runs were made on 2026-12-22 on the 8-core machine of this project.
 
 .. list-table::
    :header-rows: 1
@@ -86,19 +85,18 @@ design machine.
      - command
      - what it gives
    * - S
-     - `.ci/run` on a clean clone of commit 6ce7778, that is `signoff run signoff/assra.toml`,
-       every row met and SIGNOFF PASS
-     - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim, the
-       supply steps and the window bench
+     - `.ci/run` on a clean clone of commit 79fd202, that is `signoff run` of signoff/assra.toml
+       (SIGNOFF OPEN, the row tempco_mismatch missed and pending) and of signoff/crossings.toml
+       (SIGNOFF PASS)
+     - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim and
+       tempco, the supply current at each corner's own temperature, the supply steps, the window
+       bench and the tempco at three crossings; doc/tempco_mismatch.rst draws its 30 samples
    * - C
-     - `make curves` on commit fb842c6
+     - `make curves` on commit 13a0bab
      - PSRR, loop gain, VREF against code and supply, output noise (doc/curves.rst)
    * - P
-     - `make corner-curves` on commit f1a48dc
+     - `make corner-curves` on commit 13a0bab
      - power-up waveforms and VREF against temperature at the three corners
-   * - T
-     - `make tempco-mismatch`
-     - tempco of 10 mismatch samples at tt (doc/tempco_mismatch.rst)
    * - Y
      - `make yield`
      - trim yield of 500 model draws (doc/trim_yield.rst)
@@ -106,21 +104,20 @@ design machine.
      - `make brownout` on commit f1a48dc
      - supply dips and a droop (doc/brownout.rst)
    * - X
-     - `signoff sim` of the startup, steps and psrr benches at the three corners and seven
-       crossings, commit f1a48dc
+     - `signoff sim` of the startup, steps, psrr and tempco benches at crossings of the corners,
+       on commit e417504, whose cells are those of run S
      - doc/crossings.rst
    * - N
      - `make trim-noise` on commit 827be2e, with the density of `make noise-density`
      - trims of the model against the macro's noise (doc/trim_yield.rst)
-   * - W
-     - `signoff sim signoff/assra.toml supply --corner tt,slow_cold,fast_hot`, which reports
-       supply_current missed at fast_hot because the row's 1.5 uA, set for typical, is applied
-       at every corner named
-     - settled supply current at each corner's own temperature, with the VTAP filter
+   * - M
+     - `make contributions` on commit e417504
+     - shares of the pre-trim and tempco spreads by device group (doc/mismatch.rst)
 
 Corners are tt (3.3 V, 27 C), slow_cold (slow MOS, high rhigh, 2.97 V, 0 C) and fast_hot (fast
-MOS, low rhigh, 3.63 V, 70 C). Crossed corners (sf, fs, and MOS against rhigh) were powered up
-once in doc/crossings.rst and are not in this table.
+MOS, low rhigh, 3.63 V, 70 C). Crossed corners (sf, fs, and MOS against rhigh and the npn's
+corners) were powered up, stepped and swept over temperature once in doc/crossings.rst and are not
+in this table; three of them hold the tempco as rows of signoff/crossings.toml (run S).
 
 Electrical characteristics
 --------------------------
@@ -140,16 +137,16 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - run
    * - VREF error after trim, abs(VREF - 600 mV)
      - 27 C, trimmed at 27 C
-     - 0.22
-     - 0.34
-     - 1.18
+     - 0.20
+     - 0.47
+     - 0.82
      - mV
      - S, transistors
    * - same, worst of 30 mismatch samples
      - tt
      -
      -
-     - 1.55
+     - 1.58
      - mV
      - S, transistors
    * - same, worst of 500 model draws
@@ -162,7 +159,7 @@ Min and max are over the three corners, and typical is tt, unless the condition 
    * - untrimmed VREF at code 16, sigma
      - 27 C, 30 mismatch samples
      -
-     - 9.20
+     - 7.79
      -
      - mV
      - S, transistors
@@ -175,100 +172,100 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - S, transistors
    * - largest trim step
      -
-     - 3.155
+     - 3.161
      -
-     - 3.162
+     - 3.174
      - mV
      - S, transistors
    * - temperature coefficient, box method
      - 0 to 70 C, trimmed at 27 C
-     - 16.1
-     - 25.6
-     - 27.0
+     - 3.4
+     - 5.2
+     - 5.9
      - ppm/C
      - S, transistors
-   * - same, 10 mismatch samples
-     - tt
-     - 9.0
-     - 44.5 mean, 28.1 sigma
-     - 94.5
+   * - same, 30 mismatch samples, each after its own trim
+     - tt, one sample above 60
+     - 2.6
+     - 22.4 mean, 18.6 sigma
+     - 89.6
      - ppm/C
-     - T, transistors, earlier tree
+     - S, transistors
    * - VREF against VDD
      - 2.97 to 3.63 V, code 16
-     - -1.95
-     - -1.36
-     - -1.02
+     - -2.05
+     - -1.43
+     - -1.07
      - mV/V
      - C, transistors
    * - PSRR at 100 Hz
      -
-     - 48.8
-     - 57.9
-     - 68.7
+     - 48.3
+     - 57.5
+     - 68.5
      - dB
      - S, transistors
    * - PSRR at 1 kHz
      -
-     - 49.0
+     - 48.6
      - 56.1
-     - 57.8
+     - 58.1
      - dB
      - S, transistors
    * - PSRR at 10 kHz
      -
-     - 44.1
-     - 48.1
-     - 50.7
+     - 43.5
+     - 47.7
+     - 50.2
      - dB
      - S, transistors
    * - output noise, 0.1 to 10 Hz
      - integrated from .noise
-     - 51.3
-     - 51.8
-     - 53.2
+     - 52.1
+     - 52.4
+     - 53.6
      - uV rms
      - C, transistors
    * - output noise density at 1 kHz
      -
-     - 2.52
-     - 2.66
-     - 2.69
+     - 2.58
+     - 2.74
+     - 2.77
      - uV/rtHz
      - C, transistors
    * - supply current, settled
      - 27 C, code 16
-     - 0.700
-     - 0.897
-     - 1.248
+     - 0.663
+     - 0.849
+     - 1.178
      - uA
      - S (trim bench), transistors
    * - supply current, settled
      - corner's own temperature
-     - 0.621
-     - 0.897
-     - 1.538
+     - 0.590
+     - 0.849
+     - 1.446
      - uA
-     - W, transistors
+     - S (row supply_current_corners), transistors
    * - supply current peak during power-up
      - 1 us and 1 ms ramps
-     - 38.9
-     - 59.2
-     - 71.2
+     - 38.8
+     - 59.1
+     - 71.1
      - uA
      - S, transistors
    * - time above 5 uA during power-up
      - 1 us ramp
-     - 10.1
-     - 22.3
-     - 22.3
+     - 10.2
+     - 21.7
+     - 21.7
      - us
      - S, transistors
    * - start-up time, from VDD crossing 2.97 V to REF_OK set and VREF within 1%
      - 1 us ramp
-     - 155
-     - 287
-     - 463
+     - 154
+     - 285
+     - 460
      - us
      - S, transistors
    * - same
@@ -281,22 +278,22 @@ Min and max are over the three corners, and typical is tt, unless the condition 
    * - overshoot of VREF after REF_OK rises
      - both ramps
      - 0
-     - 0.102
-     - 0.342
+     - 0.109
+     - 0.349
      - %
      - S, transistors
    * - highest VREF between VDD crossing 2.97 V and REF_OK
      - both ramps
-     - 603.5
-     - 603.5
+     - 603.0
+     - 604.3
      - 643.6
      - mV
      - S, transistors
    * - highest VREF of the whole power-up
      - 1 ms ramp
-     - 604.8
-     - 610.2
-     - 779.9
+     - 605.9
+     - 638.5
+     - 777.9
      - mV
      - S, transistors
    * - supply monitor, VDD where REF_OK's supply condition is met
@@ -315,9 +312,9 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - S (window bench), transistors
    * - largest VREF deviation on a 150 mV supply step in 1 us
      - up and down, worst of the two
-     - 0.32
-     - 0.33
-     - 0.37
+     - 0.36
+     - 0.40
+     - 0.52
      - %
      - S (steps bench), transistors
    * - time REF_OK stays low after a supply step in 1 us
@@ -329,46 +326,48 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - S (steps bench), transistors
    * - phase margin, bandgap loop
      -
-     - 57.0
-     - 59.2
-     - 63.2
+     - 57.8
+     - 60.2
+     - 64.4
      - deg
      - S, transistors
    * - crossover, bandgap loop
      -
-     - 7.9
-     - 9.1
-     - 10.5
+     - 7.6
+     - 8.8
+     - 10.1
      - kHz
-     - C, transistors
+     - S (loop bench), transistors
    * - phase margin, buffer loop
      - 2 pF and 10 MOhm
-     - 83.0
-     - 84.5
-     - 84.5
+     - 75.1
+     - 78.5
+     - 78.5
      - deg
      - S, transistors
    * - crossover, buffer loop
      - 2 pF and 10 MOhm
-     - 52.8
-     - 81.0
-     - 136.4
+     - 49.1
+     - 77.6
+     - 132.5
      - kHz
-     - C, transistors
+     - S (loop bench), transistors
    * - model against transistors, largest VREF difference
      - 0 to 70 C, at the transistors' trimmed code
-     - 0.083
-     - 0.113
-     - 0.143
+     - 0.086
+     - 0.117
+     - 0.145
      - mV
      - S, model and transistors
 
-The temperature coefficient meets the specification's 60 ppm/C at every corner, but not over
-mismatch: 3 of the 10 samples of run T exceed it (doc/tempco_mismatch.rst). The trim at 27 C sets
-the level of VREF and not its slope, so a user who needs 60 ppm/C on every die must screen at a
-second temperature. At fast_hot and 70 C the settled supply current is 1.538 uA, above the 1.5 uA
-that the specification sets at typical only (signoff/pending). Start-up times of 0 us mean that
-the macro was ready before the supply reached 2.97 V on the 1 ms ramp.
+The temperature coefficient meets the specification's 60 ppm/C at every corner, and at three
+crossings of the MOS corners against the rhigh and npn corners kept as rows (57.8 ppm/C at worst,
+signoff/crossings.toml), but not on every die: over the 30 mismatch samples of run S one die of 30
+reads 89.6 ppm/C (doc/tempco_mismatch.rst). The trim at 27 C sets the level of VREF and not its
+slope, so a user who needs 60 ppm/C on every die must screen at a second temperature. The settled
+supply current stays within 1.5 uA at every corner at its own temperature (1.446 uA at fast_hot and
+70 C). Start-up times of 0 us mean that the macro was ready before the supply reached 2.97 V on
+the 1 ms ramp.
 
 Curves
 ------
@@ -377,8 +376,8 @@ VREF against temperature after the 27 C trim, at the three corners (run P, trans
 
 .. image:: plots/vref_temp.png
 
-VREF against temperature of 10 mismatch samples at tt, each at its own trimmed code (run T,
-transistors).
+VREF against temperature of the 30 mismatch samples at tt, each at its own trimmed code, the dies
+above 60 ppm/C in colour (run S, transistors).
 
 .. image:: plots/tempco_mismatch.png
 
@@ -411,8 +410,8 @@ Pre-trim and trimmed VREF of the 500 model draws of the trim yield (run Y, model
 Output noise density at VREF (run C, transistors, .noise with the Sparse solver, because KLU does
 not support it). The kit's rhigh makes its thermal noise in .noise (checked on a single 1 MOhm
 resistor, which gave sqrt(4kTR)). The VTAP filter rolls the density off above about 2 kHz, and
-from 10 Hz to 1 MHz the noise is 261 uV rms at tt (533 uV before the filter). Below 10 Hz the
-flicker noise, which sets the 0.1 to 10 Hz figure, is unchanged.
+from 10 Hz to 1 MHz the noise is 258 uV rms at tt (533 uV before the filter, integrated from the
+bench's density outside CI). Below 10 Hz the flicker noise sets the 0.1 to 10 Hz figure.
 
 .. image:: plots/noise.png
 

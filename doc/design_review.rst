@@ -26,8 +26,8 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
      - One npn13G2 instance for Q1 gives 10% area sigma, which alone moves VREF by about 16 mV and
        leaves parts outside the trim window.
      - blocker
-     - Q1 is nine unit instances and Q8 is 72 (first four and 32), each its own instance with no
-       m, in a 9 x 9 common-centroid array inside a ring of dummies.
+     - Q1 is 25 unit instances and Q8 is 200 (first four and 32, then nine and 72, see R24), each
+       its own instance with no m, in a 15 x 15 common-centroid array inside a ring of dummies.
      - vref_trimmed_mismatch over 30 samples; vref_pretrim_spread is printed; make yield, 500
        draws on the model, all binned PASS (doc/trim_yield.rst).
    * - R3
@@ -82,8 +82,9 @@ run that covers it. "Open" means the part is not built yet, and the row stands i
    * - R10
      - R2/R1 taken from the textbook gives hundreds of ppm/C with this kit's npn.
      - minor
-     - R2/R1 = 9 with Q1 of nine units (8.75 with four), found on the core with the kit's
-       npn13G2 and rhigh.
+     - R2/R1 = 9.64 with Q1 of 25 units (9 with nine, 8.75 with four), found on the core with the
+       kit's npn13G2 and rhigh; since R24 the slope at tt is centred between the crossings of the
+       MOS against the rhigh and npn corners.
      - tempco row at every corner.
    * - C1
      - A kick limit set as an absolute current from the MOS pre-reference cannot track the false
@@ -227,7 +228,8 @@ Review of the drawn blocks, the model and the datasheet
 The tree with the model and the datasheet was run from a clean clone and read again, with short
 runs outside CI of supply steps inside the operating range, slow ramps on dies at the ends of the
 trim window and an operating point with the extracted core. Eight of its findings are closed here.
-R24 (tempco over mismatch) is not closed yet, and its measured part stands in signoff/pending.
+R24 (tempco over mismatch) is built; its row over 30 samples is missed by one die and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +345,19 @@ R24 (tempco over mismatch) is not closed yet, and its measured part stands in si
      - The model bench prints the transistors' and the model's rising and falling thresholds and
        REF_OK's rise at each corner; tests/test_model.py stops a rising and a falling supply at
        2.2 V, between the thresholds.
+   * - R24
+     - The tempco row judged the nominal die only. Ten mismatch samples at tt, each after its own
+       27 C trim, gave 4 of 10 above 60 ppm/C with the extracted core (sigma 40.6, worst
+       124.5 ppm/C): the error is proportional to absolute temperature, mostly the area ratio
+       of Q1 and Q8 (10% per npn13G2 instance in the kit), and the output trim scales it with the
+       rest. The nominal die also fell by 15 uV/C at tt, and a fast MOS with high rhigh and the
+       npn's low-VBE corner gave 78.0 ppm/C.
+     - major
+     - Q1 of 25 and Q8 of 200 units in a 17 x 17 array, R1 at 373.3 um so that the slope at tt is
+       near zero and centred between the crossings of the MOS against the passive corners, the
+       ladder 1.1% shorter to keep midscale near 604 mV. Over 30 samples 1 die still exceeds
+       60 ppm/C (89.6); two further attempts are recorded and the row stands in signoff/pending.
+       The buffer's output stage went from 27 to 21 units for the supply current at fast_hot.
+     - Own rows tempco_mismatch (30 samples, the trim bench sweeps every trimmed die),
+       supply_current_corners, and tempco_crossings in signoff/crossings.toml (three crossings);
+       make contributions (shares by device group, doc/mismatch.rst); make tempco-mismatch.

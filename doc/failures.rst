@@ -250,3 +250,56 @@ Ladder bench behind the VTAP filter
   code. The bench now dwells 500 us a code (about seven time constants) at a 5 us step limit. With
   100 ns code edges that limit stopped the transient at a Q8 unit at fast_hot, so the edges take
   1 us.
+
+Tempco of the trimmed dies spread over mismatch
+  The tempco row judged only the nominal die. Ten mismatch samples at tt, each after its own
+  trim, gave 3 of 10 (schematic core) and 4 of 10 (extracted core) above 60 ppm/C. The curves
+  were straight lines of different slope: an error proportional to absolute temperature in the
+  core's PTAT term, which the output trim scales with the rest and can't take out. By device
+  group (assra/contributions.py, 10 samples a group on the extracted core of nine and 72 npn),
+  the slope's sigma was 23.7 uV/C from the npn array, 6.7 from the core's PMOS sources, 6.4 from
+  the amplifier's mirrors (their current error is a PTAT offset at a pair in weak inversion),
+  4.7 from R1 and R2 and 0.7 from the amplifier's pair. The kit draws every npn13G2 with a 10%
+  area sigma whatever its size, so Q1 is now 25 units and Q8 200 in a 17 x 17 array, and R1
+  (373.3 um) puts the nominal slope near zero. Over 30 samples at tt the slope's sigma fell
+  from about 26 to 17.5 uV/C, and 1 of 30 dies still exceeds 60 ppm/C (doc/tempco_mismatch.rst).
+
+Core sources twice as long
+  With the core's PMOS sources at W/L 1/160 instead of 1/80, for half the current error, the
+  macro never raised REF_OK at tt: the core settled with VA 35 mV above VB, VTAP at 0.29 V and
+  CORE_OK low, so the amplifier no longer closed the loop at the larger VSG (PG at 1.98 V). With
+  W and L both doubled (2/160) the operating point is the old one, but PG carries four times the
+  gate and REF_OK rose 57 us later at tt. That variant gave 1 of 30 dies above 60 ppm/C (60.9) on
+  the schematic core and was not kept, because the start-up at slow_cold already sits 37 us
+  inside its 500 us limit.
+
+Operating points per code in the tempco bench
+  To save the power-up of each read, the tempco bench first read each code from an operating
+  point started from the nodesets of a power-up at midscale. At another code the operating point
+  fell into the core's zero-current state, with or without the ladder's nets among the
+  nodesets, and a transient that moved the code pins from that state stalled at a 10 ps step. The
+  bench keeps the power-up reads; each read now saves every net and its end state is where the
+  temperature sweep starts, which takes out the second power-up at the trimmed code.
+
+Crossings of the MOS and passive corners tilt VREF
+  A fast MOS with high rhigh and the npn's low-VBE corner at 3.63 V gave 78.0 ppm/C, and a slow
+  MOS with high rhigh and the same npn corner 65.6 ppm/C (tempco bench outside CI on the drawn
+  core of nine and 72 npn). High rhigh lowers every branch current and the npn corner raises Is,
+  and both lower VBE by an amount proportional to T that the output trim scales and can't take
+  out. The locked corners pair them so that they cancel. After the array grew the first case
+  still read 61.4 ppm/C against 54.4 ppm/C for its mirror (slow MOS, low rhigh, high-VBE npn),
+  so R1 went from 374 to 373.3 um to centre the slope between the two: both read 57.8 ppm/C,
+  and three crossings are rows of signoff/crossings.toml.
+
+Ladder bench stopped under the planted ladder fault
+  With the array at 225 units the planted swapped-LSB ladder stopped the ladder bench with a time
+  step too small at a Q8 unit at slow_cold, 9.5 ms into the run at a code edge, so the fault check
+  saw an error instead of a missed trim_step. A 2 us step limit stopped in the same way; code
+  edges of 5 us instead of 1 us run through (step 9.14 mV under the fault, 3.174 mV without it at
+  slow_cold).
+
+Trim step over its limit after the slope was centred
+  Shortening R1 for a flat slope raised the untrimmed midscale to about 611 mV at slow_cold, and
+  the ladder's step, a fixed fraction of it, to 3.2012 mV against the 3.2 mV of trim_step. The
+  ladder's base and units are 1.1% shorter, which brings midscale back near 604 mV and the step to
+  3.174 mV at slow_cold.

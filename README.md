@@ -26,57 +26,66 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
 
 bandgap_core and error_amp are drawn (layout/*.py) and pass DRC and LVS in their own analog
 configurations. In `signoff/assra.toml` every row simulates both of them extracted (capacitance
-only): error_amp from signoff's extraction, and bandgap_core from signoff's extraction less the 40
+only): error_amp from signoff's extraction, and bandgap_core from signoff's extraction less the 64
 shorted dummy npn of its array, which `make extracted` drops (assra/extraction.py). The other four
 blocks are schematics with estimated wire loads, which is why signoff words each status "on the
-schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 6ce7778
-on this 8-core machine, which ended SIGNOFF PASS on all three configurations with all 26 gating
-rows of signoff/assra.toml met and both planted faults caught. The limit column is the
-specification's, or ours for the rows marked "own". The rows judge the transistors, and
-model_agreement the fitted Verilog-A model against them.
+schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 79fd202
+on this 8-core machine. It ended SIGNOFF OPEN on signoff/assra.toml: 27 of its 28 gating rows met,
+and tempco_mismatch, missed by one of its 30 samples, stands in signoff/pending; both planted
+faults were caught. signoff/crossings.toml, bandgap_core.toml and error_amp.toml ended SIGNOFF
+PASS. The limit column is the specification's, or ours for the rows marked "own". The rows judge
+the transistors, and model_agreement the fitted Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vref_trimmed (code) | at most 3 mV | 0.34 mV (15) | 1.18 mV (15) | 0.22 mV (15) |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.55 mV (sample 3) | | |
-| vref_pretrim_spread (reported) | | 9.20 mV sigma | | |
-| trim_window_margin (own) | at least 36 mV | 46.5 mV | 48.0 mV | 46.6 mV |
+| vref_trimmed (code) | at most 3 mV | 0.47 mV (15) | 0.82 mV (14) | 0.20 mV (15) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.58 mV (sample 18) | | |
+| vref_pretrim_spread (reported) | | 7.79 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 47.3 mV | 49.2 mV | 47.1 mV |
 | trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
-| tempco | at most 60 ppm/C | 25.6 ppm/C | 16.1 ppm/C | 27.0 ppm/C |
-| supply_current | at most 1.5 uA | 0.897 uA | | |
-| psrr at 100 Hz | at least 40 dB | 57.9 dB | 68.7 dB | 48.8 dB |
-| psrr_10khz (own) | at least 40 dB | 48.1 dB | 44.1 dB | 50.7 dB |
-| phase_margin_bandgap | at least 50 deg | 59.2 deg | 57.0 deg | 63.2 deg |
-| phase_margin_buffer | at least 50 deg | 84.5 deg | 83.7 deg | 83.0 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 287 / 0 us | 463 / 55 us | 155 / 0 us |
-| startup_overshoot, 1 us / 1 ms | at most 5% | 0.00 / 0.10% | 0.00 / 0.01% | 0.00 / 0.34% |
+| tempco | at most 60 ppm/C | 5.2 ppm/C | 5.9 ppm/C | 3.4 ppm/C |
+| tempco_mismatch (own), 30 samples | at most 60 ppm/C | 89.6 ppm/C (sample 13), missed | | |
+| supply_current | at most 1.5 uA | 0.849 uA | | |
+| supply_current_corners (own), corner's own temperature | at most 1.5 uA | 0.849 uA | 0.590 uA | 1.446 uA |
+| psrr at 100 Hz | at least 40 dB | 57.5 dB | 68.5 dB | 48.3 dB |
+| psrr_10khz (own) | at least 40 dB | 47.7 dB | 43.5 dB | 50.2 dB |
+| phase_margin_bandgap | at least 50 deg | 60.2 deg | 57.8 deg | 64.4 deg |
+| phase_margin_buffer | at least 50 deg | 78.5 deg | 75.1 deg | 78.4 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 285 / 0 us | 460 / 55 us | 154 / 0 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.00 / 0.11% | 0.00 / 0.03% | 0.00 / 0.35% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
-| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 602 / 603 mV | 605 / 605 mV | 644 / 604 mV |
+| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 603 / 604 mV | 605 / 606 mV | 644 / 605 mV |
 | steps_refok_valid (own) | 0 us | 0 | 0 | 0 |
 | steps_vsel_on_tap (own) | 0 us | 0 | 0 | 0 |
 | steps_refok_back (own) | 0 steps | 0 | 0 | 0 |
-| steps_150mv_down (own) | at most 1% | 0.21% | 0.20% | 0.24% |
-| steps_150mv_up (own) | at most 1% | 0.33% | 0.37% | 0.32% |
+| steps_150mv_down (own) | at most 1% | 0.22% | 0.23% | 0.25% |
+| steps_150mv_up (own) | at most 1% | 0.40% | 0.52% | 0.36% |
 | window_supply_threshold (own) | at most 2.90 V | 2.40 V | 2.41 V | 2.49 V |
 | window_refok_ramp_down (own) | 0 us | 0 | 0 | 0 |
 | trim_range | at least 8% | 8.12% | 8.10% | 8.14% |
-| trim_step | at most 3.2 mV | 3.155 mV | 3.162 mV | 3.159 mV |
-| model_agreement | at most 1 mV | 0.113 mV | 0.143 mV | 0.083 mV |
+| trim_step | at most 3.2 mV | 3.161 mV | 3.174 mV | 3.165 mV |
+| model_agreement | at most 1 mV | 0.117 mV | 0.145 mV | 0.086 mV |
+| tempco_crossings (own, crossings.toml) | at most 60 ppm/C | fast MOS, high rhigh, low-VBE npn, 3.63 V: 57.8 ppm/C; slow MOS, low rhigh, high-VBE npn, 2.97 V: 57.8 ppm/C; slow MOS, high rhigh, low-VBE npn, 2.97 V: 44.8 ppm/C; tt 5.2 ppm/C | | |
 
 A start-up time of 0 us means that REF_OK was set and VREF settled before the supply reached
-2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (37 us), the trim
-step (0.038 mV) and the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV). The stretch
-rows hold at every corner but tempco_stretch, 25.6 ppm/C at tt and 27.0 ppm/C at fast_hot against
-25. The pre-trim sigma of 9.20 mV is above the plan's 8 mV budget. It was 8.32 mV in the previous
-clean-clone run on commit 4e2600a: the handover's new devices changed the samples' mismatch draws,
-and the first six samples moved by 0.1 to 1.9 mV each (a 30-sample estimate is known to about 13%,
-doc/mismatch.rst). The supply current, reported at every corner by the trim bench at 27 C, is
-0.897 uA at tt, 0.700 uA at slow_cold and 1.248 uA at fast_hot. At each corner's own temperature
-the supply bench read 1.538 uA at fast_hot (signoff sim of the supply bench with the VTAP filter,
-outside CI), above the 1.5 uA that the specification sets at typical (signoff/pending). During a
-power-up the supply current peaks at 39 to 71 uA for a few nanoseconds at the logic edges and
-spends up to 22 us above 5 uA.
+2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (40 us), the trim
+step (0.026 mV at slow_cold), the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV)
+and the tempco at two of the crossings (2.2 ppm/C). The stretch rows hold at every corner. The
+pre-trim sigma of 7.79 mV is within the plan's 8 mV (9.20 mV on commit 6ce7778, with Q1 of nine
+units). The supply current, reported at every corner by the trim bench at 27 C, is 0.849 uA at tt;
+at each corner's own temperature the own row supply_current_corners reads 0.590 uA at slow_cold
+and 1.446 uA at fast_hot (1.538 uA on commit 6ce7778, before the buffer's output stage went from
+27 to 21 units). During a power-up the supply current peaks at 38.8 to 71.1 uA for a few nanoseconds
+at the logic edges and spends up to 21.7 us above 5 uA.
+
+Tempco over mismatch (row tempco_mismatch, doc/tempco_mismatch.rst): over the 30 samples at tt,
+each after its own trim, the box-method coefficient has a mean of 22.4 ppm/C, a sigma of
+18.6 ppm/C and a worst of 89.6 ppm/C at sample 13, the only one above 60 ppm/C; the next is
+58.0 ppm/C. It was 4 of 10 above 60 ppm/C with a sigma of 40.6 ppm/C before Q1 grew from 9 to 25
+units (tempco bench, 10 samples, commit 39a61c8). The error left is proportional to absolute
+temperature, mostly from the npn array, and the 27 C output trim can't take it out; three attempts
+are recorded with the row. The shares by device group are in doc/mismatch.rst.
 
 In every transistor run VSEL sits about 64 uV below VTAP at 27 C. The configuration's rshunt puts
 1 TOhm from every node to ground, and its 2.6 pA through the filter's 25 MOhm make the drop: with
@@ -86,10 +95,10 @@ transistors by about 0.1 mV at 27 C for that reason (model_agreement above, 0.02
 filter).
 
 Before REF_OK the always-on consumers see VREF on the pre-reference: at most 644 mV between the
-supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 603,
-605 and 644 mV on the 1 us ramp and at 610, 605 and 780 mV on the 1 ms ramp (tt, slow_cold,
-fast_hot, startup bench figure vref_peak_mv). The 780 mV comes while VDD is near 1.2 V, where the
-handover's VPRE switch has too little gate drive to hold VSEL (doc/crossings.rst).
+supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 604,
+606 and 644 mV on the 1 us ramp and at 639, 606 and 778 mV on the 1 ms ramp (tt, slow_cold,
+fast_hot, startup bench figure vref_peak_mv). The peaks on the 1 ms ramp come while VDD is near
+1.2 V, where the handover's VPRE switch has too little gate drive to hold VSEL (doc/crossings.rst).
 
 Above about 5 kHz the bandgap loop no longer holds PG on VDD, and the core's sources carry the
 supply's ripple into IOUT, which the ladder turns into 15 to 18% of the ripple at VTAP from 30 kHz
@@ -99,30 +108,33 @@ power-up. Supply rejection at VREF, psrr bench in the same run (10 kHz is row ps
 
 | frequency | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 100 Hz | 57.9 dB | 68.7 dB | 48.8 dB |
-| 1 kHz | 56.1 dB | 57.8 dB | 49.0 dB |
-| 10 kHz | 48.1 dB | 44.1 dB | 50.7 dB |
+| 100 Hz | 57.5 dB | 68.5 dB | 48.3 dB |
+| 1 kHz | 56.1 dB | 58.1 dB | 48.6 dB |
+| 10 kHz | 47.7 dB | 43.5 dB | 50.2 dB |
 | 10 kHz, before the filter (commit 92b6c6f) | 34.4 dB | 28.3 dB | 41.0 dB |
 
 Supply steps of 1 us inside the operating range (steps bench, same run) never leave REF_OK high
 while VREF is outside 1% of its settled value, and VSEL stays on VTAP throughout. A fast drop or
 rise blanks REF_OK and restarts its second delay, so REF_OK is low for 30 to 163 us after a step.
 The largest VREF deviations are these, in percent of the settled VREF (before the filter they were
-2.0 to 2.4% on the 150 mV steps and 11 to 15% from 3.63 to 2.97 V):
+2.0 to 2.4% on the 150 mV steps and 11 to 15% from 3.63 to 2.97 V; with the buffer's output
+stage at 27 units instead of 21, the whole-range steps at slow_cold were 1.00 to 1.13%, which no
+row bounds):
 
 | step | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| corner's supply to 3.63 V | 0.60% | 1.13% | |
-| 3.63 to 2.97 V | 1.03% | 1.00% | 1.03% |
-| 2.97 to 3.63 V | 0.92% | 1.09% | 0.86% |
-| 3.63 V back to the corner's supply | 0.46% | 1.00% | |
-| 150 mV down | 0.21% | 0.20% | 0.24% |
-| 150 mV up | 0.33% | 0.37% | 0.32% |
+| corner's supply to 3.63 V | 0.71% | 1.45% | |
+| 3.63 to 2.97 V | 1.02% | 1.28% | 1.04% |
+| 2.97 to 3.63 V | 1.09% | 1.41% | 0.94% |
+| 3.63 V back to the corner's supply | 0.48% | 1.28% | |
+| 150 mV down | 0.22% | 0.23% | 0.25% |
+| 150 mV up | 0.40% | 0.52% | 0.36% |
 
-The output noise at tt (noise bench, `make curves` on commit fb842c6) is 51.8 uV rms from 0.1 to
-10 Hz, the same as before the filter, and 261 uV rms from 10 Hz to 1 MHz against 533 uV before it
-(both integrated from the bench's density by a scratch script outside CI). The density at 1 kHz is
-2.66 uV/rtHz and at 10 kHz 0.69 uV/rtHz (3.18 before).
+The output noise at tt (noise bench, `make curves` on commit 13a0bab) is 52.4 uV rms from 0.1 to
+10 Hz as .noise integrates it, and 258 uV rms from 10 Hz to 1 MHz by integrating the bench's
+density in a scratch script outside CI (261 uV on commit fb842c6 with Q1 of nine units, 533 uV
+before the VTAP filter). The density at 1 kHz is 2.74 uV/rtHz and at 10 kHz 0.69 uV/rtHz (3.18
+before the filter).
 
 The window bench (assra/window.py) scales the core's output source in its own copy of the
 netlist until the untrimmed midscale sits 5 mV inside each end of the trim window (561.8 and
@@ -138,7 +150,7 @@ The drawn blocks, from their own configurations in the same run (pictures in doc
 
 | block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| bandgap_core | 165 x 218 um | 1358 fF | core_balance, 87.4, 65.9 and 128.9 nA (60 to 140 nA) |
+| bandgap_core | 208 x 218 um (165 x 218 um with Q1 of nine units) | 1586 fF | core_balance, 88.4, 66.6 and 130.5 nA (60 to 140 nA) |
 | error_amp | 129 x 251 um | 1918 fF | amp_gain, 126.9, 139.6 and 113.3 dB (at least 60 dB) |
 
 ## Blocks
@@ -146,7 +158,7 @@ The drawn blocks, from their own configurations in the same run (pictures in doc
 | cell | ports | what it does |
 |---|---|---|
 | `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE as three quarters of a long NMOS diode near its temperature-flat point (about 598 mV at tt) on 2 pF, NBIAS for every sink, a kick that ties PG to a diode copy of a core source on eight NBIAS units while RUN and not ABOVED, and CORE_OK = RUN and ABOVED, where ABOVE comes from V(ISENSE) across three R2 of rhigh and ABOVED rises about 15 us after it |
-| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 9 unit npn13G2 at VA, Q8 of 72 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
+| `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 25 unit npn13G2 at VA, Q8 of 200 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
 | `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with 5 MOhm of degeneration in every mirror device and a keep-alive tail unit from NBIAS. Its second stage is a PMOS common source from VDD, so PG follows VDD. While EN (CORE_OK) is low the first-stage output sits on a diode copy of the second stage, which then carries only its sink's current |
 | `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
 | `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP. The buffer takes VTAP through a 75 us low pass (18 MOhm and 3 pF with the ladder's own 6.9 MOhm), whose bypass holds it on VTAP through the power-up until delay1 passes half the supply |
@@ -366,7 +378,10 @@ make test        # python3 -m pytest -q tests
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, which lists every unmet row and every part of the
 specification not built yet. `signoff/bandgap_core.toml` and `signoff/error_amp.toml` check the
-two drawn blocks (DRC, LVS, extraction and one row each).
+two drawn blocks (DRC, LVS, extraction and one row each), and `signoff/crossings.toml` holds the
+tempco at three crossings of the MOS corners against the rhigh and npn corners as a row. The
+library, the drawn blocks' netlists and the solver options that assra.toml and crossings.toml share
+are in `signoff/common/macro.toml`.
 
 | target | what it does |
 |---|---|
@@ -379,7 +394,8 @@ two drawn blocks (DRC, LVS, extraction and one row each).
 | `make noise-density` | runs the noise bench at tt and writes tests/cases/noise_density_tt.txt, the density that the trim's settling tolerance and the noisy reader of tests/test_noise.py use (about 45 s) |
 | `make trim-noise` | fits the model's blocks at tt, nominal and on 30 mismatch samples, then trims the nominal die 1000 times and the 500 yield draws against that density at the old and the new settling rule (23 minutes on one core for the fits, 4 minutes for the trims), recorded in doc/trim_yield.rst |
 | `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
-| `make tempco-mismatch` | runs the tempco bench on 10 mismatch samples at tt (5 minutes on 3 cores), recorded in doc/tempco_mismatch.rst |
+| `make tempco-mismatch` | runs the trim bench on the 30 mismatch samples at tt, as the row tempco_mismatch reads it, and draws doc/plots/tempco_mismatch.png (9 minutes on 8 cores), recorded in doc/tempco_mismatch.rst |
+| `make contributions` | the shares of the pre-trim spread and of the tempco spread by device group: the trim bench on 10 samples at tt for each group, with every other device's mismatch off in copies of the cells under build/mismatch (assra/contributions.py), and the table (25 minutes on this 8-core machine), recorded in doc/mismatch.rst |
 | `make corner-curves` | runs startup and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (4 minutes on 3 cores) |
 | `make curves` | runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, two benches at a time, and draws the datasheet curves in doc/plots/ with doc/plots/draw.py (7 minutes on this 8-core machine), recorded in doc/curves.rst |
 
@@ -388,32 +404,38 @@ install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and p
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 6ce7778 took 804 s (13.4 minutes) on this 8-core
-machine, with an empty HOME: 775 s for signoff/assra.toml, of which 598 s were the rows and 177 s
-the two planted faults (the ladder fault reruns the ladder bench and the top-level fault the model
-bench at every corner), and 15 s for the two drawn blocks' own configurations. The run on commit
-4e2600a, before the VTAP filter, took 914 s. Single runs through `signoff sim` on this machine,
-with other benches beside them, took about 100 s a corner for the steps bench (a 2.8 ms
-transient), about 80 s a corner for the ladder bench (17 ms at a 5 us step limit), 3 minutes 49 s
-for the window bench at three corners in parallel (two dies trimmed and ramped in each), about
-40 s for psrr, about 45 s for the noise bench, about 60 s for trim at tt, and 150 to 180 s a corner
-for the model bench on one core, which now also runs the handover's ramp.
+The clean-clone `.ci/run` of 2026-12-22 on commit 79fd202 took 1033 s (17.2 minutes) on this
+8-core machine, with an empty HOME: 997 s for signoff/assra.toml, of which 774 s were the rows and
+222 s the two planted faults (the ladder fault reruns the ladder bench and the top-level fault the
+model bench at every corner), 20 s for the two drawn blocks' own configurations, and
+signoff/crossings.toml in 222 s on two cores beside them. The same tree with crossings.toml run
+after the others (commit 13a0bab) took 1110 s, and the run on commit 6ce7778, with Q1 of nine
+units and no tempco sweep of the 30 samples, 804 s. A nominal trim run at tt took 151 s with
+225 npn against 115 s with 81 (schematic cores, one run each, before the reads' step limit went
+from 0.5 to 2 us, which saves about 15%); the trim bench's sweep of each trimmed die starts from
+the end state of its last read and adds about 6 s a die. Single runs
+through `signoff sim` on this machine, with other benches beside them, took about 100 s a corner
+for the steps bench (a 2.8 ms transient), about 100 s a corner for the ladder bench (17 ms at a
+5 us step limit), about 240 s for a window run (two dies trimmed and ramped in each), about 40 s
+for psrr, about 45 s for the noise bench, about 80 s for trim at tt with its sweep, and about
+200 s a corner for the model bench, which also runs the handover's ramp.
 KLU factors the macro's matrix about seven times faster than Sparse 1.3.
 
 ## Open work
 
-`signoff/pending` lists what is not met. The tempco under mismatch exceeded 60 ppm/C on 3 of 10
-samples because the 27 C trim sets the level and not the slope. The pre-trim spread is 9.20 mV
-sigma, above the plan's 8 mV. The settled supply current at fast_hot and 70 C is 1.538 uA, above
-the 1.5 uA that the specification binds at typical. Before the supply reaches 2.97 V on a 1 ms
-ramp, VREF can rise to 780 mV at fast_hot while VDD is near 1.2 V, because the VPRE switch has too
-little gate drive there. The core's own tracking of the supply above 5 kHz is not reworked, and
-the VTAP filter takes its ripple out. The pre-reference, ladder, handover and buffer are not
-drawn. The pre-reference block bench drives ISENSE and KICK from the bench to measure the block's
-thresholds.
+`signoff/pending` lists what is not met: the row tempco_mismatch, where one die of the 30
+mismatch samples reads 89.6 ppm/C after its trim, with its three attempts recorded in the row's
+out_of_reach. A trim of the PTAT term instead of the output, or a second trim temperature, would
+take out the error that is left; both are outside the specification's production trim. Before
+the supply reaches 2.97 V on a 1 ms ramp, VREF can rise to about 780 mV at fast_hot while VDD is
+near 1.2 V, because the VPRE switch has too little gate drive there. The core's own tracking of
+the supply above 5 kHz is not reworked, and the VTAP filter takes its ripple out. The
+pre-reference, ladder, handover and buffer are not drawn. The pre-reference block bench drives
+ISENSE and KICK from the bench to measure the block's thresholds.
 
 `doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review table,
 `doc/failures.rst` the design failures, `doc/crossings.rst` the start-up at corners and crossings,
-`doc/brownout.rst` the brown-out runs, `doc/mismatch.rst` the pre-trim spread,
+`doc/brownout.rst` the brown-out runs, `doc/mismatch.rst` the pre-trim spread and the shares
+of both spreads by device group,
 `doc/tempco_mismatch.rst` the tempco over mismatch, `doc/trim_yield.rst` the model's trim yield and
 `doc/curves.rst` the runs behind the datasheet curves.
