@@ -27,7 +27,7 @@ tempco-mismatch: deps extracted
 # Shares of the pre-trim spread and of the tempco spread by device group: 10 samples at tt with
 # only that group's mismatch drawn, in copies of the cells under build/mismatch (assra/contributions.py);
 # doc/mismatch.rst records a run (about 25 minutes on 8 cores)
-GROUPS = npn core_resistors core_sources amp_pair amp_mirrors ladder buffer rest
+GROUPS = $(shell python3 -m assra.contributions groups)
 contributions: deps extracted
 	signoff extract signoff/error_amp.toml error_amp
 	python3 -m assra.contributions setup

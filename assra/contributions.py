@@ -29,7 +29,7 @@ MISMATCH_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos
                    "rhigh", "rppd", "rsil", "npn13g2", "cap_cmim"}
 
 
-def _lengths(params):
+def _length(params):
     match = re.search(r"\bl=([0-9.]+)(m|u)\b", params)
     if not match:
         return None
@@ -43,7 +43,7 @@ def amp_pair(model, nets, params):
 
 def amp_mirror(model, nets, params):
     # the 30 um mirror devices and their 1838 um source resistors (drawn as 8 units)
-    length = _lengths(params)
+    length = _length(params)
     if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
         return length == 30
     return model == "rhigh" and length is not None and (200 < length < 250 or length == 1838)
