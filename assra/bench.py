@@ -73,6 +73,11 @@ write {name}.raw
     nets = spice.last_values(Path(folder) / f"{name}.raw")
     if nets.get("ref_ok", 0) < vdd / 2:
         raise spice.SimulationError(f"REF_OK is low {SETTLE_S * 1e3:g} ms after power-up in {name}")
+    return macro_nets(nets)
+
+
+def macro_nets(nets):
+    """The macro's own nets and the bench's top-level nets of a table of node voltages."""
     return {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
 
 
@@ -208,7 +213,7 @@ def run_trim(header, netlist, folder, vdd):
 def temperature_sweep(header, netlist, folder, vdd, code, nets, step_c=SWEEP_STEP_C):
     """VREF of the running macro at the code from 0 to 70 C, by DC sweeps from 25 C each way,
     starting from nets, every net at the end of a power-up at the code (NgspiceReader.states)."""
-    nets = {net: volts for net, volts in nets.items() if net.startswith("xassra.") or net in _TOP_NETS}
+    nets = macro_nets(nets)
     # Both sweeps start next to the running state at 27 C and follow it step by step.
     deck = circuit(header, netlist, code, vdd, steady=True, saves="") + f"""{OP_OPTIONS}
 {nodeset_cards(nets)}

@@ -78,8 +78,7 @@ def last_binary_values(path):
                 raise ValueError("the last point is incomplete")
     except (OSError, ValueError, KeyError, UnicodeDecodeError) as problem:
         raise SimulationError(f"{path}: unreadable binary raw file ({problem})") from None
-    return {name[2:-1].lower(): float(value) for name, value in zip(names, last)
-            if name.startswith("v(") and "#" not in name}
+    return _node_voltages(zip(names, (float(value) for value in last)))
 
 
 def last_values(path):
@@ -96,4 +95,10 @@ def last_values(path):
         raise SimulationError(f"{path}: unreadable raw file ({problem})") from None
     if not names or points < 1 or len(table) != len(names):
         raise SimulationError(f"{path}: no complete point in the raw file")
-    return {name[2:-1].lower(): value for name, value in table.items() if name.startswith("v(") and "#" not in name}
+    return _node_voltages(table.items())
+
+
+def _node_voltages(pairs):
+    """{net: volts} from (raw-file name, value) pairs: the v(...) vectors of nets, by lower-case name,
+    without the devices' internal nodes (their names hold '#')."""
+    return {name[2:-1].lower(): value for name, value in pairs if name.startswith("v(") and "#" not in name}
