@@ -114,7 +114,7 @@ build/netlist/bandgap_core.spice: build/gds/bandgap_core.gds assra/extraction.py
 	signoff extract signoff/bandgap_core.toml bandgap_core
 	python3 -m assra.extraction build/extracted/bandgap_core.spice $@
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/primitives.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd output=$@
 

@@ -1,63 +1,20 @@
 # Layout of bandgap_core: npn array, rhigh bank and PMOS sources of the ASSRA core
-import pya
+import os
+import sys
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("bandgap_core")
+sys.path.insert(0, os.path.dirname(__file__))
+from primitives import Drawing  # noqa: E402
 
-ACTIV = ly.layer(1, 0)
-POLY = ly.layer(5, 0)
-CONT = ly.layer(6, 0)
-NWELL = ly.layer(31, 0)
-TGO = ly.layer(44, 0)
-NBL = ly.layer(32, 0)
-METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0)}
-PIN = {1: ly.layer(8, 2), 2: ly.layer(10, 2), 3: ly.layer(30, 2), 4: ly.layer(50, 2)}
-VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0)}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(level, x1, y1, x2, y2, width=0.3):
-    half = width / 2
-    if x1 == x2:
-        rect(METAL[level], x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-    else:
-        rect(METAL[level], min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-
-
-def via(lower, upper, x, y):
-    # Pads of 0.4 um keep a lone intermediate pad above the minimum metal area.
-    for level in range(lower, upper):
-        rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for level in range(lower, upper + 1):
-        rect(METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def label(level, name, x, y):
-    rect(PIN[level], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(PIN[level]).insert(pya.DText(name, x, y))
-
-
-devices = {}
-
-
-def place(name, params, x, y, rotation=0):
-    key = (name, tuple(sorted(params.items())))
-    if key not in devices:
-        devices[key] = ly.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(devices[key].cell_index(), pya.DTrans(rotation, False, x, y)))
+drawing = Drawing("bandgap_core")
+wire, via, label, place = drawing.wire, drawing.via, drawing.label, drawing.place
+POLY, CONT = drawing.layer("poly"), drawing.layer("cont")
+NWELL, TGO, NBL = drawing.layer("nwell"), drawing.layer("thickox"), drawing.layer("nbl")
+METAL = {level: drawing.metal(level) for level in range(1, 5)}
+rect = drawing.box
 
 
 def ptap_strip(x1, y1, x2, y2):
-    # Strips of the kit's ptap1, 1 um wide, vertical or horizontal
-    if x2 - x1 < y2 - y1:
-        place("ptap1", {"w": "1u", "l": "%gu" % (y2 - y1)}, x1, y1)
-    else:
-        place("ptap1", {"w": "1u", "l": "%gu" % (x2 - x1)}, x2, y1, 1)
+    drawing.tap_strip("ptap1", x1, y1, x2, y2)
 
 
 # Resistor bank: 40 vertical rhigh units of 200 um, outer two dummies
@@ -278,7 +235,7 @@ wire(1, PMOS_X + 80.53, LAST_ROW + ROW_PITCH + 0.25, PMOS_X + 80.53, LAST_ROW + 
 tie_top = PMOS_Y + 1.6
 tie_bottom = LAST_ROW - 3.6
 for y in (tie_top, tie_bottom):
-    place("ntap1", {"w": "1u", "l": "83.2u"}, PMOS_X + 83.4, y, 1)
+    place("ntap1", {"w": "1u", "l": "83.2u"}, PMOS_X + 83.4, y, 90)
     rect(METAL[1], PMOS_X + 83.2, y + 0.16, PMOS_X + VDD_X + 0.42, y + 0.84)
     rect(NBL, PMOS_X + 83.0, y - 0.24, PMOS_X + 84.5, y + 1.24)
 place("ntap1", {"w": "1u", "l": "%gu" % round(tie_top - tie_bottom + 1, 2)},
@@ -332,4 +289,4 @@ label(4, "VB", vb_x, VB_RUN)
 for net in ("IOUT", "ISENSE", "IBIAS"):
     label(3, net, PMOS_X + spine[net], PMOS_BOTTOM)
 
-ly.write(output)
+drawing.write(output)

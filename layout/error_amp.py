@@ -1,61 +1,32 @@
 # Layout of error_amp, written to the GDS named by -rd output=...
-import pya
+import os
+import sys
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("error_amp")
+sys.path.insert(0, os.path.dirname(__file__))
+from primitives import Drawing  # noqa: E402
 
-POLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-PSD = layout.layer(14, 0)
-NSD = layout.layer(7, 0)
-SALBLOCK = layout.layer(28, 0)
-EXTBLOCK = layout.layer(111, 0)
-NWELL = layout.layer(31, 0)
-THICKOX = layout.layer(44, 0)
-METAL = [None, layout.layer(8, 0), layout.layer(10, 0), layout.layer(30, 0),
-         layout.layer(50, 0), layout.layer(67, 0)]
-VIA = [None, layout.layer(19, 0), layout.layer(29, 0), layout.layer(49, 0), layout.layer(66, 0)]
-TOPVIA1 = layout.layer(125, 0)
-TOPMETAL1 = layout.layer(126, 0)
-M3_PIN = layout.layer(30, 2)
-M3_TEXT = layout.layer(30, 25)
+drawing = Drawing("error_amp")
+box, place = drawing.box, drawing.place
+METAL = {level: drawing.metal(level) for level in range(1, 6)}
+PSD, NSD = drawing.layer("psd"), drawing.layer("nsd")
+SALBLOCK, EXTBLOCK = drawing.layer("salblock"), drawing.layer("extblock")
+NWELL, THICKOX = drawing.layer("nwell"), drawing.layer("thickox")
+TOPVIA1, TOPMETAL1 = drawing.layer("topvia1"), drawing.layer("topmetal1")
 
 TRACK_PITCH = 0.8
 WIRE = 0.3
-PAD = 0.4
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def via(level, x, y):
-    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for metal in (level, level + 1):
-        box(METAL[metal], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    drawing.via(level, level + 1, x, y)
 
 
 def vwire(metal, x, y1, y2, width=WIRE):
-    box(METAL[metal], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+    drawing.wire(metal, x, y1, x, y2, width)
 
 
 def hwire(metal, y, x1, x2, width=WIRE):
-    box(METAL[metal], min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-# PCells are made one at a time and reused for equal parameters
-pcells = {}
-
-
-def place(name, params, x, y, rotation=0):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    cell = pcells[key]
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
-    return cell
+    drawing.wire(metal, x1, y, x2, y, width)
 
 
 # Routing bookkeeping: drops run on Metal2 from a terminal to its net's Metal3 track
@@ -73,26 +44,6 @@ def drop(channel_name, net, x, y):
     drops.append((channel_name, net, x, y))
 
 
-# MOS units
-# Each unit is turned by 90 degrees so that its channel runs upwards: the lower
-# source/drain strip is at the bottom, the other at the top, and the gate gets a
-# poly contact pad on its left side.
-def mos(kind, w, l, x, y, gate_end):
-    place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x + w, y, 90)
-    height = l + 0.68
-    bottom = (x + w / 2, y + 0.15)
-    top_term = (x + w / 2, y + l + 0.53)
-    for tx, ty in (bottom, top_term):
-        via(1, tx, ty)
-    gate_y = y + 0.34 + l - 0.2 if gate_end == "top" else y + 0.54
-    gate_x = x - 0.45
-    box(POLY, x - 0.65, gate_y - 0.2, x, gate_y + 0.2)
-    box(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
-    via(1, gate_x, gate_y)
-    return {"bottom": bottom, "top": top_term, "gate": (gate_x, gate_y),
-            "box": (x - 0.65, y, x + w, y + height)}
-
-
 def tap(kind, x1, x2, y):
     place(kind, {"w": f"{x2 - x1:.2f}u", "l": "1u"}, x1, y)
     via(1, x1 + 0.6, y + 0.5)
@@ -104,7 +55,7 @@ def mos_row(kind, units, x0, y0, pitch, gate_end, taps, channel_below, channel_a
     placed = []
     x = x0
     for w, l, bottom_net, top_net, gate_net in units:
-        unit = mos(kind, w, l, x, y0, gate_end)
+        unit = drawing.mos(kind, w, l, x, y0, gate_end)
         placed.append(unit)
         drop(channel_below, bottom_net, *unit["bottom"])
         drop(channel_above, top_net, *unit["top"])
@@ -337,9 +288,6 @@ for net, x in trunk_x.items():
 ports = {"VDD": "bottom", "VSS": "bottom", "OUT": "d_top", "INP": "b_top", "INN": "b_top",
          "IBIAS": "b_top", "NBIAS": "d_top", "EN": "c_top"}
 for net, channel_name in ports.items():
-    x = track_span[(channel_name, net)][1]
-    y = channels[channel_name][net]
-    box(M3_PIN, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    top.shapes(M3_TEXT).insert(pya.DText(net, x, y))
+    drawing.label(3, net, track_span[(channel_name, net)][1], channels[channel_name][net])
 
-layout.write(output)
+drawing.write(output)
