@@ -72,7 +72,7 @@ def startup(times, vref, ref_ok, vdd, t0, band=0.01):
 
 
 def hold_levels(times, vref, ref_ok, vdd, t0):
-    """Highest VREF from t0 until REF_OK's final rise, and highest VREF of the whole run, in V.
+    """Highest VREF from t0 until REF_OK's final rise, and from the start of the run until then, in V.
 
     REF_OK counts as high above vdd/2, and the window ends at the first high sample of its final
     rise, or at the end of the run where REF_OK ends low. VREF at t0 is interpolated, and it is the
@@ -90,9 +90,10 @@ def hold_levels(times, vref, ref_ok, vdd, t0):
         end = times[-1]
     else:
         end = times[low[-1] + 1] if low.size else times[0]
-    window = (times >= t0) & (times <= end)
+    before = times <= end
+    window = before & (times >= t0)
     hold = max(float(numpy.interp(t0, times, vref)), float(vref[window].max(initial=-numpy.inf)))
-    return hold, float(vref.max())
+    return hold, float(vref[before].max())
 
 
 def _overshoot(vref, high, final):

@@ -73,10 +73,21 @@ def test_startup_refuses_garbled_input():
 
 def test_hold_level_of_a_known_power_up():
     data = table("startup_hold.csv")
-    hold, peak = measure.hold_levels(data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 50e-6)
+    hold, before = measure.hold_levels(data["time_s"], data["vref_v"], data["ref_ok_v"], 3.3, 50e-6)
     # the 0.90 V before t0 and the 0.75 V after the final rise are outside the window
     assert hold == pytest.approx(0.70)
-    assert peak == pytest.approx(0.90)
+    assert before == pytest.approx(0.90)
+
+
+def test_level_before_ref_ok_ends_at_the_final_rise():
+    data = table("startup_hold.csv")
+    vref = data["vref_v"].copy()
+    vref[1] = 0.5
+    # the 0.75 V overshoot after the final rise is not part of it, the 0.70 V hold is
+    _, before = measure.hold_levels(data["time_s"], vref, data["ref_ok_v"], 3.3, 50e-6)
+    assert before == pytest.approx(0.70)
+    _, before = measure.hold_levels(data["time_s"], vref, numpy.zeros(12), 3.3, 50e-6)
+    assert before == pytest.approx(0.75)
 
 
 def test_hold_level_does_not_depend_on_the_order_of_the_bumps():
