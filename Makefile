@@ -100,15 +100,15 @@ curve-runs-%:
 	signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(CORNERS)) -j 1
 
 # Drawn blocks: one KLayout script each writes build/gds/CELL.gds
-DRAWN := bandgap_core error_amp
+DRAWN := bandgap_core error_amp prereference buffer
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-# bandgap_core as signoff extracts it, without the array's shorted dummy npn, for the rows of
-# $(CONFIG). Never committed.
-extracted: build/netlist/bandgap_core.spice
+# Every drawn block's GDS, and bandgap_core as signoff extracts it without the array's shorted dummy
+# npn, for the rows of $(CONFIG). Never committed.
+extracted: layout build/netlist/bandgap_core.spice
 
 build/netlist/bandgap_core.spice: build/gds/bandgap_core.gds assra/extraction.py cells/bandgap_core.spice
 	signoff extract signoff/bandgap_core.toml bandgap_core
