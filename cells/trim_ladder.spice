@@ -2,10 +2,9 @@
 
 .subckt trim_ladder VDD VSS IN TAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* Base resistor Rb = 175 units, drawn as 175 units of 10.92 um; here one
-* device of the same body, since its contact heads are a few tenths of a
-* percent of Rb (simulated Rb/Ru is 175.2 at typical).
-XRB T0 VSS VSS rhigh w=0.5u l=1932u
+* Base resistor Rb, drawn as 177 units of 10.92 um in series; l is their
+* merged length (177 x 10.92 um), so that LVS matches the drawn string
+XRB T0 VSS VSS rhigh w=0.5u l=1932.84u
 
 * Ladder units Ru, one per code step (35.7 kOhm, 0.525% of Rb + 15.5 Ru). Rb and the units are
 * 1.1% shorter than first drawn, so that midscale sits near 604 mV with Q1 of 25 units and the
