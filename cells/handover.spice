@@ -135,14 +135,19 @@ XGTP2 gtap gpre gt1 VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 * 2 kHz low pass instead. The bypass holds vfilt on VTAP through the power-up and opens once
 * delay1 has run on past the latch to half the supply, after REF_OK has risen and VTAP has
 * settled. A blank leaves it open, and only a reset closes it again.
-XRT VTAP vfilt VSS rhigh w=0.5u l=6618u $ 18 MOhm, with the ladder's 6.9 MOhm and XCT2 75 us
+XRT VTAP vfilt VSS rhigh w=0.5u l=6600u $ 18 MOhm as 25 drawn units of 264 um, with the ladder's 6.9 MOhm and XCT2 75 us
 XCT2 vfilt VSS cap_cmim w=45u l=45u $ 3 pF
 XNT VTAP t3b vfilt VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypass
 XT3N t3b delay1 VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, delay1 moves slowly
 XT3P t3b delay1 VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits crossbar current
 
 * mux switches
+* Near VDD = 1 V the buffer's tail starts and its input pair couples VSEL up towards VDD, while
+* XMP has only VDD - VPRE of gate drive. XMPP, on while gtap is low, conducts more the higher
+* VSEL rises and returns it to VPRE in microseconds. Without it VREF reached 778 mV on the
+* 1 ms ramp at fast_hot.
 XMP VPRE gpre VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS above 2.2 V when on, fA when off
+XMPP VSEL gtap VPRE VSEL sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ own well on VSEL, so no supply edge reaches VSEL through it
 XMT vfilt gtap VSEL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMP
 
 * supply monitor
@@ -185,11 +190,11 @@ XS4P supply_bad supply_ok VDD VDD sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=
 * directly to its VSG. XFD carries XFG's 10 nA against 20 nA of sinks and wins after about
 * 20 mV (n Vt ln 2), early in a 150 mV drop in 1 us, before VREF has moved 0.5% at fast_hot.
 * A rise turns XFD off, and a 1 ms ramp down to 0 V lags by about 12 mV.
-XRM VDD vmem VSS rhigh w=0.5u l=1838u $ 5 MOhm
+XRM VDD vmem VSS rhigh w=0.5u l=1848u $ 5 MOhm as 7 drawn units of 264 um
 XCM vmem VSS cap_cmim w=26u l=26u $ 1 pF, 5 us with XRM
 XFG fref fref vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, 2.3 mV pair sigma against XFD
 XFB fref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
-XRF fref fgate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCG
+XRF fref fgate VSS rhigh w=0.5u l=1848u $ 5 MOhm as 7 drawn units of 264 um, about 4 us with XCG
 XCG fgate VDD cap_cmim w=21u l=21u $ 0.66 pF, several times the gate and the resistor's substrate load
 XFD fdrop fgate vmem vmem sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XFG, shared drain keeps fdrop light
 XFK1 fdrop NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units, 20 nA
@@ -203,7 +208,7 @@ XFR REF_OK fdrop VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 * 15 mV and does not trip it. A drop turns XUD off.
 XUG uref uref VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ W/L 8 for weak inversion, matches XUD
 XUB uref NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 nA
-XRU uref ugate VSS rhigh w=0.5u l=1838u $ 5 MOhm, about 4 us with XCU
+XRU uref ugate VSS rhigh w=0.5u l=1848u $ 5 MOhm as 7 drawn units of 264 um, about 4 us with XCU
 XCU ugate VSS cap_cmim w=21u l=21u $ 0.66 pF, several times the gate's coupling to its well on VDD
 XUD frise ugate VDD VDD sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=9.36u pd=4.76u $ matches XUG
 XUK1 frise NBIAS VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units, 30 nA
