@@ -14,7 +14,9 @@ NWELL, THICKOX = drawing.layer("nwell"), drawing.layer("thickox")
 POLY, CONT = drawing.layer("poly"), drawing.layer("cont")
 TOPVIA1, TOPMETAL1 = drawing.layer("topvia1"), drawing.layer("topmetal1")
 
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.0
+TRUNK_PITCH = 2.0
+SLOT = 3.4
 WIRE = 0.3
 
 
@@ -34,28 +36,36 @@ def hwire(metal, y, x1, x2, width=WIRE):
 # and Metal4 trunks that join the tracks of one net across channels
 channels = {}
 drops = []
-wells = []
 
 
-def channel(name, nets, y_first, step):
-    channels[name] = {net: y_first + step * index for index, net in enumerate(nets)}
-    return y_first + step * (len(nets) - 1)
+def channel(name, levels, y_first, pitch=TRACK_PITCH):
+    """Tracks from y_first on; a tuple puts nets whose spans never meet on one level."""
+    channels[name] = {}
+    for index, level in enumerate(levels):
+        for net in level if isinstance(level, tuple) else (level,):
+            channels[name][net] = y_first + pitch * index
+    return y_first + pitch * (len(levels) - 1)
 
 
 def drop(channel_name, net, x, y, metal=2):
     drops.append((channel_name, net, x, y, metal))
 
 
-def unit(kind, w, l, x, y):
-    """An upright MOS with its gate pad at the top; w = 0.3 gets its pad 0.1 um further out."""
+def gate_offset(w):
+    return -0.55 if w < 0.5 else -0.45
+
+
+def unit(kind, w, l, x, y, gate_end):
+    """An upright MOS with its gate pad near the end named; w = 0.3 gets its pad 0.1 um further out."""
     if w >= 0.5:
-        return drawing.mos(kind, w, l, x, y, "top")
+        return drawing.mos(kind, w, l, x, y, gate_end)
     place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x + w, y, 90)
     bottom = (x + w / 2, y + 0.15)
     top = (x + w / 2, y + l + 0.53)
     for tx, ty in (bottom, top):
         via(1, tx, ty)
-    gate_x, gate_y = x - 0.55, y + 0.14 + l
+    gate_x = x - 0.55
+    gate_y = y + 0.14 + l if gate_end == "top" else y + 0.54
     box(POLY, x - 0.75, gate_y - 0.2, x, gate_y + 0.2)
     box(CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
     via(1, gate_x, gate_y)
@@ -69,18 +79,19 @@ def tap(kind, x1, x2, y):
     return (x1 + 0.6, y + 0.5)
 
 
-# A row of units given as (w, l, bottom net, top net, gate net), with tap strips
+# A row of units given as (slot, w, l, bottom net, top net, gate net, gate end), with tap
+# strips. A unit's gate pad and its middle contact sit either side of x0 + slot * SLOT, so
+# that an NMOS row on whole slots and a PMOS row on half slots never drop to a shared
+# channel at the same x.
 def mos_row(kind, units, x0, y0, taps, channel_below, channel_above):
     placed = []
-    x = x0
-    for w, l, bottom_net, top_net, gate_net in units:
-        if w < 0.5:
-            x += 0.1
-        placed.append(unit(kind, w, l, x, y0))
+    for slot, w, l, bottom_net, top_net, gate_net, gate_end in units:
+        center = x0 + slot * SLOT
+        x = round(center - (gate_offset(w) + w / 2) / 2, 3)
+        placed.append(unit(kind, w, l, x, y0, gate_end))
         drop(channel_below, bottom_net, *placed[-1]["bottom"])
         drop(channel_above, top_net, *placed[-1]["top"])
-        drop(channel_above, gate_net, *placed[-1]["gate"])
-        x += w + (1.6 if w < 0.5 else 2.0)
+        drop(channel_above if gate_end == "top" else channel_below, gate_net, *placed[-1]["gate"])
     x_left = min(u["box"][0] for u in placed)
     x_right = max(u["box"][2] for u in placed)
     y_top = max(u["box"][3] for u in placed)
@@ -103,10 +114,10 @@ def mos_row(kind, units, x0, y0, taps, channel_below, channel_above):
             via(1, x_right + 1.7, y0 - 0.3)
             drop(channel_below, "VDD", x_right + 1.7, y0 - 0.3)
         box(PSD, x_left - 0.2, y0 - 0.18, x_right + 0.4, y_top + 0.18)
-        well = (tap_left - 0.8, min([y0] + tap_edges) - 0.8, x_right + 3.0, max([y_top] + tap_edges) + 0.8)
-        box(NWELL, *well)
-        wells.append(well)
+        box(NWELL, tap_left - 0.8, min([y0] + tap_edges) - 0.8, x_right + 3.0,
+            max([y_top] + tap_edges) + 0.8)
     return y_top
+
 
 # Resistor array
 # Each string is one serpentine of straight units, the strings side by side between two
@@ -161,122 +172,157 @@ for index in (0, len(lengths) - 1):
     vwire(2, r_center(index), R_HEAD, lengths[index] + 0.28)
     terminals.append((index, "VSS"))
 
-# Capacitors over the array: MIM top plates through a TopMetal1 tab and a Metal5 pad to a
-# Metal4 drop, the VSS bottom plates of a column joined by a Metal5 spine on its left
-CAP_GAP = 4.0
-CAP_BOTTOM = 4.0
-cap_columns = [
-    (3.0, [(35, "VPRE", "VSS"), (20, "VDD", "VSS")]),
-    (43.0, [(8, "STARTN", "VSS"), (8, "ABOVE", "VSS"), (8, "CORE_OKB", "VSS"), (8, "NAND", "VSS"),
-            (8, "STARTING", "VDD")]),
-    (55.0, [(8, "RUN", "VSS"), (8, "KICKS", "VSS"), (8, "HYS", "VSS"), (8, "DS1", "VSS"),
-            (8, "DS2", "VSS")]),
-    (67.0, [(8, "DS3", "VSS"), (8, "BELOW", "VSS"), (8, "ABOVED", "VSS"), (8, "BELOWD", "VSS"),
-            (8, "KICKENB", "VSS")]),
-    (79.0, [(3, "DET", "VSS"), (3, "ABOVEDS", "VSS"), (8, "KNAND", "VSS"), (8, "KICKEN", "VSS")]),
-]
-for x, caps in cap_columns:
-    y = CAP_BOTTOM
-    spine_top = y
-    for number, (size, top_net, bottom_net) in enumerate(caps):
-        place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-        tab_x, tab_y = x + 1.5 + number, y - 1.25
-        box(TOPMETAL1, tab_x - 0.82, tab_y - 0.82, tab_x + 0.82, y + 1.5)
-        box(TOPVIA1, tab_x - 0.21, tab_y - 0.21, tab_x + 0.21, tab_y + 0.21)
-        box(METAL[5], tab_x - 0.35, tab_y - 0.35, tab_x + 0.35, tab_y + 0.35)
-        via(4, tab_x, tab_y)
-        drop("array", top_net, tab_x, tab_y, 4)
-        if bottom_net == "VSS":
-            spine_top = y + size
-        else:
-            via(4, x - 0.3, y + size / 2)
-            drop("array", bottom_net, x - 0.3, y + size / 2, 4)
-        y += size + CAP_GAP
-    box(METAL[5], x - 1.6, CAP_BOTTOM - 0.6, x - 0.5, spine_top + 0.6)
-    via(4, x - 1.1, CAP_BOTTOM)
-    drop("array", "VSS", x - 1.1, CAP_BOTTOM, 4)
-
-array_nets = ["VSS", "VDD", "VTOP", "VPRE", "NDEG", "ISENSE"] + [
-    net for x, caps in cap_columns for size, net, bottom in caps if net not in ("VPRE", "VDD")]
-channel("array", array_nets, -2.0, -TRACK_PITCH)
+# Array channel, the bias tracks kept from ISENSE by VDD
+channel("array", ["VSS", "VPRE", "VTOP", "NDEG", "VDD", "ISENSE"], -2.0, -1.2)
 for index, net in terminals:
     y = channels["array"][net]
     vwire(1, r_center(index), R_HEAD, y)
     via(1, r_center(index), y)
     drop("array", net, r_center(index), y)
 
+
+# Capacitors: MIM top plate through a TopMetal1 tab below it and a Metal5 pad to a Metal4
+# drop, the bottom plate through a via at its left edge (right edge for VDD) to another one
+def capacitor(size, top_net, bottom_net, x, y, top_channel, bottom_channel, tab_shift=0.0):
+    place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+    tab_x, tab_y = x + 1.5 + tab_shift, y - 1.25
+    box(TOPMETAL1, tab_x - 0.82, tab_y - 0.82, tab_x + 0.82, y + 1.5)
+    box(TOPVIA1, tab_x - 0.21, tab_y - 0.21, tab_x + 0.21, tab_y + 0.21)
+    box(METAL[5], tab_x - 0.35, tab_y - 0.35, tab_x + 0.35, tab_y + 0.35)
+    via(4, tab_x, tab_y)
+    drop(top_channel, top_net, tab_x, tab_y, 4)
+    if bottom_channel:
+        bottom_x = x + size + 0.3 if bottom_net == "VDD" else x - 0.3
+        via(4, bottom_x, y + size / 2)
+        drop(bottom_channel, bottom_net, bottom_x, y + size / 2, 4)
+
+
+# The two large capacitors over the array
+capacitor(35, "VPRE", "VSS", 3.0, 4.0, "array", "array")
+capacitor(20, "VDD", "VSS", 3.0, 43.0, "array", "array", 1.0)
+
 # XNV beside the array, 100 um long
 X_LONG = array_right + 3.5
-y_top = mos_row("nmosHV", [(0.5, 100, "VSS", "VTOP", "VTOP")], X_LONG, 4.0, {"bottom": "VSS"},
-                "array", "long")
-channel("long", ["VTOP"], y_top + 2.0, TRACK_PITCH)
+y_top = mos_row("nmosHV", [(0, 0.5, 100, "VSS", "VTOP", "VTOP", "top")],
+                X_LONG + 0.7, 4.0, {"bottom": "VSS"}, "array", "long")
+channel("long", ["VTOP"], y_top + 2.0)
 
-# Transistor rows, each unit as (w, l, source net, drain net, gate net)
-MULTIPLIER = [(1, 10, "NDEG", "PBIAS", "NREF")] * 4 + [(1, 10, "VSS", "NREF", "NREF")] + [
-    (1, 10, "NDEG", "PBIAS", "NREF")] * 4
-DUMMY = (1, 10, "VSS", "VSS", "VSS")
-rows = [
-    ("nmosHV", [DUMMY] + MULTIPLIER + [DUMMY], {"bottom": "VSS"}),
-    ("nmosHV", [(1, 10, "VSS", "NBIAS", "NBIAS"), (1, 10, "VSS", "STARTING", "NBIAS")]
-     + [(1, 10, "KICKS", "KICKR", "NBIAS")] * 8 + [(1, 1, "VSS", "KICKS", "KICKEN")],
-     {"bottom": "VSS"}),
-    ("nmosHV", [(0.3, 10, "VSS", "RUN", "STARTING"), (0.3, 10, "VSS", "DS3", "ISENSE"),
-                (0.3, 10, "DS3", "DS2", "ISENSE"), (0.3, 10, "DS2", "DS1", "ISENSE"),
-                (0.3, 10, "DS1", "DET", "ISENSE"), (0.3, 10, "VSS", "ABOVE", "DET"),
-                (0.3, 10, "VSS", "BELOWD", "ABOVED"), (0.3, 1, "VSS", "BELOW", "ABOVE"),
-                (0.3, 1, "VSS", "ABOVED", "BELOW"), (0.3, 1, "VSS", "NAND", "RUN"),
-                (0.3, 1, "NAND", "CORE_OKB", "ABOVED"), (0.3, 1, "VSS", "CORE_OK", "CORE_OKB"),
-                (0.3, 1, "VSS", "KNAND", "RUN"), (0.3, 1, "KNAND", "KICKENB", "BELOWD"),
-                (0.3, 1, "VSS", "KICKEN", "KICKENB")],
-     {"bottom": "VSS"}),
-    ("pmosHV", [(1, 10, "VDD", "PBIAS", "PBIAS"), (1, 10, "VDD", "NREF", "PBIAS")]
-     + [(1, 10, "VDD", "VTOP", "PBIAS")] * 4 + [(1, 10, "VDD", "NBIAS", "PBIAS")],
-     {"bottom": "VDD"}),
-    ("pmosHV", [(1, 10, "VDD", "DET", "PBIAS"), (1, 10, "VDD", "ABOVEDS", "PBIAS"),
-                (4, 10, "VDD", "STARTN", "PBIAS"), (1.2, 10, "VDD", "STARTING", "STARTN"),
-                (0.5, 10, "VDD", "HYS", "PBIAS"), (0.3, 10, "VDD", "NREF", "STARTN"),
-                (0.3, 10, "VDD", "RUN", "STARTING"), (0.3, 10, "VDD", "ABOVE", "DET"),
-                (0.3, 10, "VDD", "BELOWD", "ABOVED")],
-     {"bottom": "VDD"}),
-    ("pmosHV", [(0.3, 1, "HYS", "DET", "CORE_OK"), (0.3, 1, "VDD", "BELOW", "ABOVE"),
-                (0.3, 1, "ABOVEDS", "ABOVED", "BELOW"), (0.3, 1, "VDD", "CORE_OKB", "ABOVED"),
-                (0.3, 1, "VDD", "CORE_OKB", "RUN"), (0.3, 1, "VDD", "CORE_OK", "CORE_OKB"),
-                (0.3, 1, "VDD", "KICKENB", "BELOWD"), (0.3, 1, "VDD", "KICKENB", "RUN"),
-                (0.3, 1, "VDD", "KICKEN", "KICKENB"), (1, 1, "KICKR", "KICK", "KICKENB")]
-     + [(0.5, 40, "KICKM", "KICKR", "KICKR")] * 2 + [(0.5, 40, "VDD", "KICKM", "KICKR")] * 2,
-     {"bottom": "VDD", "top": "VDD"}),
+# Trunks: bias nets on the left with the supplies between them and ISENSE, the logic nets
+# that pass from the start-up group to the detector group on the right
+LEFT_TRUNKS = ["VTOP", "NDEG", "NREF", "NBIAS", "PBIAS", "VDD", "VSS", "ISENSE"]
+X_TRUNK = X_LONG + 4.0
+trunk_x = {net: X_TRUNK + index * TRUNK_PITCH for index, net in enumerate(LEFT_TRUNKS)}
+X0 = trunk_x["ISENSE"] + 10.0
+
+# Transistor rows in three groups, each an NMOS row under a PMOS row that share the channel
+# between them. Units as (slot, w, l, bottom net, top net, gate net, gate end).
+DUMMY = (1, 10, "VSS", "VSS", "VSS", "top")
+N_UNIT = (1, 10, "NDEG", "PBIAS", "NREF", "top")
+bias_nmos = [(slot,) + unit_spec for slot, unit_spec in enumerate(
+    [DUMMY] + [N_UNIT] * 4 + [(1, 10, "VSS", "NREF", "NREF", "top")] + [N_UNIT] * 4
+    + [DUMMY, (1, 10, "VSS", "NBIAS", "NBIAS", "top"), DUMMY])]
+bias_pmos = [(slot + 0.5,) + unit_spec for slot, unit_spec in enumerate(
+    [(1, 10, "PBIAS", "VDD", "PBIAS", "bottom"), (1, 10, "NREF", "VDD", "PBIAS", "bottom")]
+    + [(1, 10, "VTOP", "VDD", "PBIAS", "bottom")] * 4
+    + [(1, 10, "NBIAS", "VDD", "PBIAS", "bottom")])]
+
+# NBIAS reaches the kick sinks from below, away from KICKR
+start_nmos = [(0, 1, 10, "VSS", "STARTING", "NBIAS", "bottom")] + [
+    (slot, 1, 10, "KICKS", "KICKR", "NBIAS", "bottom") for slot in range(1, 9)] + [
+    (9, 1, 1, "KICKS", "VSS", "KICKEN", "top"), (10, 0.3, 10, "VSS", "RUN", "STARTING", "top")]
+start_pmos = [
+    (-1.0, 4, 10, "STARTN", "VDD", "PBIAS", "top"), (0.5, 0.3, 10, "VDD", "NREF", "STARTN", "bottom"),
+    (1.5, 1.2, 10, "STARTING", "VDD", "STARTN", "bottom"),
+    (2.5, 0.5, 40, "KICKR", "KICKM", "KICKR", "bottom"), (3.5, 0.5, 40, "KICKR", "KICKM", "KICKR", "bottom"),
+    (4.5, 0.5, 40, "VDD", "KICKM", "KICKR", "bottom"), (5.5, 0.5, 40, "VDD", "KICKM", "KICKR", "bottom"),
+    (6.5, 1, 1, "KICKR", "KICK", "KICKENB", "bottom"),
+    (7.5, 0.3, 10, "RUN", "VDD", "STARTING", "bottom")]
+
+detector_nmos = [(slot,) + unit_spec for slot, unit_spec in enumerate([
+    (0.3, 10, "DS3", "VSS", "ISENSE", "bottom"), (0.3, 10, "DS3", "DS2", "ISENSE", "bottom"),
+    (0.3, 10, "DS1", "DS2", "ISENSE", "bottom"), (0.3, 10, "DS1", "DET", "ISENSE", "bottom"),
+    (0.3, 10, "VSS", "ABOVE", "DET", "top"), (0.3, 1, "VSS", "BELOW", "ABOVE", "top"),
+    (0.3, 1, "VSS", "ABOVED", "BELOW", "top"), (0.3, 10, "VSS", "BELOWD", "ABOVED", "top"),
+    (0.3, 1, "NAND", "CORE_OKB", "ABOVED", "top"), (0.3, 1, "NAND", "VSS", "RUN", "top"),
+    (0.3, 1, "VSS", "CORE_OK", "CORE_OKB", "top"), (0.3, 1, "KNAND", "KICKENB", "BELOWD", "top"),
+    (0.3, 1, "KNAND", "VSS", "RUN", "top"), (0.3, 1, "VSS", "KICKEN", "KICKENB", "top")])]
+detector_pmos = [(slot + 0.5,) + unit_spec for slot, unit_spec in enumerate([
+    (0.5, 10, "VDD", "HYS", "PBIAS", "top"), (0.3, 1, "DET", "HYS", "CORE_OK", "bottom"),
+    (1, 10, "DET", "VDD", "PBIAS", "top"), (0.3, 10, "ABOVE", "VDD", "DET", "bottom"),
+    (0.3, 1, "BELOW", "VDD", "ABOVE", "bottom"), (1, 10, "VDD", "ABOVEDS", "PBIAS", "top"),
+    (0.3, 1, "ABOVED", "ABOVEDS", "BELOW", "bottom"), (0.3, 10, "BELOWD", "VDD", "ABOVED", "bottom"),
+    (0.3, 1, "CORE_OKB", "VDD", "ABOVED", "bottom"), (0.3, 1, "CORE_OKB", "VDD", "RUN", "bottom"),
+    (0.3, 1, "CORE_OK", "VDD", "CORE_OKB", "bottom"), (0.3, 1, "KICKENB", "VDD", "BELOWD", "bottom"),
+    (0.3, 1, "KICKENB", "VDD", "RUN", "bottom"), (0.3, 1, "KICKEN", "VDD", "KICKENB", "bottom")])]
+
+# Channels bottom to top, then the rows between them. The start-up group sits above the
+# detector, so that RUN and the kick enables have short trunks. In the detector's shared
+# channel DET takes the level next to its PMOS, and no track that shares x with DET lies
+# next to it.
+GROUPS = [
+    ("a", ["VSS", "NDEG"], bias_nmos, {"bottom": "VSS"},
+     ["VSS", "NBIAS", "NREF", "PBIAS", "VTOP"], bias_pmos, {"top": "VDD"},
+     ["VDD"]),
+    ("c", ["VSS", "ISENSE", "KNAND", "NAND", "DS1", "DS3"], detector_nmos, {"bottom": "VSS"},
+     ["VSS", ("VDD", "BELOWD", "KICKEN"), ("CORE_OK", "KICKENB"), ("DS2", "ABOVE", "ABOVED", "RUN"),
+      ("DET", "BELOW", "CORE_OKB")], detector_pmos, {"top": "VDD"},
+     ["HYS", "ABOVEDS", "VDD", "PBIAS", "VSS"]),
+    # The kick sinks' ptap is on top and their NBIAS track runs across the row through
+    # the gate pads, so that no NBIAS drop runs beside a KICKS drop
+    ("b", ["KICKS", "VSS"], start_nmos, {"top": "VSS"},
+     ["KICKR", "RUN", "VSS", "KICKEN", "VDD", "KICKENB", "STARTING", "STARTN"],
+     start_pmos, {"bottom": "VDD", "top": "VDD"},
+     ["KICKM", "KICK", "VDD", "PBIAS", "NREF"]),
 ]
+GROUP_GAP = 4.0
+rows_y = {}
+y = 0.0
+for name, below, n_units, n_taps, shared, p_units, p_taps, above in GROUPS:
+    y_last = channel(f"{name}1b", below, y)
+    rows_y[f"{name}1"] = y_last + (3.6 if "bottom" in n_taps else 1.6)
+    y_top = mos_row("nmosHV", n_units, X0, rows_y[f"{name}1"], n_taps, f"{name}1b", f"{name}1t")
+    y_last = channel(f"{name}1t", shared, y_top + (3.6 if "top" in n_taps else 1.0))
+    rows_y[f"{name}2"] = y_last + (3.6 if "bottom" in p_taps else 1.0)
+    y_top = mos_row("pmosHV", p_units, X0, rows_y[f"{name}2"], p_taps, f"{name}1t", f"{name}2t")
+    y_last = channel(f"{name}2t", above, y_top + 3.6)
+    y = y_last + GROUP_GAP
+channels["b1b"]["NBIAS"] = rows_y["b1"] + 0.54
 
+# Small capacitors over their own group, each drop a few um to its track
+b1, b2 = rows_y["b1"], rows_y["b2"]
+capacitor(8, "KICKS", "VSS", X0 + 24.0, b1 + 1.5, "b1b", "b1b")
+for x_offset, caps in [(12.0, [(8, "STARTN", "VSS")]),
+                       (24.0, [(8, "KICKEN", "VSS"), (8, "STARTING", "VDD")])]:
+    for level, (size, top_net, bottom_net) in enumerate(caps):
+        capacitor(size, top_net, bottom_net, X0 + x_offset, b2 + 2.0 + 12.0 * level,
+                  "b1t", "b1t", level)
 
-# Channel nets of every row, bottom then top, so that the trunks are known before placing
-def row_nets(units, taps):
-    below = [u[2] for u in units] + [taps.get("bottom")]
-    above = [n for u in units for n in u[3:]] + [taps.get("top")]
-    return ([n for n in dict.fromkeys(below) if n], [n for n in dict.fromkeys(above) if n])
+c1 = rows_y["c1"]
+det_track = channels["c1t"]["DET"]
+aboveds_track = channels["c2t"]["ABOVEDS"]
+capacitor(3, "DET", "VSS", X0 + 1.4 * SLOT, det_track + 1.25, "c1t", None)
+capacitor(3, "ABOVEDS", "VSS", X0 + 6.2 * SLOT, aboveds_track + 1.25, "c2t", "c2t")
 
+# Plates in columns over the detector at four levels, kept off the two small ones. A tab
+# that lands on a shared level is shifted into its own net's stretch of it.
+LEVELS = [1.0, 13.0, 25.0, 37.0]
+for x_offset, level, net, channel_name, tab_shift in [
+        (-2.0, 0, "DS3", "c1b", 0), (-2.0, 2, "DS2", "c1t", 2), (-2.0, 3, "HYS", "c2t", 3),
+        (10.0, 0, "DS1", "c1b", 0), (10.0, 1, "ABOVE", "c1t", 3.5), (10.0, 2, "BELOW", "c1t", 5),
+        (22.0, 0, "NAND", "c1b", 0), (22.0, 1, "ABOVED", "c1t", 1),
+        (34.0, 0, "KNAND", "c1b", 0), (34.0, 1, "CORE_OKB", "c1t", 1),
+        (34.0, 2, "BELOWD", "c1t", 2),
+        (46.0, 1, "KICKENB", "c1t", 0), (46.0, 2, "RUN", "c1t", 1)]:
+    capacitor(8, net, "VSS", X0 + x_offset, c1 + LEVELS[level], channel_name, channel_name,
+              tab_shift)
 
-row_channels = [row_nets(units, taps) for kind, units, taps in rows]
-net_channels = {}
-for name, nets in [("array", array_nets), ("long", ["VTOP"])] + [
-        (f"{number}{side}", nets) for number, pair in enumerate(row_channels)
-        for side, nets in zip("bt", pair)]:
-    for net in nets:
-        net_channels.setdefault(net, set()).add(name)
-TRUNK_NETS = ["VTOP"] + [net for net in net_channels if len(net_channels[net]) > 1 and net != "VTOP"]
-X_TRUNK = X_LONG + 3.0
-trunk_x = {net: X_TRUNK + index * TRACK_PITCH for index, net in enumerate(TRUNK_NETS)}
-X0 = X_TRUNK + len(TRUNK_NETS) * TRACK_PITCH + 3.0
+# DET's plate reaches VSS over the Metal5 of the plate beside it, with no drop near DET
+box(METAL[5], X0 + 1.4 * SLOT + 3.0, det_track + 2.25, X0 + 10.0, det_track + 3.25)
 
-y_last = channels["array"]["VSS"]
-for number, ((kind, units, taps), (below, above)) in enumerate(zip(rows, row_channels)):
-    y_first = y_last + (1.6 if number == 0 else 3.0)
-    y_last = channel(f"{number}b", below, y_first, TRACK_PITCH)
-    y_row = y_last + 3.6
-    y_top = mos_row(kind, units, X0, y_row, taps, f"{number}b", f"{number}t")
-    y_last = channel(f"{number}t", above, y_top + (3.6 if "top" in taps else 1.6), TRACK_PITCH)
-
-# One NWell over the PMOS rows and the channels between them
-box(NWELL, min(w[0] for w in wells), wells[0][1], max(w[2] for w in wells), wells[-1][3])
+# Right trunks
+right_edge = X0 + 14 * SLOT + 6.0
+for index, net in enumerate(["RUN", "KICKENB", "KICKEN"]):
+    trunk_x[net] = right_edge + index * 3.0
 
 # Drops, tracks and trunks
 track_span = {}
@@ -298,15 +344,15 @@ for (channel_name, net), (x1, x2) in track_span.items():
         x1 = min(x1, trunk_x[net])
         x2 = max(x2, trunk_x[net])
         via(3, trunk_x[net], y)
-    hwire(3, y, x1, x2)
+    hwire(3, y, x1, x2, 0.4)
 
 for net, x in trunk_x.items():
     ys = [channels[name][net] for name, track in track_span if track == net]
     vwire(4, x, min(ys), max(ys), 0.4)
 
 # Ports on their Metal3 tracks
-ports = {"VDD": "3b", "VSS": "array", "VPRE": "array", "NBIAS": "1t", "KICK": "5t",
-         "ISENSE": "array", "CORE_OK": "2t"}
+ports = {"VDD": "a2t", "VSS": "array", "VPRE": "array", "NBIAS": "b1b", "KICK": "b2t",
+         "ISENSE": "array", "CORE_OK": "c1t"}
 for net, channel_name in ports.items():
     drawing.label(3, net, track_span[(channel_name, net)][1], channels[channel_name][net])
 

@@ -12,7 +12,7 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
  VDD ──┬───────────────┬────────────────┬─────────────────┐
   ┌────┴──────┐ KICK ┌──┴──────────┐ IOUT ┌─────────────┐  │
   │prereference├────►│ bandgap_core├─────►│ trim_ladder │◄─┼── TRIM[4:0]
-  │ (VPRE,     │◄────┤ Q1 x9, Q8 x72│      └──────┬──────┘  │
+  │ (VPRE,     │◄────┤Q1 x25,Q8x200│      └──────┬──────┘  │
   │  NBIAS,    │ISENSE└─┬───▲──────┘        VTAP │          │
   │  CORE_OK)  │     VA,VB│   │PG                ▼          │
   │            │     ┌────▼───┴──┐        ┌────────────┐    │   ┌────────┐
