@@ -2,12 +2,14 @@ ASSRA VREF at all 32 trim codes, stepped in the running state
 .include ../cells/assra.spice
 
 * The part powers up at code 0, then a binary count on the pins steps through every code and
-* VREF is read at the end of each step. The buffer takes VTAP through the handover's 75 us low
-* pass, so each code dwells 500 us, nearly seven time constants. A 5 us step limit keeps the
-* 17 ms run near 80 s a corner. The code pins move in 5 us: with 100 ns edges and that limit the
+* VREF is read at the end of each step. The buffer takes VTAP through the handover's low pass,
+* 75 us at tt and about 140 us at slow_cold with its high rhigh at 0 C, so each code dwells
+* 800 us. With 500 us the code edges' kicks left up to 0.1 mV in the steps at slow_cold once the
+* ladder was drawn, which trim_step read as a step of 3.26 mV. A 5 us step limit keeps the run
+* near 4 minutes a corner. The code pins move in 5 us: with 100 ns edges and that limit the
 * transient stopped with a time step too small at a Q8 unit at fast_hot, and with 1 us edges so
 * did the planted swapped-LSB ladder at slow_cold once the array had 225 units.
-.param settle=1m width=500u
+.param settle=1m width=800u
 
 VSUP VSUPPLY 0 PWL(0 0 1u {vdd})
 RSUP VSUPPLY VDD 1
@@ -31,9 +33,9 @@ RLOAD VREF 0 10Meg
 
 .control
 run
-meas tran refok_low min v(REF_OK) from=1m to=16.999m
-meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=16.999m
-meas tran rail find v(VDD) at=16.999m
+meas tran refok_low min v(REF_OK) from=1m to=26.599m
+meas tran coreok_low min v(XASSRA.CORE_OK) from=1m to=26.599m
+meas tran rail find v(VDD) at=26.599m
 set running = 1
 if refok_low lt rail / 2 or coreok_low lt rail / 2
   set running = 0
@@ -41,7 +43,7 @@ end
 let table = vector(32)
 let k = 0
 while k lt 32
-  let when = 1m + (k + 1) * 500u - 1u
+  let when = 1m + (k + 1) * 800u - 1u
   meas tran here find v(VREF) at=$&when
   meas tran gap find v(XASSRA.VSEL) at=$&when
   meas tran tap find v(XASSRA.VTAP) at=$&when
