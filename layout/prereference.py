@@ -208,10 +208,12 @@ y_top = mos_row("nmosHV", [(0, 0.5, 100, "VSS", "VTOP", "VTOP", "top")],
 channel("long", ["VTOP"], y_top + 2.0)
 
 # Trunks: bias nets on the left with the supplies between them and ISENSE, the logic nets
-# that pass from the start-up group to the detector group on the right
-LEFT_TRUNKS = ["VTOP", "NDEG", "NREF", "NBIAS", "PBIAS", "VDD", "VSS", "ISENSE"]
+# that pass from the start-up group to the detector group on the right. PBIAS has a VDD
+# shield trunk on its left and the VDD trunk on its right.
+LEFT_TRUNKS = ["VTOP", "NDEG", "NREF", "NBIAS", "SHIELD", "PBIAS", "VDD", "VSS", "ISENSE"]
 X_TRUNK = X_LONG + 4.0
 trunk_x = {net: X_TRUNK + index * TRUNK_PITCH for index, net in enumerate(LEFT_TRUNKS)}
+shield_x = trunk_x.pop("SHIELD")
 X0 = trunk_x["ISENSE"] + 10.0
 
 # Transistor rows in three groups, each an NMOS row under a PMOS row that share the channel
@@ -261,18 +263,18 @@ detector_pmos = [(slot + 0.5,) + unit_spec for slot, unit_spec in enumerate([
 # next to it.
 GROUPS = [
     ("a", ["VSS", "NDEG"], bias_nmos, {"bottom": "VSS"},
-     ["VSS", "NBIAS", "NREF", "PBIAS", "VTOP"], bias_pmos, {"top": "VDD"},
+     ["VSS", "NBIAS", "NREF", "SHIELD_A1", "PBIAS", "SHIELD_A2", "VTOP"], bias_pmos, {"top": "VDD"},
      ["VDD"]),
     ("c", ["VSS", "ISENSE", "KNAND", "NAND", "DS1", "DS3"], detector_nmos, {"bottom": "VSS"},
      ["VSS", ("VDD", "BELOWD", "KICKEN"), ("CORE_OK", "KICKENB"), ("DS2", "ABOVE", "ABOVED", "RUN"),
       ("DET", "BELOW", "CORE_OKB")], detector_pmos, {"top": "VDD"},
-     ["HYS", "ABOVEDS", "VDD", "PBIAS", "VSS"]),
+     ["HYS", "ABOVEDS", "VDD", "PBIAS", "SHIELD_C", "VSS"]),
     # The kick sinks' ptap is on top and their NBIAS track runs across the row through
     # the gate pads, so that no NBIAS drop runs beside a KICKS drop
     ("b", ["KICKS", "VSS"], start_nmos, {"top": "VSS"},
      ["KICKR", "RUN", "VSS", "KICKEN", "VDD", "KICKENB", "STARTING", "STARTN"],
      start_pmos, {"bottom": "VDD", "top": "VDD"},
-     ["KICKM", "KICK", "VDD", "PBIAS", "NREF"]),
+     ["KICKM", "KICK", "VDD", "PBIAS", "SHIELD_B", "NREF"]),
 ]
 GROUP_GAP = 4.0
 rows_y = {}
@@ -346,8 +348,21 @@ for (channel_name, net), (x1, x2) in track_span.items():
         via(3, trunk_x[net], y)
     hwire(3, y, x1, x2, 0.4)
 
+# VDD shields beside the PBIAS tracks, because PBIAS must follow VDD: its wiring
+# capacitance to VSS and the bias nets cost 5 dB of supply rejection at 10 kHz
+shield_ys = [y for levels in channels.values() for net, y in levels.items() if net.startswith("SHIELD")]
+for name, levels in channels.items():
+    for net, y in levels.items():
+        if net.startswith("SHIELD"):
+            hwire(3, y, shield_x, track_span[(name, "PBIAS")][1] + 0.5, 0.4)
+            via(3, shield_x, y)
+            via(3, trunk_x["VDD"], y)
+vwire(4, shield_x, min(shield_ys), max(shield_ys), 0.4)
+
 for net, x in trunk_x.items():
     ys = [channels[name][net] for name, track in track_span if track == net]
+    if net == "VDD":
+        ys += shield_ys
     vwire(4, x, min(ys), max(ys), 0.4)
 
 # Ports on their Metal3 tracks
