@@ -359,6 +359,18 @@ for name, levels in channels.items():
             via(3, trunk_x["VDD"], y)
 vwire(4, shield_x, min(shield_ys), max(shield_ys), 0.4)
 
+# A Metal1 VDD strip under every PBIAS track and under its trunk, so that the tracks face
+# VDD and not the substrate
+for (name, net), (x1, x2) in track_span.items():
+    if net == "PBIAS":
+        y = channels[name][net]
+        hwire(1, y, shield_x - 0.3, x2 + 0.5, 1.2)
+        via(1, shield_x, y)
+        via(2, shield_x, y)
+        via(3, shield_x, y)
+pbias_ys = [channels[name]["PBIAS"] for name, net in track_span if net == "PBIAS"]
+vwire(1, trunk_x["PBIAS"], min(pbias_ys), max(pbias_ys), 1.2)
+
 for net, x in trunk_x.items():
     ys = [channels[name][net] for name, track in track_span if track == net]
     if net == "VDD":
