@@ -100,7 +100,7 @@ curve-runs-%:
 	signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(CORNERS)) -j 1
 
 # Drawn blocks: one KLayout script each writes build/gds/CELL.gds
-DRAWN := bandgap_core error_amp prereference trim_ladder buffer
+DRAWN := bandgap_core error_amp prereference trim_ladder handover buffer
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
