@@ -303,3 +303,31 @@ Trim step over its limit after the slope was centred
   the ladder's step, a fixed fraction of it, to 3.2012 mV against the 3.2 mV of trim_step. The
   ladder's base and units are 1.1% shorter, which brings midscale back near 604 mV and the step to
   3.174 mV at slow_cold.
+
+VREF on a 1 ms ramp above its final value before REF_OK
+  On the 1 ms ramp VREF reached 778 mV at fast_hot and 833 mV at sf MOS, 2.97 V and 70 C while
+  VDD was near 1.2 V. The handover's NMOS switch from VPRE to VSEL had only VDD - VPRE of gate
+  drive there, and the buffer, starting with its tail near VDD, coupled VSEL up through its input
+  pair's gate capacitance. A PMOS switch (XMPP, in its own well on VSEL) beside the NMOS one,
+  whose gate sits on GTAP, conducts from the first volts of the ramp and holds VSEL on VPRE: the
+  same runs then read 638 and 642 mV, with the ready times unchanged (startup bench, schematic
+  handover).
+
+Pre-reference drawn with its logic over the resistor array
+  The first drawing of the pre-reference put the start-up and detector nodes' capacitors over the
+  resistor array, with long parallel Metal4 drops at 1 um pitch and trunks at 0.8 um pitch. Its
+  extraction gave the logic nets 50 to 120 fF of wiring coupling each (DET 85 fF, 30 fF of it to
+  KICKENB) and the bias nets 10 to 20 fF to the kick's switching nodes. With it in the macro the
+  power-up at slow_cold on the 1 us ramp took 517 us against 500 us, VREF before REF_OK reached
+  688 mV at fast_hot and PSRR at 10 kHz fell to 38.4 dB at tt, from NBIAS ripple. The block was
+  redrawn as three groups (bias, start-up, detector), each an NMOS row under a PMOS row around one
+  shared channel, with each small capacitor beside its devices and the supplies between the bias
+  trunks and ISENSE. Logic nets now carry at most 23 fF of wiring capacitance in all, no bias net
+  couples more than 0.8 fF to a switching net, and the same runs read 471 us, 646 mV and 41.8 dB
+  (handover still as its schematic).
+
+Trim step read high at slow_cold once the ladder was drawn
+  With the ladder extracted, the ladder bench read a trim step of 3.2565 mV at slow_cold against
+  3.2 mV. Each code dwelt 500 us, about 3.6 time constants of the VTAP filter at slow_cold (about
+  140 us with its high rhigh at 0 C), and the code edges' kicks had not settled by the read. A
+  dwell of 800 us gives 3.1707 mV there, and the bench takes about 4 minutes a corner.
