@@ -254,14 +254,14 @@ XQ8_198 E8 E8 VSS VSS npn13G2 Nx=1 selft=0
 XQ8_199 E8 E8 VSS VSS npn13G2 Nx=1 selft=0
 XQ8_200 E8 E8 VSS VSS npn13G2 Nx=1 selft=0
 
-* R1 sets I_PTAT = Vt ln 8 / R1, about 50 nA. R1 is drawn as 2 units of 186.65 um and
+* R1 sets I_PTAT = Vt ln 8 / R1, about 50 nA. R1 is drawn as 2 units of 187.18 um and
 * each R2 as 18 of 200 um, interdigitated; here each is one device of the same total
 * length, which LVS sees the same after merging series units.
-XR1 VB E8 VSS rhigh w=0.5u l=373.3u
+XR1 VB E8 VSS rhigh w=0.5u l=374.36u
 
-* R2 from VA and from VB. R2/R1 = 9.63 puts the slope of VREF at tt near zero with Q1 at
-* 25 units (from -15 uV/C with 400 um at nine units, about 30 uV/C for each 10 um of R1),
-* between the slow_cold and fast_hot slopes, so curvature alone is left
+* R2 from VA and from VB. R2/R1 = 9.62 centres the slope of VREF between the crossings of
+* the MOS against the passive corners, with Q1 at 25 units and every block drawn (about
+* 30 uV/C for each 10 um of R1), so curvature alone is left at tt
 XR2A VA VSS VSS rhigh w=0.5u l=3600u
 XR2B VB VSS VSS rhigh w=0.5u l=3600u
 .ends bandgap_core

@@ -21,8 +21,8 @@ def ptap_strip(x1, y1, x2, y2):
 
 RES_PITCH = 1.5
 RES_LENGTH = 200.0
-# R1's two units are shorter than R2's: R2/R1 = 9.63 (cells/bandgap_core.spice)
-R1_LENGTH = 186.65
+# R1's two units are shorter than R2's: R2/R1 = 9.62 (cells/bandgap_core.spice)
+R1_LENGTH = 187.18
 # A is a unit of R2A, B of R2B, R of R1 and D a dummy; the row mirrors about R1
 left_half = "ABBAABBAABBAABBAABR"
 pattern = ["D"] + list(left_half) + list(reversed(left_half)) + ["D"]
