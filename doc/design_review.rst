@@ -361,3 +361,69 @@ signoff/pending.
      - Own rows tempco_mismatch (30 samples, the trim bench sweeps every trimmed die),
        supply_current_corners, and tempco_crossings in signoff/crossings.toml (three crossings);
        make contributions (shares by device group, doc/mismatch.rst); make tempco-mismatch.
+
+Review of the specification as built, and of the plan for the hard macro
+------------------------------------------------------------------------
+
+The tree on commit de01efb was run from a clean clone, power-ups were plotted with inner nodes at
+crossings, and the plan for the hard macro was read against the kit and the sign-off. Every block
+is now drawn and extracted in every row. R27 (every row on the whole extracted macro) waits for
+the top cell, and R29 and R30 belong to the wide version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - On the 1 ms ramp VREF reached 778 mV at fast_hot and 833 mV at sf MOS, 2.97 V and 70 C
+       while VDD was near 1.2 V. The NMOS switch from VPRE to VSEL had only VDD - VPRE of gate
+       drive, and the buffer's start coupled VSEL up through its input pair.
+     - major
+     - A PMOS switch (XMPP) in its own well on VSEL, gate on GTAP, beside the NMOS one. It
+       conducts from the first volts of the ramp and holds VSEL on VPRE until the hand-over.
+     - Own row startup_before_refok (VREF at most 660 mV from the start of the ramp until
+       REF_OK, both ramps, three corners) and startup_before_refok_crossings in
+       signoff/crossings.toml, with the corner sf_low_supply_hot added; startup_post's
+       vref_before_refok_mv and its pytest case.
+   * - R26
+     - The brown-out, trim-yield and noisy-trim records and the README's block diagram dated from
+       earlier cells.
+     - minor
+     - make brownout, make yield and make trim-noise rerun on the final cells, each record naming
+       its run; the diagram shows Q1 of 25 and Q8 of 200 units.
+     - doc/brownout.rst, doc/trim_yield.rst.
+   * - R27
+     - The command benches would keep the schematic top once the top is drawn.
+     - major
+     - Open: the top cell is drawn next, and until then cells/assra.spice, with its estimated wire
+       loads between blocks, is the top of every row.
+     - Not built.
+   * - R28
+     - The planted ladder fault patched only the schematic, which stops reaching the rows once the
+       ladder is drawn.
+     - major
+     - tests/faults/ladder_lsb_swapped.patch patches cells/trim_ladder.spice and the selection
+       table of layout/trim_ladder.py together, and its build redraws the ladder's GDS, so LVS
+       passes and trim_step alone catches it. The reversed trim bus patches cells/assra.spice,
+       which is the simulated top until the top is drawn.
+     - The fault check of signoff/assra.toml, both faults caught with every block drawn.
+   * - R31
+     - A schematic length that is not the drawn units' merged length misses LVS's 1%. The macro
+       lands above 0.2 mm2, and CI time grows with every extracted block.
+     - minor
+     - Every long rhigh is written at its drawn units' merged length (Rb 177 x 10.92 um, the VTAP
+       filter 25 x 264 um, the monitor string 8 x 17 x 264 um). The buffer's NMOS mirror is
+       interleaved beside its pair's well. Each block's area is in the README and the datasheet.
+       CI prints each configuration's time and runs the small ones beside assra.toml.
+     - LVS of each drawn block in its own configuration; area figures; the CI log.
+   * - R32
+     - `make typical` on a fresh clone stopped at the error amplifier's missing GDS.
+     - major
+     - `make typical` depends on every drawn block's GDS and the core's netlist. .ci/run runs
+       `make typical` and `make test` first, as written in the README, on its clean checkout.
+     - .ci/run.

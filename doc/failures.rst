@@ -331,3 +331,35 @@ Trim step read high at slow_cold once the ladder was drawn
   3.2 mV. Each code dwelt 500 us, about 3.6 time constants of the VTAP filter at slow_cold (about
   140 us with its high rhigh at 0 C), and the code edges' kicks had not settled by the read. A
   dwell of 800 us gives 3.1707 mV there, and the bench takes about 4 minutes a corner.
+
+Handover drawn with long parallel tracks
+  The first drawing of the handover ran its logic on long Metal3 tracks side by side, and the
+  delay and latch nodes carried about 100 fF of wiring capacitance each (delay1 107 fF, 34 fF of
+  it to delay2). With it in the macro REF_OK came at 421 us at tt on the 1 us ramp instead of
+  286 us. The script also read its devices from the schematic. It was redrawn in six tiers by
+  function with every device listed, the delay nodes on short Metal1 buses beside their devices
+  and each capacitor over its own devices: delay1 and delay2 now carry 12 and 8 fF, and REF_OK
+  comes about 10 us later than with the schematic handover at tt and 16 us later at slow_cold.
+  A first version of the redrawing shorted VDD to NBIAS on Metal3 where two channels' tracks ran
+  to their trunks at one height, and the script now rejects Metal3 overlaps across channels.
+
+Supply rejection at 10 kHz lost to bias nets that must follow VDD
+  With every block extracted, PSRR at 10 kHz read 39.5 dB at slow_cold against 40 dB. Removing
+  wiring capacitance net by net in the extracted netlist (scratch ngspice runs of the psrr deck)
+  showed where it went: the PMOS gate biases PBIAS of the pre-reference and the handover and
+  the error amplifier's OUT1 must follow VDD, and a few femtofarads from them to VSS or to
+  NBIAS put the supply's ripple into every current source. Moving only the pre-reference's
+  PBIAS capacitance to VDD was worth 1.9 dB, OUT1's 1.7 dB and the handover's NBIAS 1.4 dB. The
+  pre-reference now has VDD shields beside and Metal1 VDD under every PBIAS track, the error
+  amplifier has Metal1 VDD under OUT1, and the handover keeps NBIAS away from PBIAS. PSRR at
+  10 kHz then reads 40.8 dB at slow_cold. Keeping the handover's NBIAS from PBIAS costs about
+  4 us of start-up at slow_cold, which now takes 491.7 us against 500 us. A 1 pF capacitor from
+  the pre-reference's PBIAS to VDD, tried in a scratch run, gave another 1.8 dB but 13 us more
+  start-up at slow_cold, and was not kept.
+
+Tempco at a crossing over its limit once every block was drawn
+  With the pre-reference, ladder, handover and buffer extracted, the slow MOS with low rhigh
+  crossing read 61.8 ppm/C and the fast MOS with high rhigh one 51.2 ppm/C (signoff run of
+  signoff/crossings.toml outside CI), against 57.8 ppm/C for both with the core and amplifier
+  alone extracted. The drawn blocks tilted VREF by about 5 ppm/C towards a rising slope. R1 went
+  from 373.3 to 374.36 um, two units of 187.18 um, which gives 56.7 and 56.6 ppm/C.
