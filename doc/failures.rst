@@ -363,3 +363,14 @@ Tempco at a crossing over its limit once every block was drawn
   signoff/crossings.toml outside CI), against 57.8 ppm/C for both with the core and amplifier
   alone extracted. The drawn blocks tilted VREF by about 5 ppm/C towards a rising slope. R1 went
   from 373.3 to 374.36 um, two units of 187.18 um, which gives 56.7 and 56.6 ppm/C.
+
+Model against transistors off by 1.25 mV once the handover was drawn
+  With every block extracted, model_agreement read 1.25 mV at slow_cold against 1 mV (clean-clone
+  CI). VSEL sat 0.79 mV below VTAP at slow_cold and VTAP 0.37 mV below the core bench's tap,
+  because the configuration's rshunt of 1 TOhm on every node drew about 45 pA through the VTAP
+  filter's 18 MOhm from the nodes on its far side, most of them the internal nodes of the 25
+  drawn units of the filter resistor and of their kit models. An operating point with 1e14 Ohm
+  gave 7.9 uV (scratch run outside CI). rshunt is a solver aid and not a circuit element, but
+  with 10 TOhm the tempco bench's temperature sweep at tt left the running state at 5 C, so the
+  configuration keeps 1 TOhm and the row stands in signoff/pending, with the planted fault that
+  needs it.

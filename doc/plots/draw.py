@@ -62,9 +62,11 @@ class Run:
             cells = (self.folder / "cells.spice").read_text(errors="replace")
         except OSError as problem:
             raise Missing(f"{self.folder}: no cells.spice to tell schematic from extracted ({problem})") from None
-        amplifier = "extracted amplifier" if "error_amp, extracted" in cells else "schematic amplifier"
-        core = "extracted core" if "bandgap_core, extracted" in cells else "schematic core"
-        return f"{core}, {amplifier}"
+        blocks = ["prereference", "bandgap_core", "error_amp", "trim_ladder", "handover", "buffer"]
+        drawn = [block for block in blocks if f"* {block}, extracted" in cells]
+        if len(drawn) == len(blocks):
+            return "every block extracted"
+        return f"extracted: {', '.join(drawn)}" if drawn else "schematic blocks"
 
     def date(self):
         return datetime.date.fromtimestamp(self.log.stat().st_mtime).isoformat()

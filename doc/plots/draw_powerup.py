@@ -16,7 +16,7 @@ PNG = ROOT / "doc/plots/powerup.png"
 CORNERS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 # the runs last 1.5 ms after the ramp; the plot stops once every corner has settled
 RAMPS = {"1u": ("1 us ramp, first 0.8 of 1.5 ms", 0.8), "1m": ("1 ms ramp, first 1.6 of 2.5 ms", 1.6)}
-TITLE = "signoff sim startup at tt, slow_cold, fast_hot, both drawn blocks extracted, 2026-12-22"
+TITLE = "signoff sim startup at tt, slow_cold, fast_hot, every block extracted, 2026-12-23"
 
 
 figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.2), dpi=100, sharex="col", sharey="row")

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/tempco_mismatch/spec"
 PNG = ROOT / "doc/plots/tempco_mismatch.png"
 FIGURES = ["code", "tc_ppm", "vref_0_mv", "vref_27_mv", "vref_70_mv"]
-TITLE = "trim bench, 30 mismatch samples at tt, both drawn blocks extracted"
+TITLE = "trim bench, 30 mismatch samples at tt, every block extracted"
 
 
 def figures(folder):

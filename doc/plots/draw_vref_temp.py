@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/signoff/assra.sim.tempco/spec/tempco"
 PNG = ROOT / "doc/plots/vref_temp.png"
 CORNERS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
-TITLE = "signoff sim tempco at tt, slow_cold, fast_hot, both drawn blocks extracted, 2026-12-22"
+TITLE = "signoff sim tempco at tt, slow_cold, fast_hot, every block extracted, 2026-12-23"
 
 
 figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
