@@ -14,19 +14,9 @@ NWELL, THICKOX = drawing.layer("nwell"), drawing.layer("thickox")
 TOPVIA1, TOPMETAL1 = drawing.layer("topvia1"), drawing.layer("topmetal1")
 
 TRACK_PITCH = 0.8
-WIRE = 0.3
 
 
-def via(level, x, y):
-    drawing.via(level, level + 1, x, y)
-
-
-def vwire(metal, x, y1, y2, width=WIRE):
-    drawing.wire(metal, x, y1, x, y2, width)
-
-
-def hwire(metal, y, x1, x2, width=WIRE):
-    drawing.wire(metal, x1, y, x2, y, width)
+via, vwire, hwire = drawing.via_up, drawing.vwire, drawing.hwire
 
 
 # Routing bookkeeping: drops run on Metal2 from a terminal to its net's Metal3 track

@@ -15,19 +15,9 @@ TOPVIA1, TOPMETAL1 = drawing.layer("topvia1"), drawing.layer("topmetal1")
 
 ARRAY_PITCH = 0.8
 TRUNK_PITCH = 1.2
-WIRE = 0.3
 
 
-def via(level, x, y):
-    drawing.via(level, level + 1, x, y)
-
-
-def vwire(metal, x, y1, y2, width=WIRE):
-    drawing.wire(metal, x, y1, x, y2, width)
-
-
-def hwire(metal, y, x1, x2, width=WIRE):
-    drawing.wire(metal, x1, y, x2, y, width)
+via, vwire, hwire = drawing.via_up, drawing.vwire, drawing.hwire
 
 
 # Drops on Metal2 (Metal4 from the capacitors) to a net's Metal3 track in a channel;

@@ -17,19 +17,9 @@ TOPVIA1, TOPMETAL1 = drawing.layer("topvia1"), drawing.layer("topmetal1")
 TRACK_PITCH = 1.0
 TRUNK_PITCH = 2.0
 SLOT = 3.4
-WIRE = 0.3
 
 
-def via(level, x, y):
-    drawing.via(level, level + 1, x, y)
-
-
-def vwire(metal, x, y1, y2, width=WIRE):
-    drawing.wire(metal, x, y1, x, y2, width)
-
-
-def hwire(metal, y, x1, x2, width=WIRE):
-    drawing.wire(metal, x1, y, x2, y, width)
+via, vwire, hwire = drawing.via_up, drawing.vwire, drawing.hwire
 
 
 # Drops on Metal2 (Metal4 from the capacitors) to a net's Metal3 track in a channel,

@@ -44,6 +44,16 @@ class Drawing:
         self.box(self.metal(level), min(x1, x2) - half, min(y1, y2) - half,
                  max(x1, x2) + half, max(y1, y2) + half)
 
+    def vwire(self, level, x, y1, y2, width=0.3):
+        self.wire(level, x, y1, x, y2, width)
+
+    def hwire(self, level, y, x1, x2, width=0.3):
+        self.wire(level, x1, y, x2, y, width)
+
+    def via_up(self, level, x, y):
+        """One via from metal level to the metal above."""
+        self.via(level, level + 1, x, y)
+
     def via(self, lower, upper, x, y, pad=PAD):
         """A stack of single vias from metal lower to metal upper, with a pad on every metal."""
         for level in range(lower, upper):

@@ -12,7 +12,6 @@ SALBLOCK, EXTBLOCK = drawing.layer("salblock"), drawing.layer("extblock")
 NWELL, THICKOX = drawing.layer("nwell"), drawing.layer("thickox")
 
 TRACK_PITCH = 0.8
-WIRE = 0.3
 
 # Select nets of the L and H switch at each level of the tree, LSB first
 SELECT = [
@@ -24,16 +23,7 @@ SELECT = [
 ]
 
 
-def via(level, x, y):
-    drawing.via(level, level + 1, x, y)
-
-
-def vwire(metal, x, y1, y2, width=WIRE):
-    drawing.wire(metal, x, y1, x, y2, width)
-
-
-def hwire(metal, y, x1, x2, width=WIRE):
-    drawing.wire(metal, x1, y, x2, y, width)
+via, vwire, hwire = drawing.via_up, drawing.vwire, drawing.hwire
 
 
 # Routing bookkeeping as in error_amp: Metal2 drops to Metal3 tracks, Metal4 trunks
