@@ -4,7 +4,187 @@ Corners and crossings
 The start-up and the hand-over between the kick, the amplifier and the handover logic depend on
 the MOS corner, the rhigh corner, the supply and the temperature at once, so we ran the whole
 circuit at crossings that the specification's ranges allow, besides the three locked corners.
-Every run uses the cells of this tree with bandgap_core and error_amp extracted from their layouts
+
+Every block drawn
+-----------------
+
+With every block drawn and extracted (capacitance only), the startup bench was run at the seven
+crossings of the earlier runs below, on both ramps, with `signoff sim` on a scratch configuration
+that adds them as corners to signoff/assra.toml, outside CI, on this 8-core machine on
+2026-12-23 on commit 443d273 (run X2 of the datasheet). The crossings kept as rows of
+signoff/crossings.toml and the three locked corners are from the clean-clone CI run (run S).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS and passives
+     - VDD, temp
+     - ramp
+     - ready (us)
+     - overshoot
+     - kicks
+     - REF_OK invalid (us)
+     - IDD peak (uA), time above 5 uA (us)
+     - VREF from the ramp's start to REF_OK, highest (mV)
+     - VREF final (mV)
+   * - ff, rhigh wcs, npn wcs
+     - 2.97 V, 70 C
+     - 1u
+     - 280.8
+     - 0.041%
+     - 1
+     - 0
+     - 45.98, 16.995
+     - 605.53
+     - 607.29
+   * - ff, rhigh wcs, npn wcs
+     - 2.97 V, 70 C
+     - 1m
+     - 0.0
+     - 0.378%
+     - 1
+     - 0
+     - 37.39, 0.265
+     - 610.68
+     - 607.29
+   * - ff, rhigh wcs, npn wcs
+     - 3.63 V, 70 C
+     - 1u
+     - 280.2
+     - 0.078%
+     - 1
+     - 0
+     - 71.69, 36.912
+     - 604.87
+     - 605.9
+   * - ff, rhigh wcs, npn wcs
+     - 3.63 V, 70 C
+     - 1m
+     - 0.0
+     - 0.61%
+     - 1
+     - 0
+     - 41.33, 0.507
+     - 610.37
+     - 605.9
+   * - fs
+     - 2.97 V, 70 C
+     - 1u
+     - 238.7
+     - 0%
+     - 1
+     - 0
+     - 41.67, 11.043
+     - 615.18
+     - 606.92
+   * - fs
+     - 2.97 V, 70 C
+     - 1m
+     - 0.0
+     - 0.212%
+     - 1
+     - 0
+     - 35.72, 0.519
+     - 615.85
+     - 606.92
+   * - fs
+     - 3.63 V, 0 C
+     - 1u
+     - 346.7
+     - 0.15%
+     - 1
+     - 0
+     - 80.65, 41.629
+     - 607.63
+     - 606.13
+   * - fs
+     - 3.63 V, 0 C
+     - 1m
+     - 7.0
+     - 0.355%
+     - 1
+     - 0
+     - 52.27, 1.442
+     - 607.91
+     - 606.13
+   * - sf
+     - 2.97 V, 70 C
+     - 1u
+     - 245.7
+     - 0.028%
+     - 1
+     - 0
+     - 42.32, 11.208
+     - 643.68
+     - 606.88
+   * - sf
+     - 2.97 V, 70 C
+     - 1m
+     - 0.0
+     - 0.339%
+     - 1
+     - 0
+     - 40.81, 0.613
+     - 644.34
+     - 606.88
+   * - sf
+     - 3.63 V, 0 C
+     - 1u
+     - 362.3
+     - 0.176%
+     - 1
+     - 0
+     - 81.99, 41.382
+     - 608.6
+     - 606.03
+   * - sf
+     - 3.63 V, 0 C
+     - 1m
+     - 40.7
+     - 0.484%
+     - 1
+     - 0
+     - 58.41, 1.89
+     - 610.9
+     - 606.03
+   * - ss, rhigh bcs, npn wcs
+     - 2.97 V, 0 C
+     - 1u
+     - 278.8
+     - 0.093%
+     - 1
+     - 0
+     - 47.09, 10.101
+     - 641.19
+     - 616.88
+   * - ss, rhigh bcs, npn wcs
+     - 2.97 V, 0 C
+     - 1m
+     - 1.8
+     - 0.173%
+     - 1
+     - 0
+     - 47.1, 1.121
+     - 658.3
+     - 616.88
+
+Every crossing starts with one kick, never shows REF_OK high while VREF is outside 1%, and is
+ready within 362 us on the 1 us ramp (500 us in the startup rows; the locked slow_cold corner is
+the slowest of all at 491.7 us in run S). VREF stays at most 658.3 mV from the start of the ramp
+until REF_OK, the highest at slow MOS with low rhigh on the 1 ms ramp, where the pre-reference's
+VPRE sits near 658 mV before the supply reaches 2.97 V; this crossing is also a row of
+signoff/crossings.toml. The supply current peaks at up to 82 uA for a few nanoseconds at
+logic edges and spends up to 42 us above 5 uA. The inner nodes of the locked corners' power-ups
+(PG, CORE_OK, ISENSE, VA, VB, VSEL, VTAP, VPRE, REF_OK, the supply monitor and the supply current)
+were plotted outside CI at tt and slow_cold on the 1 us ramp and at fast_hot on the 1 ms ramp:
+one kick, no REF_OK pulse while VREF is wrong, and the supply monitor reading good from the first
+volts while VPRE is still low, with one dip of about 5 us when VPRE settles, while CORE_OK still
+holds REF_OK low. Supply steps and supply rejection were not run again at the crossings.
+
+Earlier tree
+------------
+
+The sections below were run with bandgap_core and error_amp extracted from their layouts
 (capacitance only) and the other blocks as schematics with estimated wire loads, at midscale code
 with the VREF pin load, and the solver options of the sign-off configuration (KLU, 1 TOhm from
 every node to ground). The crossings were run with `signoff sim` on a scratch configuration that
@@ -12,7 +192,8 @@ adds them as corners to signoff/assra.toml, outside CI, on this 8-core machine o
 commit e417504 (Q1 of 25 units, the centred slope, the shorter ladder and the buffer's output
 stage of 21 units), all corners at once; the rows of the three locked corners are from the
 clean-clone CI run on commit 13a0bab, whose cells are the same. The figures are the benches' own,
-from assra/measure.py.
+from assra/measure.py. The handover's PMOS switch that holds VSEL on VPRE at low supply came
+after these runs.
 
 Power-up
 --------

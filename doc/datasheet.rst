@@ -68,14 +68,13 @@ Runs behind the figures
 -----------------------
 
 Every figure below names its run. All transistor runs use the sign-off configuration
-signoff/assra.toml with the other blocks as schematics with estimated wire loads, and simulate the
-bandgap core and the error amplifier extracted from their layouts (capacitance only, the core
-without its array's shorted dummy npn). Runs S, P, C and X are on the cells of this release: Q1
-of 25 and Q8 of 200 units, the centred slope, the ladder 1.1% shorter and the buffer's output
-stage of 21 units. Runs B and N were made on commits f1a48dc and 827be2e, with Q1 of nine units
-and the buffer's stage of 27, and run Y on commit 6433d1b, before the handover's supply monitor,
-step detectors and VTAP filter were reworked; each of their figures says so. Run N is the model
-with synthesized noise. All runs were made on 2026-12-22 on the 8-core machine of this project.
+signoff/assra.toml. Runs S, B, Y, N and X2 simulate every block extracted from its layout
+(capacitance only, the core without its array's shorted dummy npn), with cells/assra.spice and
+its estimated wire loads as the top, on commit 443d273 or a commit with the same circuits. Runs
+C, P, X and M were made on commits 13a0bab and e417504, with the pre-reference, ladder, handover
+and buffer as schematics and R1 at 373.3 um, and each of their figures says "earlier tree". Run N
+is the model with synthesized noise. Runs S, B, Y, N and X2 were made on 2026-12-23, the others on
+2026-12-22, all on the 8-core machine of this project.
 
 .. list-table::
    :header-rows: 1
@@ -85,33 +84,37 @@ with synthesized noise. All runs were made on 2026-12-22 on the 8-core machine o
      - command
      - what it gives
    * - S
-     - `.ci/run` on a clean clone of commit 79fd202, that is `signoff run` of signoff/assra.toml
-       (SIGNOFF OPEN, the row tempco_mismatch missed and pending) and of signoff/crossings.toml
-       (SIGNOFF PASS)
+     - `.ci/run` on a clean clone of commit 443d273, that is `signoff run` of signoff/assra.toml
+       (SIGNOFF OPEN, model_agreement missed and pending), signoff/crossings.toml and each block's
+       configuration (SIGNOFF PASS)
      - every specification row at tt, slow_cold and fast_hot, the 30-sample mismatch trim and
        tempco, the supply current at each corner's own temperature, the supply steps, the window
-       bench and the tempco at three crossings; doc/tempco_mismatch.rst draws its 30 samples
+       bench, the tempco at three crossings and VREF before REF_OK at four; doc/tempco_mismatch.rst
+       draws its 30 samples; each block's area and row
+   * - B
+     - `make brownout` on commit 443d273
+     - supply dips and a droop (doc/brownout.rst)
+   * - Y
+     - `make yield` on commit 443d273
+     - trim yield of 500 model draws (doc/trim_yield.rst)
+   * - N
+     - `make trim-noise` on commit 443d273, with the density of `make noise-density` (earlier tree)
+     - trims of the model against the macro's noise (doc/trim_yield.rst)
+   * - X2
+     - `signoff sim` of the startup bench at seven crossings on commit 443d273
+     - doc/crossings.rst
    * - C
-     - `make curves` on commit 13a0bab
+     - `make curves` on commit 13a0bab (earlier tree)
      - PSRR, loop gain, VREF against code and supply, output noise (doc/curves.rst)
    * - P
-     - `make corner-curves` on commit 13a0bab
+     - `make corner-curves` on commit 13a0bab (earlier tree)
      - power-up waveforms and VREF against temperature at the three corners
-   * - Y
-     - `make yield`
-     - trim yield of 500 model draws (doc/trim_yield.rst)
-   * - B
-     - `make brownout` on commit f1a48dc
-     - supply dips and a droop (doc/brownout.rst)
    * - X
      - `signoff sim` of the startup, steps, psrr and tempco benches at crossings of the corners,
-       on commit e417504, whose cells are those of run S
+       on commit e417504 (earlier tree)
      - doc/crossings.rst
-   * - N
-     - `make trim-noise` on commit 827be2e, with the density of `make noise-density`
-     - trims of the model against the macro's noise (doc/trim_yield.rst)
    * - M
-     - `make contributions` on commit e417504
+     - `make contributions` on commit e417504 (earlier tree)
      - shares of the pre-trim and tempco spreads by device group (doc/mismatch.rst)
 
 Corners are tt (3.3 V, 27 C), slow_cold (slow MOS, high rhigh, 2.97 V, 0 C) and fast_hot (fast
@@ -137,16 +140,16 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - run
    * - VREF error after trim, abs(VREF - 600 mV)
      - 27 C, trimmed at 27 C
-     - 0.20
-     - 0.47
-     - 0.82
+     - 0.21
+     - 0.21
+     - 1.24
      - mV
      - S, transistors
    * - same, worst of 30 mismatch samples
      - tt
      -
      -
-     - 1.58
+     - 1.43
      - mV
      - S, transistors
    * - same, worst of 500 model draws
@@ -155,40 +158,40 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 0.93 sigma
      - 1.63
      - mV
-     - Y, model, earlier tree
+     - Y, model
    * - untrimmed VREF at code 16, sigma
      - 27 C, 30 mismatch samples
      -
-     - 7.79
+     - 5.71
      -
      - mV
      - S, transistors
    * - trim range, 100 (V31 - V0) / (V31 + V0)
      -
-     - 8.10
-     - 8.12
-     - 8.14
+     - 8.05
+     - 8.06
+     - 8.06
      - %
      - S, transistors
    * - largest trim step
      -
-     - 3.161
+     - 3.147
      -
-     - 3.174
+     - 3.159
      - mV
      - S, transistors
    * - temperature coefficient, box method
      - 0 to 70 C, trimmed at 27 C
-     - 3.4
-     - 5.2
-     - 5.9
+     - 4.4
+     - 5.1
+     - 6.4
      - ppm/C
      - S, transistors
    * - same, 30 mismatch samples, each after its own trim
-     - tt, one sample above 60
-     - 2.6
-     - 22.4 mean, 18.6 sigma
-     - 89.6
+     - tt
+     - 3.4
+     - 20.8 mean, 13.6 sigma
+     - 46.1
      - ppm/C
      - S, transistors
    * - VREF against VDD
@@ -197,26 +200,26 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - -1.43
      - -1.07
      - mV/V
-     - C, transistors
+     - C, transistors, earlier tree
    * - PSRR at 100 Hz
      -
-     - 48.3
-     - 57.5
-     - 68.5
+     - 48.2
+     - 57.2
+     - 65.6
      - dB
      - S, transistors
    * - PSRR at 1 kHz
      -
-     - 48.6
-     - 56.1
-     - 58.1
+     - 47.4
+     - 50.7
+     - 50.7
      - dB
      - S, transistors
    * - PSRR at 10 kHz
      -
-     - 43.5
-     - 47.7
-     - 50.2
+     - 40.9
+     - 43.4
+     - 44.0
      - dB
      - S, transistors
    * - output noise, 0.1 to 10 Hz
@@ -225,110 +228,110 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - 52.4
      - 53.6
      - uV rms
-     - C, transistors
+     - C, transistors, earlier tree
    * - output noise density at 1 kHz
      -
      - 2.58
      - 2.74
      - 2.77
      - uV/rtHz
-     - C, transistors
+     - C, transistors, earlier tree
    * - supply current, settled
      - 27 C, code 16
-     - 0.663
+     - 0.664
      - 0.849
      - 1.178
      - uA
      - S (trim bench), transistors
    * - supply current, settled
      - corner's own temperature
-     - 0.590
+     - 0.591
      - 0.849
-     - 1.446
+     - 1.445
      - uA
      - S (row supply_current_corners), transistors
    * - supply current peak during power-up
      - 1 us and 1 ms ramps
-     - 38.8
-     - 59.1
-     - 71.1
+     - 41.1
+     - 60.4
+     - 71.8
      - uA
      - S, transistors
    * - time above 5 uA during power-up
      - 1 us ramp
-     - 10.2
-     - 21.7
-     - 21.7
+     - 13.6
+     - 27.3
+     - 27.3
      - us
      - S, transistors
    * - start-up time, from VDD crossing 2.97 V to REF_OK set and VREF within 1%
      - 1 us ramp
-     - 154
-     - 285
-     - 460
+     - 164
+     - 304
+     - 492
      - us
      - S, transistors
    * - same
      - 1 ms ramp
      - 0
      - 0
-     - 55
+     - 78
      - us
      - S, transistors
    * - overshoot of VREF after REF_OK rises
      - both ramps
-     - 0
-     - 0.109
-     - 0.349
+     - 0.03
+     - 0.35
+     - 0.58
      - %
      - S, transistors
    * - highest VREF between VDD crossing 2.97 V and REF_OK
      - both ramps
-     - 603.0
-     - 604.3
-     - 643.6
+     - 606.9
+     - 608.5
+     - 646.7
      - mV
      - S, transistors
-   * - highest VREF of the whole power-up
-     - 1 ms ramp
-     - 605.9
-     - 638.5
-     - 777.9
+   * - highest VREF from the start of the supply ramp until REF_OK
+     - both ramps
+     - 606.9
+     - 609.6
+     - 646.7
      - mV
      - S, transistors
    * - supply monitor, VDD where REF_OK's supply condition is met
      - slow ramp, trimmed dies at both window ends
-     - 2.40
-     - 2.40
-     - 2.49
+     - 2.43
+     - 2.43
+     - 2.52
      - V
      - S (window bench), transistors
    * - supply monitor, VDD where it is lost
      - 1 ms ramp down, same dies
-     - 1.84
-     - 1.95
-     - 2.15
+     - 1.82
+     - 1.93
+     - 2.14
      - V
      - S (window bench), transistors
    * - largest VREF deviation on a 150 mV supply step in 1 us
      - up and down, worst of the two
-     - 0.36
-     - 0.40
-     - 0.52
+     - 0.41
+     - 0.46
+     - 0.57
      - %
      - S (steps bench), transistors
    * - time REF_OK stays low after a supply step in 1 us
      - steps inside 2.97 to 3.63 V
-     - 30
-     - 62 to 101
-     - 163
+     - 35
+     - 70 to 114
+     - 182
      - us
      - S (steps bench), transistors
    * - phase margin, bandgap loop
      -
-     - 57.8
-     - 60.2
-     - 64.4
+     - 57.7
+     - 60.1
+     - 64.3
      - deg
      - S, transistors
    * - crossover, bandgap loop
@@ -340,66 +343,69 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - S (loop bench), transistors
    * - phase margin, buffer loop
      - 2 pF and 10 MOhm
-     - 75.1
-     - 78.5
-     - 78.5
+     - 73.1
+     - 76.5
+     - 76.5
      - deg
      - S, transistors
    * - crossover, buffer loop
      - 2 pF and 10 MOhm
-     - 49.1
-     - 77.6
-     - 132.5
+     - 47.9
+     - 75.6
+     - 128.4
      - kHz
      - S (loop bench), transistors
    * - model against transistors, largest VREF difference
      - 0 to 70 C, at the transistors' trimmed code
-     - 0.086
-     - 0.117
-     - 0.145
+     - 0.745
+     - 0.999
+     - 1.250
      - mV
-     - S, model and transistors
+     - S, model and transistors; 1 mV missed at slow_cold
 
-The temperature coefficient meets the specification's 60 ppm/C at every corner, and at three
-crossings of the MOS corners against the rhigh and npn corners kept as rows (57.8 ppm/C at worst,
-signoff/crossings.toml), but not on every die: over the 30 mismatch samples of run S one die of 30
-reads 89.6 ppm/C (doc/tempco_mismatch.rst). The trim at 27 C sets the level of VREF and not its
-slope, so a user who needs 60 ppm/C on every die must screen at a second temperature. The settled
-supply current stays within 1.5 uA at every corner at its own temperature (1.446 uA at fast_hot and
-70 C). Start-up times of 0 us mean that the macro was ready before the supply reached 2.97 V on
-the 1 ms ramp.
+The temperature coefficient meets the specification's 60 ppm/C at every corner, at three
+crossings of the MOS corners against the rhigh and npn corners kept as rows (56.7 ppm/C at worst,
+signoff/crossings.toml) and on each of the 30 mismatch samples of run S (46.1 ppm/C at worst,
+doc/tempco_mismatch.rst). Earlier draws of the same seeds with the schematic blocks had one die of
+30 at 89.6 ppm/C. The trim at 27 C sets the level of VREF and not its slope, so a user who needs
+60 ppm/C on every die with margin must screen at a second temperature. The settled supply current
+stays within 1.5 uA at every corner at its own temperature (1.445 uA at fast_hot and 70 C).
+Start-up times of 0 us mean that the macro was ready before the supply reached 2.97 V on the 1 ms
+ramp. The model's agreement with the transistors misses its 1 mV at slow_cold, because the
+simulator's node shunts draw about 45 pA through the drawn VTAP filter in the transistor runs
+(doc/failures.rst).
 
 Curves
 ------
 
-VREF against temperature after the 27 C trim, at the three corners (run P, transistors).
+VREF against temperature after the 27 C trim, at the three corners (run P, transistors, earlier tree).
 
 .. image:: plots/vref_temp.png
 
-VREF against temperature of the 30 mismatch samples at tt, each at its own trimmed code, the dies
-above 60 ppm/C in colour (run S, transistors).
+VREF against temperature of the 30 mismatch samples at tt, each at its own trimmed code, none
+above 60 ppm/C (run S, transistors).
 
 .. image:: plots/tempco_mismatch.png
 
-VREF against VDD at code 16 (run C, transistors).
+VREF against VDD at code 16 (run C, transistors, earlier tree).
 
 .. image:: plots/vref_vdd.png
 
 Supply rejection against frequency at VREF, and at VTAP ahead of the handover's filter in light
-lines (run C, transistors).
+lines (run C, transistors, earlier tree).
 
 .. image:: plots/psrr.png
 
-Loop gain and phase of the bandgap and buffer loops by Tian's method (run C, transistors).
+Loop gain and phase of the bandgap and buffer loops by Tian's method (run C, transistors, earlier tree).
 
 .. image:: plots/loop.png
 
 Power-up on 1 us and 1 ms ramps: VDD, REF_OK, VREF and VSEL, the buffer's input (run P,
-transistors).
+transistors, earlier tree).
 
 .. image:: plots/powerup.png
 
-VREF against trim code, untrimmed at each corner's own temperature (run C, transistors).
+VREF against trim code, untrimmed at each corner's own temperature (run C, transistors, earlier tree).
 
 .. image:: plots/vref_code.png
 
@@ -407,7 +413,7 @@ Pre-trim and trimmed VREF of the 500 model draws of the trim yield (run Y, model
 
 .. image:: plots/trim_yield.png
 
-Output noise density at VREF (run C, transistors, .noise with the Sparse solver, because KLU does
+Output noise density at VREF (run C, transistors, earlier tree, .noise with the Sparse solver, because KLU does
 not support it). The kit's rhigh makes its thermal noise in .noise (checked on a single 1 MOhm
 resistor, which gave sqrt(4kTR)). The VTAP filter rolls the density off above about 2 kHz, and
 from 10 Hz to 1 MHz the noise is 258 uV rms at tt (533 uV before the filter, integrated from the
@@ -422,25 +428,25 @@ On power-up the buffer first follows the pre-reference (VSEL = VPRE, about 598 m
 core has started from its single kick and VTAP has risen past the handover's threshold, VSEL moves
 to the bandgap tap, and REF_OK rises after a second delay that lets the buffer settle. REF_OK also
 waits for the supply monitor, which compares a quarter of VDD with VPRE and reads good above about
-2.4 V on a slow ramp (2.40 to 2.49 V over the corners in run S, the same for dies at both ends of
+2.4 V on a slow ramp (2.43 to 2.52 V over the corners in run S, the same for dies at both ends of
 the trim window). A power-up has exactly one kick at every corner and crossing that was run, and
 REF_OK is never high while VREF is more than 1% from its final value.
 
-Before REF_OK rises, VREF follows the pre-reference. Between the supply crossing 2.97 V and REF_OK
-it stays within 603 to 644 mV (run S) and within 647 mV at the crossings of run X. Earlier in a
-1 ms ramp, while VDD is near 1.1 to 1.4 V, VREF can reach 780 mV at fast_hot and 835 mV at sf and
-70 C (run X), because the handover's VPRE switch has too little gate drive there to hold VSEL.
-Consumers must gate on REF_OK.
+Before REF_OK rises, VREF follows the pre-reference. From the start of the supply ramp until
+REF_OK it stays at most 647 mV at the three corners on both ramps (run S), 658 mV at the four
+crossings kept as rows of signoff/crossings.toml (run S) and 658 mV at the seven crossings of
+run X2, because the handover's PMOS switch holds VSEL on VPRE from the first volts of a ramp.
+Below about 0.6 V of supply VREF is at most VDD. Consumers must gate on REF_OK.
 
 Supply steps
 ------------
 
 A step of the supply in 1 us inside the operating range blanks REF_OK and restarts its second
-delay, while VSEL stays on the bandgap tap, so REF_OK returns 30 to 163 us after the step (run S,
-steps bench, and run X at seven crossings). REF_OK is never high while VREF is outside 1% of its
-settled value. The buffer takes the tap through a 75 us low pass, so VREF moves by at most 0.39% on
-a 150 mV step and by 0.86 to 1.13% on a step across the whole range, at every corner and crossing
-that was run. Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL
+delay, while VSEL stays on the bandgap tap, so REF_OK returns 35 to 182 us after the step (run S,
+steps bench). REF_OK is never high while VREF is outside 1% of its settled value. The buffer takes
+the tap through a 75 us low pass, so VREF moves by at most 0.57% on a 150 mV step and by 0.85 to
+2.69% on a step across the whole range at the three corners (run S; 0.86 to 1.13% with the
+schematic blocks, run X at seven crossings, earlier tree). Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL
 to the pre-reference.
 
 Brown-out
@@ -485,10 +491,51 @@ and 2 V on a slow ramp, the step detectors, or the brown-out behaviour.
 Layout
 ------
 
-The bandgap core (165 x 218 um) and the error amplifier (129 x 251 um) are drawn by
-layout/bandgap_core.py and layout/error_amp.py and pass DRC and LVS in their own configurations.
-The pre-reference, ladder, handover and buffer are not drawn yet.
+Every block is drawn by its own KLayout script (layout/CELL.py) from the kit's cells and passes
+DRC and LVS in its own configuration (run S). The areas are signoff's figures for each cell. The
+top cell, which places the blocks inside a substrate ring with the pins and supply straps, is not
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - largest resistors
+   * - bandgap_core
+     - 45 283
+     - R2A and R2B, 2 x 9.8 MOhm as 18 units of 200 um each
+   * - error_amp
+     - 32 441
+     - six 5 MOhm mirror degenerations of 1838 um
+   * - prereference
+     - 48 578
+     - ISENSE sense string, 29 MOhm, and VPRE divider, 23 MOhm
+   * - trim_ladder
+     - 21 167
+     - Rb, 177 units of 10.92 um
+   * - handover
+     - 84 926
+     - supply monitor string, 98 MOhm as 136 units of 264 um (43 100 um2), and VTAP filter, 18 MOhm
+   * - buffer
+     - 6 044
+     - Miller resistor, 1.35 MOhm as eight units
+   * - all six
+     - 238 439
+     -
+
+The supply monitor's string is the largest single item. Half its resistance would save about
+0.022 mm2 and cost 37 nA at 3.63 V, which leaves the supply current at fast_hot 18 nA
+below 1.5 uA.
 
 .. image:: bandgap_core_layout.png
 
 .. image:: error_amp_layout.png
+
+.. image:: prereference_layout.png
+
+.. image:: trim_ladder_layout.png
+
+.. image:: handover_layout.png
+
+.. image:: buffer_layout.png

@@ -395,8 +395,9 @@ the top cell, and R29 and R30 belong to the wide version.
        earlier cells.
      - minor
      - make brownout, make yield and make trim-noise rerun on the final cells, each record naming
-       its run; the diagram shows Q1 of 25 and Q8 of 200 units.
-     - doc/brownout.rst, doc/trim_yield.rst.
+       its run; the diagram shows Q1 of 25 and Q8 of 200 units. make curves, make corner-curves,
+       make contributions and make noise-density were not run again, and their records say so.
+     - doc/brownout.rst, doc/trim_yield.rst, the datasheet's runs table.
    * - R27
      - The command benches would keep the schematic top once the top is drawn.
      - major
@@ -411,7 +412,9 @@ the top cell, and R29 and R30 belong to the wide version.
        table of layout/trim_ladder.py together, and its build redraws the ladder's GDS, so LVS
        passes and trim_step alone catches it. The reversed trim bus patches cells/assra.spice,
        which is the simulated top until the top is drawn.
-     - The fault check of signoff/assra.toml, both faults caught with every block drawn.
+     - The fault check of signoff/assra.toml: the ladder fault is caught with every block drawn.
+       The reversed trim bus is caught by model_agreement, which now misses without it, so that
+       fault stands in signoff/pending with the row.
    * - R31
      - A schematic length that is not the drawn units' merged length misses LVS's 1%. The macro
        lands above 0.2 mm2, and CI time grows with every extracted block.
@@ -419,7 +422,9 @@ the top cell, and R29 and R30 belong to the wide version.
      - Every long rhigh is written at its drawn units' merged length (Rb 177 x 10.92 um, the VTAP
        filter 25 x 264 um, the monitor string 8 x 17 x 264 um). The buffer's NMOS mirror is
        interleaved beside its pair's well. Each block's area is in the README and the datasheet.
-       CI prints each configuration's time and runs the small ones beside assra.toml.
+       CI prints each configuration's time and runs the small ones beside assra.toml. CI takes
+       34 minutes with every block extracted against its 20, and no cut was found that leaves
+       every row as it is (README, Simulation cost).
      - LVS of each drawn block in its own configuration; area figures; the CI log.
    * - R32
      - `make typical` on a fresh clone stopped at the error amplifier's missing GDS.

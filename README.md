@@ -24,134 +24,168 @@ the tap, waits for the buffer to settle, and only then raises REF_OK. Every MOS 
 
 ## Results
 
-bandgap_core and error_amp are drawn (layout/*.py) and pass DRC and LVS in their own analog
-configurations. In `signoff/assra.toml` every row simulates both of them extracted (capacitance
-only): error_amp from signoff's extraction, and bandgap_core from signoff's extraction less the 64
-shorted dummy npn of its array, which `make extracted` drops (assra/extraction.py). The other four
-blocks are schematics with estimated wire loads, which is why signoff words each status "on the
-schematic". The figures below are from the clean-clone `.ci/run` of 2026-12-22 on commit 79fd202
-on this 8-core machine. It ended SIGNOFF OPEN on signoff/assra.toml: 27 of its 28 gating rows met,
-and tempco_mismatch, missed by one of its 30 samples, stands in signoff/pending; both planted
-faults were caught. signoff/crossings.toml, bandgap_core.toml and error_amp.toml ended SIGNOFF
-PASS. The limit column is the specification's, or ours for the rows marked "own". The rows judge
-the transistors, and model_agreement the fitted Verilog-A model against them.
+Every block is drawn (layout/CELL.py) and passes DRC and LVS in its own analog configuration, and
+every row of `signoff/assra.toml` and `signoff/crossings.toml` simulates all six extracted
+(capacitance only): bandgap_core from signoff's extraction less the 64 shorted dummy npn of its
+array, which `make extracted` drops (assra/extraction.py), and the other five from signoff's own
+extraction. cells/assra.spice is still the top, with estimated wire loads between the blocks,
+until the top cell is drawn. The figures below are from the clean-clone `.ci/run` of 2026-12-23 on
+commit 443d273 on this 8-core machine. It ended SIGNOFF OPEN on signoff/assra.toml: 28 of its 29
+gating rows met, and model_agreement, missed at slow_cold, stands in signoff/pending with the
+planted fault that needs it; the planted ladder fault was caught. signoff/crossings.toml and the
+six blocks' configurations ended SIGNOFF PASS. The limit column is the specification's, or ours
+for the rows marked "own". The rows judge the transistors, and model_agreement the fitted
+Verilog-A model against them.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vref_trimmed (code) | at most 3 mV | 0.47 mV (15) | 0.82 mV (14) | 0.20 mV (15) |
-| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.58 mV (sample 18) | | |
-| vref_pretrim_spread (reported) | | 7.79 mV sigma | | |
-| trim_window_margin (own) | at least 36 mV | 47.3 mV | 49.2 mV | 47.1 mV |
+| vref_trimmed (code) | at most 3 mV | 0.21 mV (14) | 0.83 mV (14) | 1.24 mV (13) |
+| vref_trimmed_mismatch, 30 samples | at most 3 mV | 1.43 mV (sample 22) | | |
+| vref_pretrim_spread (reported) | | 5.71 mV sigma | | |
+| trim_window_margin (own) | at least 36 mV | 48.4 mV | 47.7 mV | 46.6 mV |
 | trim_single_kick (own), also every sample | exactly 1 | 1 | 1 | 1 |
-| tempco | at most 60 ppm/C | 5.2 ppm/C | 5.9 ppm/C | 3.4 ppm/C |
-| tempco_mismatch (own), 30 samples | at most 60 ppm/C | 89.6 ppm/C (sample 13), missed | | |
+| tempco | at most 60 ppm/C | 5.1 ppm/C | 6.4 ppm/C | 4.4 ppm/C |
+| tempco_mismatch (own), 30 samples | at most 60 ppm/C | 46.1 ppm/C (sample 23) | | |
 | supply_current | at most 1.5 uA | 0.849 uA | | |
-| supply_current_corners (own), corner's own temperature | at most 1.5 uA | 0.849 uA | 0.590 uA | 1.446 uA |
-| psrr at 100 Hz | at least 40 dB | 57.5 dB | 68.5 dB | 48.3 dB |
-| psrr_10khz (own) | at least 40 dB | 47.7 dB | 43.5 dB | 50.2 dB |
-| phase_margin_bandgap | at least 50 deg | 60.2 deg | 57.8 deg | 64.4 deg |
-| phase_margin_buffer | at least 50 deg | 78.5 deg | 75.1 deg | 78.4 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 285 / 0 us | 460 / 55 us | 154 / 0 us |
-| startup_overshoot, 1 us / 1 ms | at most 5% | 0.00 / 0.11% | 0.00 / 0.03% | 0.00 / 0.35% |
+| supply_current_corners (own), corner's own temperature | at most 1.5 uA | 0.849 uA | 0.591 uA | 1.445 uA |
+| psrr at 100 Hz | at least 40 dB | 57.2 dB | 65.6 dB | 48.2 dB |
+| psrr_10khz (own) | at least 40 dB | 43.4 dB | 40.9 dB | 44.0 dB |
+| phase_margin_bandgap | at least 50 deg | 60.1 deg | 57.7 deg | 64.3 deg |
+| phase_margin_buffer | at least 50 deg | 76.5 deg | 73.1 deg | 76.4 deg |
+| startup_time, 1 us / 1 ms ramp | at most 500 us | 304 / 0 us | 492 / 78 us | 164 / 0 us |
+| startup_overshoot, 1 us / 1 ms | at most 5% | 0.09 / 0.35% | 0.16 / 0.20% | 0.03 / 0.58% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
-| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 603 / 604 mV | 605 / 606 mV | 644 / 605 mV |
+| startup_hold_level (own), 1 us / 1 ms | at most 660 mV | 607 / 608 mV | 608 / 609 mV | 647 / 610 mV |
+| startup_before_refok (own), 1 us / 1 ms | at most 660 mV | 607 / 610 mV | 608 / 609 mV | 647 / 641 mV |
 | steps_refok_valid (own) | 0 us | 0 | 0 | 0 |
 | steps_vsel_on_tap (own) | 0 us | 0 | 0 | 0 |
 | steps_refok_back (own) | 0 steps | 0 | 0 | 0 |
-| steps_150mv_down (own) | at most 1% | 0.22% | 0.23% | 0.25% |
-| steps_150mv_up (own) | at most 1% | 0.40% | 0.52% | 0.36% |
-| window_supply_threshold (own) | at most 2.90 V | 2.40 V | 2.41 V | 2.49 V |
+| steps_150mv_down (own) | at most 1% | 0.40% | 0.51% | 0.35% |
+| steps_150mv_up (own) | at most 1% | 0.46% | 0.57% | 0.41% |
+| window_supply_threshold (own) | at most 2.90 V | 2.43 V | 2.45 V | 2.52 V |
 | window_refok_ramp_down (own) | 0 us | 0 | 0 | 0 |
-| trim_range | at least 8% | 8.12% | 8.10% | 8.14% |
-| trim_step | at most 3.2 mV | 3.161 mV | 3.174 mV | 3.165 mV |
-| model_agreement | at most 1 mV | 0.117 mV | 0.145 mV | 0.086 mV |
-| tempco_crossings (own, crossings.toml) | at most 60 ppm/C | fast MOS, high rhigh, low-VBE npn, 3.63 V: 57.8 ppm/C; slow MOS, low rhigh, high-VBE npn, 2.97 V: 57.8 ppm/C; slow MOS, high rhigh, low-VBE npn, 2.97 V: 44.8 ppm/C; tt 5.2 ppm/C | | |
+| trim_range | at least 8% | 8.06% | 8.06% | 8.05% |
+| trim_step | at most 3.2 mV | 3.147 mV | 3.159 mV | 3.155 mV |
+| model_agreement | at most 1 mV | 0.999 mV | 1.250 mV, missed | 0.745 mV |
+| tempco_crossings (own, crossings.toml) | at most 60 ppm/C | fast MOS, high rhigh, low-VBE npn, 3.63 V: 56.7 ppm/C; slow MOS, low rhigh, high-VBE npn, 2.97 V: 56.6 ppm/C; slow MOS, high rhigh, low-VBE npn, 2.97 V: 43.8 ppm/C; sf, 2.97 V, 70 C: 3.6 ppm/C | | |
+| startup_before_refok_crossings (own, crossings.toml), 1 us / 1 ms | at most 660 mV | fast MOS, high rhigh: 595 / 601 mV; slow MOS, low rhigh: 641 / 658 mV; slow MOS, high rhigh: 601 / 602 mV; sf, 2.97 V, 70 C: 644 / 644 mV | | |
 
 A start-up time of 0 us means that REF_OK was set and VREF settled before the supply reached
-2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (40 us), the trim
-step (0.026 mV at slow_cold), the hold level before REF_OK at fast_hot on the 1 us ramp (16 mV)
-and the tempco at two of the crossings (2.2 ppm/C). The stretch rows hold at every corner. The
-pre-trim sigma of 7.79 mV is within the plan's 8 mV (9.20 mV on commit 6ce7778, with Q1 of nine
-units). The supply current, reported at every corner by the trim bench at 27 C, is 0.849 uA at tt;
-at each corner's own temperature the own row supply_current_corners reads 0.590 uA at slow_cold
-and 1.446 uA at fast_hot (1.538 uA on commit 6ce7778, before the buffer's output stage went from
-27 to 21 units). During a power-up the supply current peaks at 38.8 to 71.1 uA for a few nanoseconds
-at the logic edges and spends up to 21.7 us above 5 uA.
+2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (8 us), VREF
+before REF_OK at slow MOS with low rhigh on the 1 ms ramp (1.7 mV), PSRR at 10 kHz at slow_cold
+(0.9 dB), the tempco at two of the crossings (3.3 ppm/C) and the trim step (0.041 mV at
+slow_cold). The stretch rows hold at every corner. The pre-trim sigma of 5.71 mV is within the
+plan's 8 mV (7.79 mV with the pre-reference, ladder, handover and buffer as schematics, commit
+79fd202). The supply current at tt is 0.849 uA, and at each corner's own temperature 0.591 uA at
+slow_cold and 1.445 uA at fast_hot. During a power-up it peaks at 41 to 72 uA for a few
+nanoseconds at the logic edges and spends up to 27 us above 5 uA.
+
+Drawing the blocks cost start-up time and supply rejection, which the layouts then won back in
+part (doc/failures.rst). With the four newer blocks as schematics REF_OK came at 286, 461 and
+154 us on the 1 us ramp (tt, slow_cold, fast_hot); each drawn block's wiring capacitance on the
+handover's delay nodes and the pre-reference's logic adds some, and keeping the handover's NBIAS
+away from PBIAS, which PSRR at 10 kHz needed, costs about 4 us at slow_cold. PSRR at 10 kHz fell
+from 43.5 to 39.5 dB at slow_cold as the blocks were drawn and came back to 40.9 dB once the PMOS
+gate biases of the pre-reference and handover and the error amplifier's OUT1 faced only VDD.
+
+model_agreement misses at slow_cold. The transistor runs put VSEL 0.79 mV below VTAP there,
+because the configuration's rshunt of 1 TOhm on every node draws about 45 pA through the VTAP
+filter's 18 MOhm from the internal nodes of its drawn units and their kit models. The model does
+not carry this solver aid, and a higher rshunt stopped the tempco bench's temperature sweep, so
+the row stands in signoff/pending (doc/failures.rst).
 
 Tempco over mismatch (row tempco_mismatch, doc/tempco_mismatch.rst): over the 30 samples at tt,
-each after its own trim, the box-method coefficient has a mean of 22.4 ppm/C, a sigma of
-18.6 ppm/C and a worst of 89.6 ppm/C at sample 13, the only one above 60 ppm/C; the next is
-58.0 ppm/C. It was 4 of 10 above 60 ppm/C with a sigma of 40.6 ppm/C before Q1 grew from 9 to 25
-units (tempco bench, 10 samples, commit 39a61c8). The error left is proportional to absolute
-temperature, mostly from the npn array, and the 27 C output trim can't take it out; three attempts
-are recorded with the row. The shares by device group are in doc/mismatch.rst.
+each after its own trim, the box-method coefficient has a mean of 20.8 ppm/C, a sigma of
+13.6 ppm/C and a worst of 46.1 ppm/C at sample 23. Each drawn unit draws its own mismatch, so
+these are other dies than those of the schematic blocks, which gave one sample at 89.6 ppm/C
+(commit 79fd202). The error left is proportional to absolute temperature, mostly from the npn
+array, and the 27 C output trim can't take it out; a die like that one, about one in 30 to 60,
+would still miss the row. The shares by device group in doc/mismatch.rst are from the schematic
+blocks and were not run again.
 
-In every transistor run VSEL sits about 64 uV below VTAP at 27 C. The configuration's rshunt puts
-1 TOhm from every node to ground, and its 2.6 pA through the filter's 25 MOhm make the drop: with
-10 TOhm it fell to 6.4 uV in an operating point at tt (a scratch run outside CI). The trim takes it
-out with the rest of the level, and the model, which does not carry it, differs from the
-transistors by about 0.1 mV at 27 C for that reason (model_agreement above, 0.029 mV before the
-filter).
-
-Before REF_OK the always-on consumers see VREF on the pre-reference: at most 644 mV between the
-supply crossing 2.97 V and REF_OK (startup_hold_level). Over the whole power-up VREF peaks at 604,
-606 and 644 mV on the 1 us ramp and at 639, 606 and 778 mV on the 1 ms ramp (tt, slow_cold,
-fast_hot, startup bench figure vref_peak_mv). The peaks on the 1 ms ramp come while VDD is near
-1.2 V, where the handover's VPRE switch has too little gate drive to hold VSEL (doc/crossings.rst).
+Before REF_OK the always-on consumers see VREF on the pre-reference. Since the handover's PMOS
+switch holds VSEL on VPRE from the first volts of a ramp, VREF stays at most 647 mV from the start
+of the ramp until REF_OK at the three corners and 658 mV at the kept crossings (rows
+startup_before_refok and startup_before_refok_crossings). Before that switch it reached 778 mV at
+fast_hot and 833 mV at sf, 2.97 V and 70 C on the 1 ms ramp, while VDD was near 1.2 V.
 
 Above about 5 kHz the bandgap loop no longer holds PG on VDD, and the core's sources carry the
-supply's ripple into IOUT, which the ladder turns into 15 to 18% of the ripple at VTAP from 30 kHz
-up. The buffer therefore takes VTAP through a 75 us low pass in the handover, bypassed through the
-power-up. Supply rejection at VREF, psrr bench in the same run (10 kHz is row psrr_10khz, and
-1 kHz is printed by the same bench):
+supply's ripple into IOUT, which the ladder turns into ripple at VTAP. The buffer therefore takes
+VTAP through a 75 us low pass in the handover, bypassed through the power-up. Supply rejection at
+VREF, psrr bench in the same run (10 kHz is row psrr_10khz, and 1 kHz is printed by the same
+bench):
 
 | frequency | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 100 Hz | 57.5 dB | 68.5 dB | 48.3 dB |
-| 1 kHz | 56.1 dB | 58.1 dB | 48.6 dB |
-| 10 kHz | 47.7 dB | 43.5 dB | 50.2 dB |
-| 10 kHz, before the filter (commit 92b6c6f) | 34.4 dB | 28.3 dB | 41.0 dB |
+| 100 Hz | 57.2 dB | 65.6 dB | 48.2 dB |
+| 1 kHz | 50.7 dB | 50.5 dB | 47.4 dB |
+| 10 kHz | 43.4 dB | 40.9 dB | 44.0 dB |
+| 10 kHz at VTAP, ahead of the filter | 36.0 dB | 30.0 dB | 41.9 dB |
 
 Supply steps of 1 us inside the operating range (steps bench, same run) never leave REF_OK high
 while VREF is outside 1% of its settled value, and VSEL stays on VTAP throughout. A fast drop or
-rise blanks REF_OK and restarts its second delay, so REF_OK is low for 30 to 163 us after a step.
-The largest VREF deviations are these, in percent of the settled VREF (before the filter they were
-2.0 to 2.4% on the 150 mV steps and 11 to 15% from 3.63 to 2.97 V; with the buffer's output
-stage at 27 units instead of 21, the whole-range steps at slow_cold were 1.00 to 1.13%, which no
-row bounds):
+rise blanks REF_OK and restarts its second delay, so REF_OK is low for 35 to 182 us after a step.
+The largest VREF deviations are these, in percent of the settled VREF; only the 150 mV steps are
+rows:
 
 | step | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| corner's supply to 3.63 V | 0.71% | 1.45% | |
-| 3.63 to 2.97 V | 1.02% | 1.28% | 1.04% |
-| 2.97 to 3.63 V | 1.09% | 1.41% | 0.94% |
-| 3.63 V back to the corner's supply | 0.48% | 1.28% | |
-| 150 mV down | 0.22% | 0.23% | 0.25% |
-| 150 mV up | 0.40% | 0.52% | 0.36% |
+| corner's supply to 3.63 V | 0.95% | 2.10% | |
+| 3.63 to 2.97 V | 1.78% | 2.68% | 1.42% |
+| 2.97 to 3.63 V | 1.63% | 2.02% | 1.42% |
+| 3.63 V back to the corner's supply | 0.85% | 2.69% | |
+| 150 mV down | 0.40% | 0.51% | 0.35% |
+| 150 mV up | 0.46% | 0.57% | 0.41% |
 
-The output noise at tt (noise bench, `make curves` on commit 13a0bab) is 52.4 uV rms from 0.1 to
-10 Hz as .noise integrates it, and 258 uV rms from 10 Hz to 1 MHz by integrating the bench's
-density in a scratch script outside CI (261 uV on commit fb842c6 with Q1 of nine units, 533 uV
-before the VTAP filter). The density at 1 kHz is 2.74 uV/rtHz and at 10 kHz 0.69 uV/rtHz (3.18
-before the filter).
+The whole-range steps were 1.0 to 1.5% with the four newer blocks as schematics (commit 79fd202).
+
+The output noise at tt (noise bench, `make curves` on commit 13a0bab, schematic pre-reference,
+ladder, handover and buffer) is 52.4 uV rms from 0.1 to 10 Hz as .noise integrates it, and 258 uV
+rms from 10 Hz to 1 MHz by integrating the bench's density in a scratch script outside CI. The
+density at 1 kHz is 2.74 uV/rtHz and at 10 kHz 0.69 uV/rtHz. The noise bench was not run again on
+the drawn blocks.
 
 The window bench (assra/window.py) scales the core's output source in its own copy of the
-netlist until the untrimmed midscale sits 5 mV inside each end of the trim window (561.8 and
+netlist until the untrimmed midscale sits 5 mV inside each end of the trim window (561.3 and
 649.9 mV), trims both dies at 27 C (codes 29 and 1) and ramps the supply slowly at the corner's
-temperature. The supply monitor then reads good from 2.40, 2.41 and 2.49 V and bad below 1.95,
-1.84 and 2.15 V (tt, slow_cold, fast_hot), the same for both dies to 0.1 mV, since it compares a
-quarter of VDD with VPRE. VTAP holds within 1% of its value down to 1.26 to 1.47 V. Start-up,
-supply steps and supply rejection at crossings of MOS, rhigh, supply and temperature are in
-doc/crossings.rst, and the brown-out bench in doc/brownout.rst.
+temperature. The supply monitor then reads good from 2.43, 2.45 and 2.52 V and bad below 1.93,
+1.82 and 2.14 V (tt, slow_cold, fast_hot), the same for both dies, since it compares a quarter of
+VDD with VPRE. VTAP holds within 1% of its value down to 1.27 to 1.48 V. Start-up, supply steps
+and supply rejection at crossings of MOS, rhigh, supply and temperature are in doc/crossings.rst,
+and the brown-out bench in doc/brownout.rst.
 
 The drawn blocks, from their own configurations in the same run (pictures in doc/, written by
-`make pictures`):
+`make pictures`; wiring capacitance is the sum of the extraction's coupling and ground
+capacitors):
 
 | block | area | wiring capacitance | row on the block alone (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| bandgap_core | 208 x 218 um (165 x 218 um with Q1 of nine units) | 1586 fF | core_balance, 88.4, 66.6 and 130.5 nA (60 to 140 nA) |
-| error_amp | 129 x 251 um | 1918 fF | amp_gain, 126.9, 139.6 and 113.3 dB (at least 60 dB) |
+| bandgap_core | 45 283 um2 | 1587 fF | core_balance, 88.2, 66.5 and 130.2 nA (60 to 140 nA) |
+| error_amp | 32 441 um2 | 1953 fF | amp_gain, 126.9, 139.6 and 113.3 dB (at least 60 dB) |
+| prereference | 48 578 um2 | 3010 fF | vpre_level, 594.6, 559.8 and 638.4 mV (540 to 660 mV) |
+| trim_ladder | 21 167 um2 | 831 fF | ladder_range, 8.05% at each corner (at least 8%) |
+| handover | 84 926 um2 | 6311 fF | threshold, 396.5, 388.5 and 407.5 mV (350 to 450 mV) |
+| buffer | 6 044 um2 | 204 fF | buffer_phase_margin, 75.2, 85.7 and 64.7 deg (at least 50 deg) |
+
+The six blocks cover 0.238 mm2 before the top cell adds its ring, straps and the wiring between
+them. About 0.11 mm2 of it is rhigh, 91.6 mm of strips 0.5 um wide, most of it at a 1.2 um pitch.
+The largest resistors are these.
+
+| block | resistor | value | drawn | area |
+|---|---|---|---|---|
+| handover | supply monitor string, XRV1 to XRV8 | 98 MOhm | 136 units of 264 um | 43 100 um2 |
+| prereference | ISENSE sense string, XRS1 to XRS6 (three R2) | 29 MOhm | 10.8 mm | 13 000 um2 |
+| error_amp | mirror degeneration, XR3 to XR8 | 6 x 5 MOhm | 6 x 1838 um | 13 200 um2 |
+| prereference | VPRE divider, XRV1 to XRV8 | 23 MOhm | 8.5 mm | 10 200 um2 |
+| bandgap_core | R2A and R2B | 2 x 9.8 MOhm | 2 x 18 units of 200 um | 10 800 um2 |
+| handover | VTAP filter, XRT | 18 MOhm | 25 units of 264 um | 7 900 um2 |
+
+The supply monitor's string is the largest single item, half of the handover. It draws 34 nA at
+3.3 V and 37 nA at 3.63 V. Half the resistance would save about 0.022 mm2 (9% of the blocks) and
+cost another 37 nA at 3.63 V, which takes the supply current at fast_hot from 1.445 to about
+1.482 uA against 1.5 uA; a quarter would exceed 1.5 uA there. The capacitive divider
+beside the string sets how fast a dip reads low and would keep its ratio. We kept the 98 MOhm.
 
 ## Blocks
 
@@ -160,16 +194,17 @@ The drawn blocks, from their own configurations in the same run (pictures in doc
 | `prereference` | VDD VSS VPRE NBIAS KICK ISENSE CORE_OK | beta-multiplier bias with a start-up that turns off, VPRE as three quarters of a long NMOS diode near its temperature-flat point (about 598 mV at tt) on 2 pF, NBIAS for every sink, a kick that ties PG to a diode copy of a core source on eight NBIAS units while RUN and not ABOVED, and CORE_OK = RUN and ABOVED, where ABOVE comes from V(ISENSE) across three R2 of rhigh and ABOVED rises about 15 us after it |
 | `bandgap_core` | VDD VSS PG VA VB IOUT ISENSE IBIAS | Banba core: Q1 of 25 unit npn13G2 at VA, Q8 of 200 under R1 at VB, R2 from each, PMOS sources on PG for both branches, the output branch, a half copy for the sense and a quarter copy for the amplifier's tail |
 | `error_amp` | VDD VSS INP INN OUT IBIAS NBIAS EN | PMOS-input two-stage Miller amplifier with 5 MOhm of degeneration in every mirror device and a keep-alive tail unit from NBIAS. Its second stage is a PMOS common source from VDD, so PG follows VDD. While EN (CORE_OK) is low the first-stage output sits on a diode copy of the second stage, which then carries only its sink's current |
-| `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 175 units and 31 units Ru of rhigh, a 5-level NMOS switch tree and the code inverters |
-| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP. The buffer takes VTAP through a 75 us low pass (18 MOhm and 3 pF with the ladder's own 6.9 MOhm), whose bypass holds it on VTAP through the power-up until delay1 passes half the supply |
+| `trim_ladder` | VDD VSS IN TAP TRIM0..TRIM4 | Rb of 177 units and 31 units Ru of rhigh, all 10.92 um, a 5-level NMOS switch tree and the code inverters |
+| `handover` | VDD VSS VPRE VTAP NBIAS CORE_OK VSEL REF_OK | comparator of VTAP against half of VPRE plus 70 mV, first delay then VSEL moves to VTAP, second delay then REF_OK. Each delay ends at an NMOS threshold. Everything, VSEL's switch included, is held reset unless CORE_OK and the supply monitor agree. VSEL's switch to VPRE is an NMOS with a PMOS beside it in its own well on VSEL, so that it holds VSEL from the first volts of a ramp. The monitor compares a quarter of VDD with VPRE (good above about 2.4 V on a slow ramp, whatever the die's untrimmed level or code). Two matched PMOS pairs, one on a lagging copy of VDD and one with its gate lagging VDD, see a fast supply drop or rise some 20 to 35 mV into the edge; either pulls REF_OK low and restarts the second delay, and VSEL stays on VTAP. The buffer takes VTAP through a 75 us low pass (18 MOhm and 3 pF with the ladder's own 6.9 MOhm), whose bypass holds it on VTAP through the power-up until delay1 passes half the supply |
 | `buffer` | VDD VSS INP INN OUT NBIAS | PMOS-input two-stage Miller buffer in unity gain, driving 2 pF and 10 MOhm, its input pair in a well on its tail and an rhigh nulling resistor |
 
 `cells/assra.spice` wires the six blocks and adds the wire loads between them. It is not a listed
 cell, so the benches include it and signoff supplies the leaf cells. Against the plan, the error
 amplifier has two more ports: NBIAS, because a second-stage sink that followed the core current let
 the loop fall back to zero current, and EN, for the kick. The core resistors R1 and R2 and the
-ladder's Rb are one device each in the schematic, because strings of the kit's resistor model
-stalled the solver; the layout draws R1 and R2 as 200 um units, which LVS merges.
+ladder's Rb are one device each in the schematic, and every long rhigh is written at the merged
+length of its drawn units, which LVS merges (R1 as two units of 187.18 um, R2 as 18 of 200 um, Rb
+as 177 of 10.92 um, the handover's resistors as units of 264 um).
 
 ## Trim
 
@@ -197,7 +232,10 @@ again 4.0 to 4.3 times the new figure. Trims of the model with
 synthesized noise at this rule and at the earlier one (100 us, 50 uV) are in Trim yield, section
 Trim against the macro's noise.
 
-One step of the ladder is V16 / 191 (about 3.1 mV) at every code. When the verified reading misses
+The drawn ladder's Rb is 177 units of Ru's length, and the model bench fits Rb/Ru = 176.66 to 176.80
+at the three corners (CI run above). The procedure keeps 175: at the ends of the trim window the
+difference moves the computed code by at most 0.16 of a step, and the verify below corrects a
+code that it moves past half a step. One step of the ladder is V16 / 191 (about 3.1 mV) at every code. When the verified reading misses
 600 mV by more than half a step, the code moves one step toward the target and is verified again,
 at most twice and never past code 0 or 31. This rescues a die whose real ladder ratio is off. With
 Rb/Ru = 157.5 and V16 = 560 mV, for example, the computed code 30 reads 605.19 mV, and two steps
@@ -377,20 +415,22 @@ make test        # python3 -m pytest -q tests
 `signoff run signoff/assra.toml` runs every bench at the three corners and the mismatch samples. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`, which lists every unmet row and every part of the
-specification not built yet. `signoff/bandgap_core.toml` and `signoff/error_amp.toml` check the
-two drawn blocks (DRC, LVS, extraction and one row each), and `signoff/crossings.toml` holds the
-tempco at three crossings of the MOS corners against the rhigh and npn corners as a row. The
+specification not built yet. `signoff/bandgap_core.toml`, `error_amp.toml`, `prereference.toml`,
+`trim_ladder.toml`, `handover.toml` and `buffer.toml` check the six drawn blocks (DRC, LVS,
+extraction and one row each on the block alone, from its bench in benches/blocks/), and
+`signoff/crossings.toml` holds the tempco at three crossings of the MOS corners against the rhigh
+and npn corners, and VREF before REF_OK at the kept crossings, as rows. The
 library, the drawn blocks' netlists and the solver options that assra.toml and crossings.toml share
 are in `signoff/common/macro.toml`.
 
 | target | what it does |
 |---|---|
-| `make layout` | runs layout/bandgap_core.py and layout/error_amp.py in KLayout and writes build/gds/CELL.gds |
-| `make extracted` | extracts bandgap_core with `signoff extract` and writes build/netlist/bandgap_core.spice without the array's shorted dummy npn (assra/extraction.py), the netlist that signoff/assra.toml simulates; never committed |
+| `make layout` | runs each block's script (layout/CELL.py, on the drawing primitives of layout/primitives.py) in KLayout and writes build/gds/CELL.gds for all six blocks |
+| `make extracted` | builds every block's GDS, extracts bandgap_core with `signoff extract` and writes build/netlist/bandgap_core.spice without the array's shorted dummy npn (assra/extraction.py), the core's netlist that the rows simulate; signoff extracts the other five itself; never committed |
 | `make blocks` | runs the block benches at the three corners |
 | `make brownout` | runs the brown-out bench at the three corners (about 2.5 minutes a corner on this 8-core machine), recorded in doc/brownout.rst |
 | `make model` | compiles model/assra.va with OpenVAF into build/model/assra.osdi |
-| `make pictures` | writes doc/bandgap_core_layout.png and doc/error_amp_layout.png from the GDS with layout/snapshot.py |
+| `make pictures` | writes doc/CELL_layout.png of every drawn block from its GDS with layout/snapshot.py |
 | `make noise-density` | runs the noise bench at tt and writes tests/cases/noise_density_tt.txt, the density that the trim's settling tolerance and the noisy reader of tests/test_noise.py use (about 45 s) |
 | `make trim-noise` | fits the model's blocks at tt, nominal and on 30 mismatch samples, then trims the nominal die 1000 times and the 500 yield draws against that density at the old and the new settling rule (23 minutes on one core for the fits, 4 minutes for the trims), recorded in doc/trim_yield.rst |
 | `make yield` | fits the model's blocks on 30 mismatch samples at tt, trims 500 model draws with the production procedure and draws doc/plots/trim_yield.png (4 minutes), recorded in doc/trim_yield.rst |
@@ -399,39 +439,40 @@ are in `signoff/common/macro.toml`.
 | `make corner-curves` | runs startup and tempco at the three corners and draws doc/plots/powerup.png and vref_temp.png (4 minutes on 3 cores) |
 | `make curves` | runs the psrr, loop, ladder, vref_vdd and noise benches at the three corners, two benches at a time, and draws the datasheet curves in doc/plots/ with doc/plots/draw.py (7 minutes on this 8-core machine), recorded in doc/curves.rst |
 
+The times in this table were measured on the earlier tree, with only bandgap_core and error_amp
+extracted; with every block extracted each run takes longer (Simulation cost).
+
 The tools are ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. The Python targets first
 install the packages of requirements.txt (numpy, scipy, matplotlib, pillow and pytest).
 
 ## Simulation cost
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 79fd202 took 1033 s (17.2 minutes) on this
-8-core machine, with an empty HOME: 997 s for signoff/assra.toml, of which 774 s were the rows and
-222 s the two planted faults (the ladder fault reruns the ladder bench and the top-level fault the
-model bench at every corner), 20 s for the two drawn blocks' own configurations, and
-signoff/crossings.toml in 222 s on two cores beside them. The same tree with crossings.toml run
-after the others (commit 13a0bab) took 1110 s, and the run on commit 6ce7778, with Q1 of nine
-units and no tempco sweep of the 30 samples, 804 s. A nominal trim run at tt took 151 s with
-225 npn against 115 s with 81 (schematic cores, one run each, before the reads' step limit went
-from 0.5 to 2 us, which saves about 15%); the trim bench's sweep of each trimmed die starts from
-the end state of its last read and adds about 6 s a die. Single runs
-through `signoff sim` on this machine, with other benches beside them, took about 100 s a corner
-for the steps bench (a 2.8 ms transient), about 100 s a corner for the ladder bench (17 ms at a
-5 us step limit), about 240 s for a window run (two dies trimmed and ramped in each), about 40 s
-for psrr, about 45 s for the noise bench, about 80 s for trim at tt with its sweep, and about
-200 s a corner for the model bench, which also runs the handover's ramp.
-KLU factors the macro's matrix about seven times faster than Sparse 1.3.
+The clean-clone `.ci/run` of 2026-12-23 on commit 443d273, with every block extracted and an
+empty HOME on this 8-core machine, took 2030 s (33.8 minutes, 214 CPU minutes): about 160 s for
+`make typical` and `make test`, and 1870 s for signoff/assra.toml, of which 1527 s were the rows
+and 341 s the planted faults. Beside it, on two cores, crossings.toml took 1021 s and each block's
+own configuration 13 to 39 s. Reruns of make brownout and make yield at the lowest priority shared
+the machine, and got little of it. The run before, on commit a1cad7b with the same circuits and
+nothing else running until its last four minutes, took 34.2 minutes. Commit f85f89d, after 443d273, moved
+three drawing helpers into layout/primitives.py and leaves the six GDS files identical; the later
+commits change only documents. CI misses its 20 minutes. The machine is busy throughout, ten simulations on eight cores, so the
+time is the simulation work: each extracted block adds its drawn resistor units as devices (the
+ladder alone has 210 rhigh units and 2182 capacitors). In the run on a1cad7b the trim bench's 33 runs took
+167 to 266 s each (6180 s in all, two power-up reads and a temperature sweep each), the window
+runs 374 to 468 s, the model runs 390 to 439 s (run again under the top-level fault), the ladder
+runs 308 to 341 s at an 800 us dwell (run again under the ladder fault), the steps runs 172 to
+243 s and the startup runs 97 to 119 s. KLU factors the macro's matrix about seven times
+faster than Sparse 1.3.
 
 ## Open work
 
-`signoff/pending` lists what is not met: the row tempco_mismatch, where one die of the 30
-mismatch samples reads 89.6 ppm/C after its trim, with its three attempts recorded in the row's
-out_of_reach. A trim of the PTAT term instead of the output, or a second trim temperature, would
-take out the error that is left; both are outside the specification's production trim. Before
-the supply reaches 2.97 V on a 1 ms ramp, VREF can rise to about 780 mV at fast_hot while VDD is
-near 1.2 V, because the VPRE switch has too little gate drive there. The core's own tracking of
-the supply above 5 kHz is not reworked, and the VTAP filter takes its ripple out. The
-pre-reference, ladder, handover and buffer are not drawn. The pre-reference block bench drives
-ISENSE and KICK from the bench to measure the block's thresholds.
+`signoff/pending` lists what is not met: the row model_agreement, which the configuration's node
+shunts through the drawn VTAP filter put 1.25 mV off at slow_cold, with the planted top-level fault
+that needs that row, and the hard macro's top cell, which is not drawn. The estimated wire loads
+between blocks in cells/assra.spice stand until the top is drawn and extracted. CI takes 34
+minutes against its 20. The core's own tracking of the supply above 5 kHz is not reworked, and
+the VTAP filter takes its ripple out. The pre-reference block bench drives ISENSE and KICK from
+the bench to measure the block's thresholds.
 
 `doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the review table,
 `doc/failures.rst` the design failures, `doc/crossings.rst` the start-up at corners and crossings,
