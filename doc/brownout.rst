@@ -8,6 +8,105 @@ corner, with the code pins following the rail. benches/brownout_post.py measures
 the moment the supply starts back up: the start-up figures as the startup rows define them, the
 kicks, and the time REF_OK is high while VREF is outside 1% of its final value over the whole part.
 
+The run recorded here was made on this 8-core machine on 2026-12-23 on commit 443d273, with every
+block extracted (capacitance only) and the sign-off configuration's solver options, three corners
+in parallel beside make yield (6.8 minutes in all). On the droop the ready figure is the whole
+part, because the fast-drop detector blanks REF_OK and restarts its second delay while VSEL stays
+on VTAP; at slow_cold the rail is already 2.97 V, so there is no droop to measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - part
+     - ready (us)
+     - overshoot
+     - kicks
+     - REF_OK invalid (us)
+   * - tt
+     - power-up
+     - 303.96
+     - 0.085%
+     - 1
+     - 0
+   * - tt
+     - 1.2 V dip
+     - 201.69
+     - 0.248%
+     - 0
+     - 0
+   * - tt
+     - 0 V dip
+     - 247.26
+     - 0.081%
+     - 1
+     - 0
+   * - tt
+     - droop to 2.97 V
+     - 290.00
+     - 0.119%
+     - 0
+     - 0
+   * - slow_cold
+     - power-up
+     - 491.70
+     - 0.163%
+     - 1
+     - 0
+   * - slow_cold
+     - 1.2 V dip
+     - 337.37
+     - 0.218%
+     - 0
+     - 0
+   * - slow_cold
+     - 0 V dip
+     - 390.87
+     - 0.158%
+     - 1
+     - 0
+   * - slow_cold
+     - droop to 2.97 V
+     - none
+     - 0%
+     - 0
+     - 0
+   * - fast_hot
+     - power-up
+     - 164.48
+     - 0.029%
+     - 1
+     - 0
+   * - fast_hot
+     - 1.2 V dip
+     - 108.58
+     - 0.357%
+     - 0
+     - 0.57
+   * - fast_hot
+     - 0 V dip
+     - 138.61
+     - 0.028%
+     - 1
+     - 0
+   * - fast_hot
+     - droop to 2.97 V
+     - 290.00
+     - 0.328%
+     - 0
+     - 0
+
+Each 0 V dip restarts the core with exactly one kick, and the 1.2 V dip needs none. REF_OK stays
+low while VREF is outside 1% in every part but one: at fast_hot, 48 us into the 1.2 V dip, REF_OK
+rises to 0.65 to 0.86 V for 0.57 us while VDD is 1.2 V and VREF 453 mV, above the instantaneous
+VDD/2 that the bench judges against. With the pre-reference, ladder, handover and buffer as
+schematics it stayed low (earlier run below). The pulse has not been traced to a node yet; no row
+bounds the brown-out bench. The earlier run below, with the pre-reference, ladder,
+handover and buffer as schematics, is kept for comparison.
+
+Earlier tree
+------------
+
 The run recorded here took about 2.5 minutes on this 8-core machine on 2026-12-22 (three corners
 in parallel), on commit f1a48dc with the handover's VTAP filter, with bandgap_core and error_amp
 extracted, the other blocks as schematics, and the KLU solver of the sign-off configuration with a

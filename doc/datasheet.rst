@@ -453,8 +453,10 @@ Brown-out
 ---------
 
 From run B (doc/brownout.rst): a dip to 1.2 V for 200 us and a dip to 0 V for 10 us, both with
-1 us edges, take REF_OK low before VREF leaves its 1% band at every corner, and after both dips the
-macro starts again as on a power-up, with one kick after the 0 V dip. On a droop from the rail to
+1 us edges, take REF_OK low before VREF leaves its 1% band, and after both dips the macro starts
+again as on a power-up, with one kick after the 0 V dip. At fast_hot, 48 us into the 1.2 V dip,
+REF_OK rises to 0.65 to 0.86 V for 0.57 us, above half the 1.2 V supply, while VREF is 453 mV;
+a consumer that samples REF_OK during a dip to 1.2 V may read it high. This is not traced yet. On a droop from the rail to
 2.97 V in 10 us, inside the operating range, the fast-drop detector blanks REF_OK, and REF_OK is
 never high while VREF is outside its band.
 

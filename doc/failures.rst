@@ -374,3 +374,9 @@ Model against transistors off by 1.25 mV once the handover was drawn
   with 10 TOhm the tempco bench's temperature sweep at tt left the running state at 5 C, so the
   configuration keeps 1 TOhm and the row stands in signoff/pending, with the planted fault that
   needs it.
+
+REF_OK pulse in a 1.2 V dip at fast_hot with every block drawn
+  make brownout on the drawn blocks showed REF_OK at 0.65 to 0.86 V for 0.57 us, 48 us into the
+  200 us dip to 1.2 V at fast_hot, while VREF sat at 453 mV: above the instantaneous VDD/2 that
+  the bench judges. With the four newer blocks as schematics it stayed low. Not yet traced or
+  fixed; doc/brownout.rst records it.

@@ -470,7 +470,9 @@ faster than Sparse 1.3.
 shunts through the drawn VTAP filter put 1.25 mV off at slow_cold, with the planted top-level fault
 that needs that row, and the hard macro's top cell, which is not drawn. The estimated wire loads
 between blocks in cells/assra.spice stand until the top is drawn and extracted. CI takes 34
-minutes against its 20. The core's own tracking of the supply above 5 kHz is not reworked, and
+minutes against its 20. make brownout on the drawn blocks shows REF_OK above VDD/2 for 0.57 us
+inside the 1.2 V dip at fast_hot while VREF is 453 mV (doc/brownout.rst), which is not traced yet
+and which no row bounds. The core's own tracking of the supply above 5 kHz is not reworked, and
 the VTAP filter takes its ripple out. The pre-reference block bench drives ISENSE and KICK from
 the bench to measure the block's thresholds.
 
