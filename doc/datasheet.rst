@@ -155,8 +155,8 @@ Min and max are over the three corners, and typical is tt, unless the condition 
    * - same, worst of 500 model draws
      - tt, all binned PASS
      -
-     - 0.93 sigma
-     - 1.63
+     - 0.92 sigma
+     - 1.61
      - mV
      - Y, model
    * - untrimmed VREF at code 16, sigma
@@ -470,11 +470,12 @@ ratio
 Rb/Ru = 175, clamps it to 0 to 31, applies it and verifies. If the verified reading is more than
 half a step from 600 mV it steps one code toward the target, at most twice, and keeps the code
 nearest 600 mV. The part is binned PASS within 600 mV +/- 3 mV. `python3 -m assra.replay LOG.csv`
-replays a tester's log through the same procedure. In the mismatch runs the ladder's ratio comes
-out near 172 rather than 175, and 19 of the 500 model draws used a step correction (run Y).
+replays a tester's log through the same procedure. In the mismatch runs of the drawn ladder its
+ratio fits 174.8 to 178.4 (176.7 on average) against the procedure's 175, and 15 of the 500 model
+draws used a step correction (run Y).
 Against the macro's noise, 1000 trims of the nominal die and the 500 model draws all bin PASS with
-none unsettled, worst verified errors 0.43 and 1.61 mV (run N, model plus synthesized noise). The
-earlier rule, 50 uV between readings 100 us apart, lost 361 of the 1000 and 173 of the 500 as
+none unsettled, worst verified errors 1.39 and 1.62 mV (run N, model plus synthesized noise). The
+earlier rule, 50 uV between readings 100 us apart, lost 361 of the 1000 and 189 of the 500 as
 unsettled with 1 ms readings.
 
 Model

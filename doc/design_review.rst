@@ -394,9 +394,11 @@ the top cell, and R29 and R30 belong to the wide version.
      - The brown-out, trim-yield and noisy-trim records and the README's block diagram dated from
        earlier cells.
      - minor
-     - make brownout, make yield and make trim-noise rerun on the final cells, each record naming
-       its run; the diagram shows Q1 of 25 and Q8 of 200 units. make curves, make corner-curves,
-       make contributions and make noise-density were not run again, and their records say so.
+     - make brownout, make yield and make trim-noise rerun on the final cells (commit 443d273),
+       each record naming its run; the diagram shows Q1 of 25 and Q8 of 200 units. The brown-out
+       rerun found a 0.57 us REF_OK pulse inside the 1.2 V dip at fast_hot, not traced yet. make
+       curves, make corner-curves, make contributions and make noise-density were not run again,
+       and their records say so.
      - doc/brownout.rst, doc/trim_yield.rst, the datasheet's runs table.
    * - R27
      - The command benches would keep the schematic top once the top is drawn.

@@ -14,12 +14,58 @@ the transistors would take hours. `make yield` runs it in three steps:
    VREF from an operating point, and is binned against 600 mV +/- 3 mV.
 3. `doc/plots/draw_yield.py` draws the pre-trim and trimmed distributions (plots/trim_yield.png).
 
+The run recorded here was made on 2026-12-23 on this 8-core machine on commit 443d273, with every
+block extracted, as the sign-off configuration simulates them. Step 1 took 9 min 40 s with make
+brownout beside it, and steps 2 and 3 took about 15 s.
+
+Result
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model, 500 draws
+     - transistors, 30 samples (sign-off trim bench, run S of the datasheet)
+   * - parts binned PASS
+     - 500 (100%)
+     - 30
+   * - pre-trim VREF at code 16, mean
+     - 615.21 mV
+     -
+   * - pre-trim sigma
+     - 5.51 mV
+     - 5.71 mV
+   * - worst trimmed error
+     - 1.61 mV
+     - 1.43 mV
+   * - trimmed sigma
+     - 0.92 mV
+     -
+   * - draws that needed a step correction
+     - 15
+     -
+
+No draw failed, so there is no failing draw to list. The codes used were 4 (1 draw), 7 (5), 8 (12),
+9 (62), 10 (88), 11 (102), 12 (110), 13 (78), 14 (28), 15 (11) and 16 (3).
+
+Rb/Ru of the drawn ladder, 177 units of Ru's length, fits 176.72 on average over the 30 samples
+(174.79 to 178.36, sigma 0.87). The trim procedure assumes 175, and 15 of the 500 draws missed by
+more than half a step after the computed code and took one step correction.
+
+The sections below are from the run on the schematic blocks (2026-12-22, with error_amp
+extracted). There the pre-trim sigma was 7.65 mV on the model and 8.01 mV on the transistors, the
+worst trimmed error 1.63 mV, Rb/Ru 172.3 on average, and 19 draws took a step correction.
+
+Earlier run
+-----------
+
 The run recorded here was made on 2026-12-22 on this 8-core machine, from the schematic blocks with
 error_amp extracted, as the sign-off configuration simulates them. Step 1 took 3 min 43 s with other
 simulations beside it, and steps 2 and 3 took 10 s.
 
-Result
-------
+Result on the schematic blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +195,42 @@ the aperture to the settled VREF. A die keeps its noise under every rule. The de
 tests/cases/noise_density_tt.txt, which `make noise-density` writes from a fresh run of the noise
 bench at tt, resampled to 10 points a decade from 10 mHz to 1 MHz. Lines outside that range and
 below 1/record (61 mHz for 1 ms readings) are left out of the synthesis.
+
+The run recorded here was made on 2026-12-23 on this 8-core machine with `make trim-noise` on
+commit 443d273, with every block extracted: the nominal fit ran on one core (2 minutes), the 30
+sample fits are those of the make yield run above (the same command and seeds), and the 4500
+trims took 223 s on one core. The density file is the one that `make noise-density` wrote on
+commit a9f1d61 with the schematic blocks, which was not run again. The figures come from the
+Verilog-A model plus synthesized noise, not from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - nominal die, 1000 trims: PASS / unsettled
+     - worst verified error
+     - 500 draws: PASS / unsettled
+     - worst verified error
+   * - old, 1 ms readings, 50 uV
+     - 639 / 361
+     - 1.427 mV
+     - 311 / 189
+     - 1.620 mV
+   * - old, 20 ms readings, 50 uV
+     - 980 / 20
+     - 1.357 mV
+     - 492 / 8
+     - 1.622 mV
+   * - new, 20 ms readings, 160 uV
+     - 1000 / 0
+     - 1.387 mV
+     - 500 / 0
+     - 1.622 mV
+
+No trim binned FAIL. The nominal die (tap_mid 607.38 mV, Rb/Ru 176.73) trims to code 14, whose
+settled VREF on the model is 1.144 mV from 600 mV, so its verified errors sit near 1.1 to 1.4 mV.
+A trim took 2.0 reads on average under the new rule against 3.5 (1 ms) and 2.5 (20 ms) under the
+old one, nominal die. The earlier run below was on the schematic blocks.
 
 The run recorded here was made on 2026-12-22 on this 8-core machine with `make trim-noise
 NOISE_FITS=...` on commit 827be2e, whose model carries the supply monitor and the pre-reference
