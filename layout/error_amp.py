@@ -282,8 +282,7 @@ for (channel_name, net), (x1, x2) in track_span.items():
     if net == "OUT1":
         y = channels[channel_name][net]
         hwire(1, y, trunk_x["VDD"] - 0.5, x2 + 0.5, 1.2)
-        for level in (1, 2, 3):
-            via(level, trunk_x["VDD"], y)
+        drawing.via(1, 4, trunk_x["VDD"], y)
 vwire(1, out1_x, min(out1_ys), max(out1_ys + [tab_y]), 1.2)
 
 # Port labels on the Metal3 tracks

@@ -340,13 +340,13 @@ for (channel_name, net), (x1, x2) in track_span.items():
 
 # VDD shields beside the PBIAS tracks, because PBIAS must follow VDD: its wiring
 # capacitance to VSS and the bias nets cost 5 dB of supply rejection at 10 kHz
-shield_ys = [y for levels in channels.values() for net, y in levels.items() if net.startswith("SHIELD")]
-for name, levels in channels.items():
-    for net, y in levels.items():
-        if net.startswith("SHIELD"):
-            hwire(3, y, shield_x, track_span[(name, "PBIAS")][1] + 0.5, 0.4)
-            via(3, shield_x, y)
-            via(3, trunk_x["VDD"], y)
+shields = [(name, y) for name, levels in channels.items() for net, y in levels.items()
+           if net.startswith("SHIELD")]
+for name, y in shields:
+    hwire(3, y, shield_x, track_span[(name, "PBIAS")][1] + 0.5, 0.4)
+    via(3, shield_x, y)
+    via(3, trunk_x["VDD"], y)
+shield_ys = [y for name, y in shields]
 vwire(4, shield_x, min(shield_ys), max(shield_ys), 0.4)
 
 # A Metal1 VDD strip under every PBIAS track and under its trunk, so that the tracks face
@@ -355,9 +355,7 @@ for (name, net), (x1, x2) in track_span.items():
     if net == "PBIAS":
         y = channels[name][net]
         hwire(1, y, shield_x - 0.3, x2 + 0.5, 1.2)
-        via(1, shield_x, y)
-        via(2, shield_x, y)
-        via(3, shield_x, y)
+        drawing.via(1, 4, shield_x, y)
 pbias_ys = [channels[name]["PBIAS"] for name, net in track_span if net == "PBIAS"]
 vwire(1, trunk_x["PBIAS"], min(pbias_ys), max(pbias_ys), 1.2)
 
