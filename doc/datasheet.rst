@@ -265,14 +265,14 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - us
      - S, transistors
    * - start-up time, from VDD crossing 2.97 V to REF_OK set and VREF within 1%
-     - 1 us ramp
+     - nominal die, 1 us ramp
      - 164
      - 304
      - 492
      - us
      - S, transistors
    * - same
-     - 1 ms ramp
+     - nominal die, 1 ms ramp
      - 0
      - 0
      - 78
@@ -286,14 +286,14 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - %
      - S, transistors
    * - highest VREF between VDD crossing 2.97 V and REF_OK
-     - both ramps
+     - both ramps, 2 pF and 10 MOhm on VREF
      - 606.9
      - 608.5
      - 646.7
      - mV
      - S, transistors
    * - highest VREF from the start of the supply ramp until REF_OK
-     - both ramps
+     - both ramps, 2 pF and 10 MOhm on VREF
      - 606.9
      - 609.6
      - 646.7
@@ -314,7 +314,7 @@ Min and max are over the three corners, and typical is tt, unless the condition 
      - V
      - S (window bench), transistors
    * - largest VREF deviation on a 150 mV supply step in 1 us
-     - up and down, worst of the two
+     - up and down, worst of the two, the pair starting 300 us after a full-range step
      - 0.41
      - 0.46
      - 0.57
@@ -430,12 +430,16 @@ to the bandgap tap, and REF_OK rises after a second delay that lets the buffer s
 waits for the supply monitor, which compares a quarter of VDD with VPRE and reads good above about
 2.4 V on a slow ramp (2.43 to 2.52 V over the corners in run S, the same for dies at both ends of
 the trim window). A power-up has exactly one kick at every corner and crossing that was run, and
-REF_OK is never high while VREF is more than 1% from its final value.
+REF_OK is never high while VREF is more than 1% from its final value. Mismatch spreads the
+start-up time around the nominal die's figures in the table, and at slow_cold on the 1 us ramp
+some dies set REF_OK later than 500 us after VDD crosses 2.97 V.
 
-Before REF_OK rises, VREF follows the pre-reference. From the start of the supply ramp until
-REF_OK it stays at most 647 mV at the three corners on both ramps (run S), 658 mV at the four
-crossings kept as rows of signoff/crossings.toml (run S) and 658 mV at the seven crossings of
-run X2, because the handover's PMOS switch holds VSEL on VPRE from the first volts of a ramp.
+Before REF_OK rises, VREF follows the pre-reference. With 2 pF and 10 MOhm on VREF, from the start
+of the supply ramp until REF_OK it stays at most 647 mV at the three corners on both ramps
+(run S), 658 mV at the four crossings kept as rows of signoff/crossings.toml (run S) and 658 mV
+at the seven crossings of run X2, because the handover's PMOS switch holds VSEL on VPRE from the
+first volts of a ramp. With a lighter load VREF rises higher before REF_OK, while the buffer's
+bias comes up; at slow_cold on the 1 us ramp with nothing on VREF, REF_OK stayed low throughout.
 Below about 0.6 V of supply VREF is at most VDD. Consumers must gate on REF_OK.
 
 Supply steps
@@ -444,10 +448,12 @@ Supply steps
 A step of the supply in 1 us inside the operating range blanks REF_OK and restarts its second
 delay, while VSEL stays on the bandgap tap, so REF_OK returns 35 to 182 us after the step (run S,
 steps bench). REF_OK is never high while VREF is outside 1% of its settled value. The buffer takes
-the tap through a 75 us low pass, so VREF moves by at most 0.57% on a 150 mV step and by 0.85 to
-2.69% on a step across the whole range at the three corners (run S; 0.86 to 1.13% with the
-schematic blocks, run X at seven crossings, earlier tree). Only a lost core (CORE_OK low) or a supply below the monitor's threshold returns VSEL
-to the pre-reference.
+the tap through a 75 us low pass, so VREF moves by at most 0.57% on a 150 mV step of a pair that
+starts 300 us after a full-range step, and by 0.85 to 2.69% on a step across the whole range at
+the three corners (run S; 0.86 to 1.13% with the schematic blocks, run X at seven crossings,
+earlier tree). From a settled supply a 150 mV step at slow_cold moves VREF further, because
+300 us after a full-range step VREF there is still settling. Only a lost core (CORE_OK low) or a
+supply below the monitor's threshold returns VSEL to the pre-reference.
 
 Brown-out
 ---------
@@ -484,12 +490,13 @@ Model
 The Verilog-A model gives VREF against temperature, supply and code, the core's power-up as a
 first-order lag, VREF held on the pre-reference until the hand-over, the supply monitor with its
 hysteresis, the two delays and REF_OK (README, section Model). Its parameters are fitted at each
-corner from block benches of the core, the ladder, the buffer and the handover, and it agrees with
-the trimmed transistors within 0.15 mV over 0 to 70 C at every corner (run S), most of it the
-64 uV that the simulator's 1 TOhm node shunts draw across the VTAP filter. Its monitor thresholds
-and REF_OK's rise agree with the handover bench within 5 mV at 27 C. It does not copy the ladder's
-unit mismatch, how the thresholds and delays move with temperature and ramp rate, VREF between 1
-and 2 V on a slow ramp, the step detectors, or the brown-out behaviour.
+corner from block benches of the core, the ladder, the buffer and the handover. Over 0 to 70 C at
+the transistors' trimmed code its VREF differs from theirs by at most 0.999 mV at tt, 1.250 mV at
+slow_cold, where it misses the specification's 1 mV, and 0.745 mV at fast_hot (run S; the cause
+is under Electrical characteristics). Its monitor thresholds and REF_OK's rise agree with the
+handover bench within 5 mV at 27 C. It does not copy the ladder's unit mismatch, how the
+thresholds and delays move with temperature and ramp rate, VREF between 1 and 2 V on a slow ramp,
+the step detectors, or the brown-out behaviour.
 
 Layout
 ------

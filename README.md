@@ -52,7 +52,7 @@ Verilog-A model against them.
 | psrr_10khz (own) | at least 40 dB | 43.4 dB | 40.9 dB | 44.0 dB |
 | phase_margin_bandgap | at least 50 deg | 60.1 deg | 57.7 deg | 64.3 deg |
 | phase_margin_buffer | at least 50 deg | 76.5 deg | 73.1 deg | 76.4 deg |
-| startup_time, 1 us / 1 ms ramp | at most 500 us | 304 / 0 us | 492 / 78 us | 164 / 0 us |
+| startup_time, nominal die, 1 us / 1 ms ramp | at most 500 us | 304 / 0 us | 492 / 78 us | 164 / 0 us |
 | startup_overshoot, 1 us / 1 ms | at most 5% | 0.09 / 0.35% | 0.16 / 0.20% | 0.03 / 0.58% |
 | startup_single_kick (own), both ramps | exactly 1 | 1 | 1 | 1 |
 | startup_refok_valid (own), both ramps | 0 us | 0 | 0 | 0 |
@@ -61,8 +61,8 @@ Verilog-A model against them.
 | steps_refok_valid (own) | 0 us | 0 | 0 | 0 |
 | steps_vsel_on_tap (own) | 0 us | 0 | 0 | 0 |
 | steps_refok_back (own) | 0 steps | 0 | 0 | 0 |
-| steps_150mv_down (own) | at most 1% | 0.40% | 0.51% | 0.35% |
-| steps_150mv_up (own) | at most 1% | 0.46% | 0.57% | 0.41% |
+| steps_150mv_down (own), pair starting 300 us after a full-range step | at most 1% | 0.40% | 0.51% | 0.35% |
+| steps_150mv_up (own), pair starting 300 us after a full-range step | at most 1% | 0.46% | 0.57% | 0.41% |
 | window_supply_threshold (own) | at most 2.90 V | 2.43 V | 2.45 V | 2.52 V |
 | window_refok_ramp_down (own) | 0 us | 0 | 0 | 0 |
 | trim_range | at least 8% | 8.06% | 8.06% | 8.05% |
@@ -72,12 +72,12 @@ Verilog-A model against them.
 | startup_before_refok_crossings (own, crossings.toml), 1 us / 1 ms | at most 660 mV | fast MOS, high rhigh: 595 / 601 mV; slow MOS, low rhigh: 641 / 658 mV; slow MOS, high rhigh: 601 / 602 mV; sf, 2.97 V, 70 C: 644 / 644 mV | | |
 
 A start-up time of 0 us means that REF_OK was set and VREF settled before the supply reached
-2.97 V. The smallest margins are the start-up time at slow_cold on the 1 us ramp (8 us), VREF
-before REF_OK at slow MOS with low rhigh on the 1 ms ramp (1.7 mV), PSRR at 10 kHz at slow_cold
-(0.9 dB), the tempco at two of the crossings (3.3 ppm/C) and the trim step (0.041 mV at
-slow_cold). The stretch rows hold at every corner. The pre-trim sigma of 5.71 mV is within the
-plan's 8 mV (7.79 mV with the pre-reference, ladder, handover and buffer as schematics, commit
-79fd202). The supply current at tt is 0.849 uA, and at each corner's own temperature 0.591 uA at
+2.97 V. The smallest margins are the nominal die's start-up time at slow_cold on the 1 us ramp
+(8 us), VREF before REF_OK at slow MOS with low rhigh on the 1 ms ramp (1.7 mV), PSRR at 10 kHz
+at slow_cold (0.9 dB), the tempco at two of the crossings (3.3 ppm/C) and the trim step
+(0.041 mV at slow_cold). The stretch rows hold at every corner. The pre-trim sigma of 5.71 mV is
+within the plan's 8 mV (7.79 mV with the pre-reference, ladder, handover and buffer as
+schematics, commit 79fd202). The supply current at tt is 0.849 uA, and at each corner's own temperature 0.591 uA at
 slow_cold and 1.445 uA at fast_hot. During a power-up it peaks at 41 to 72 uA for a few
 nanoseconds at the logic edges and spends up to 27 us above 5 uA.
 
@@ -105,10 +105,13 @@ would still miss the row. The shares by device group in doc/mismatch.rst are fro
 blocks and were not run again.
 
 Before REF_OK the always-on consumers see VREF on the pre-reference. Since the handover's PMOS
-switch holds VSEL on VPRE from the first volts of a ramp, VREF stays at most 647 mV from the start
-of the ramp until REF_OK at the three corners and 658 mV at the kept crossings (rows
-startup_before_refok and startup_before_refok_crossings). Before that switch it reached 778 mV at
-fast_hot and 833 mV at sf, 2.97 V and 70 C on the 1 ms ramp, while VDD was near 1.2 V.
+switch holds VSEL on VPRE from the first volts of a ramp, with 2 pF and 10 MOhm on VREF, the
+startup bench's load, VREF stays at most 647 mV from the start of the ramp until REF_OK at the
+three corners and 658 mV at the kept crossings (rows startup_before_refok and
+startup_before_refok_crossings). With a lighter load VREF rises higher before REF_OK, while the
+buffer's bias comes up; at slow_cold on the 1 us ramp with nothing on VREF, REF_OK stayed low
+throughout. Before that switch it reached 778 mV at fast_hot and 833 mV at sf, 2.97 V and 70 C on
+the 1 ms ramp, while VDD was near 1.2 V.
 
 Above about 5 kHz the bandgap loop no longer holds PG on VDD, and the core's sources carry the
 supply's ripple into IOUT, which the ladder turns into ripple at VTAP. The buffer therefore takes
@@ -127,7 +130,9 @@ Supply steps of 1 us inside the operating range (steps bench, same run) never le
 while VREF is outside 1% of its settled value, and VSEL stays on VTAP throughout. A fast drop or
 rise blanks REF_OK and restarts its second delay, so REF_OK is low for 35 to 182 us after a step.
 The largest VREF deviations are these, in percent of the settled VREF; only the 150 mV steps are
-rows:
+rows. The bench takes each step 300 us after the one before, so its pair of 150 mV steps starts
+300 us after a full-range step, while VREF at slow_cold is still settling from that step. From a
+settled supply a 150 mV step at slow_cold moves VREF further than the table gives.
 
 | step | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -135,8 +140,8 @@ rows:
 | 3.63 to 2.97 V | 1.78% | 2.68% | 1.42% |
 | 2.97 to 3.63 V | 1.63% | 2.02% | 1.42% |
 | 3.63 V back to the corner's supply | 0.85% | 2.69% | |
-| 150 mV down | 0.40% | 0.51% | 0.35% |
-| 150 mV up | 0.46% | 0.57% | 0.41% |
+| 150 mV down, pair starting 300 us after a full-range step | 0.40% | 0.51% | 0.35% |
+| 150 mV up, pair starting 300 us after a full-range step | 0.46% | 0.57% | 0.41% |
 
 The whole-range steps were 1.0 to 1.5% with the four newer blocks as schematics (commit 79fd202).
 
