@@ -380,3 +380,12 @@ REF_OK pulse in a 1.2 V dip at fast_hot with every block drawn
   200 us dip to 1.2 V at fast_hot, while VREF sat at 453 mV: above the instantaneous VDD/2 that
   the bench judges. With the four newer blocks as schematics it stayed low. Not yet traced or
   fixed; doc/brownout.rst records it.
+
+N+ diffusion of the long pre-reference NMOS beyond 20 um of a substrate tie
+  XNV (0.5 by 100 um) had its ptap strip only below it, so the upper 82 um of its N+ diffusion
+  lay more than 20 um from a substrate tie, against latch-up rule LU.b, which the kit's rule table
+  states for every portion of N+ Activ. The kit's KLayout deck flags only an N+ shape that has no
+  part within 20 um of a tie, so its DRC passed. A unit longer than 18 um now gets a tie strip
+  along its right side in NMOS rows as it did in PMOS rows; a scratch KLayout script that
+  subtracts the ties grown by 20 um from the N+ Activ outside NWell finds nothing left in any of
+  the six drawn blocks.

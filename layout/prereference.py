@@ -97,12 +97,12 @@ def mos_row(kind, units, x0, y0, taps, channel_below, channel_above):
         tap_edges.append(y_top + 2.2)
 
     box(THICKOX, x_left - 0.4, y0 - 0.7, x_right + 0.7, y_top + 0.7)
+    # A third tie at the right end, because long units reach past 20 um from the strips
+    if y_top - y0 > 18:
+        drawing.tap_strip(tap_kind, x_right + 1.2, y0 - 0.8, x_right + 2.2, y_top + 0.8)
+        via(1, x_right + 1.7, y0 - 0.3)
+        drop(channel_below, "VDD" if kind == "pmosHV" else "VSS", x_right + 1.7, y0 - 0.3)
     if kind == "pmosHV":
-        # A third tie at the right end, because long units reach past 20 um from the strips
-        if y_top - y0 > 18:
-            drawing.tap_strip("ntap1", x_right + 1.2, y0 - 0.8, x_right + 2.2, y_top + 0.8)
-            via(1, x_right + 1.7, y0 - 0.3)
-            drop(channel_below, "VDD", x_right + 1.7, y0 - 0.3)
         box(PSD, x_left - 0.2, y0 - 0.18, x_right + 0.4, y_top + 0.18)
         box(NWELL, tap_left - 0.8, min([y0] + tap_edges) - 0.8, x_right + 3.0,
             max([y_top] + tap_edges) + 0.8)
