@@ -168,10 +168,14 @@ capacitors):
 |---|---|---|---|
 | bandgap_core | 45 283 um2 | 1587 fF | core_balance, 88.2, 66.5 and 130.2 nA (60 to 140 nA) |
 | error_amp | 32 441 um2 | 1953 fF | amp_gain, 126.9, 139.6 and 113.3 dB (at least 60 dB) |
-| prereference | 48 578 um2 | 3010 fF | vpre_level, 594.6, 559.8 and 638.4 mV (540 to 660 mV) |
+| prereference | 48 578 um2 | 3011 fF | vpre_level, 594.6, 559.8 and 638.4 mV (540 to 660 mV) |
 | trim_ladder | 21 167 um2 | 831 fF | ladder_range, 8.05% at each corner (at least 8%) |
 | handover | 84 926 um2 | 6311 fF | threshold, 396.5, 388.5 and 407.5 mV (350 to 450 mV) |
 | buffer | 6 044 um2 | 204 fF | buffer_phase_margin, 75.2, 85.7 and 64.7 deg (at least 50 deg) |
+
+The pre-reference's wiring capacitance is from `signoff run signoff/prereference.toml` on commit
+314de09, which added a substrate tie strip beside XNV; its area and vpre_level read the same as
+above.
 
 The six blocks cover 0.238 mm2 before the top cell adds its ring, straps and the wiring between
 them. About 0.11 mm2 of it is rhigh, 91.6 mm of strips 0.5 um wide, most of it at a 1.2 um pitch.
