@@ -74,7 +74,12 @@ its estimated wire loads as the top, on commit 443d273 or a commit with the same
 C, P, X and M were made on commits 13a0bab and e417504, with the pre-reference, ladder, handover
 and buffer as schematics and R1 at 373.3 um, and each of their figures says "earlier tree". Run N
 is the model with synthesized noise. Runs S, B, Y, N and X2 were made on 2026-12-23, the others on
-2026-12-22, all on the 8-core machine of this project.
+2026-12-22, all on the 8-core machine of this project. Commit 314de09 adds a substrate tie strip
+beside the pre-reference's long NMOS XNV. The clean-clone `.ci/run` of 2026-12-24 on commit
+53a3c7a, which has it, gave model_agreement 0.9986, 1.2507 and 0.7452 mV (tt, slow_cold,
+fast_hot), and every other row of signoff/assra.toml and signoff/crossings.toml within one unit
+of the last digit that the README's results table prints for run S; the other runs were not
+repeated on it.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,11 @@ gating rows met, and model_agreement, missed at slow_cold, stands in signoff/pen
 planted fault that needs it; the planted ladder fault was caught. signoff/crossings.toml and the
 six blocks' configurations ended SIGNOFF PASS. The limit column is the specification's, or ours
 for the rows marked "own". The rows judge the transistors, and model_agreement the fitted
-Verilog-A model against them.
+Verilog-A model against them. Commit 314de09 adds a substrate tie strip beside the
+pre-reference's long NMOS XNV. The clean-clone `.ci/run` of 2026-12-24 on commit 53a3c7a, which
+has it, gave model_agreement 0.9986, 1.2507 and 0.7452 mV (tt, slow_cold, fast_hot), and every
+other figure of the table below within one unit of its last printed digit, with the same
+verdicts.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -463,8 +467,13 @@ and 341 s the planted faults. Beside it, on two cores, crossings.toml took 1021 
 own configuration 13 to 39 s. Reruns of make brownout and make yield at the lowest priority shared
 the machine, and got little of it. The run before, on commit a1cad7b with the same circuits and
 nothing else running until its last four minutes, took 34.2 minutes. Commit f85f89d, after 443d273, moved
-three drawing helpers into layout/primitives.py and leaves the six GDS files identical; the later
-commits change only documents. CI misses its 20 minutes. The machine is busy throughout, ten simulations on eight cores, so the
+three drawing helpers into layout/primitives.py and leaves the six GDS files identical; c27d2b0
+changes how two blocks' scripts draw their VDD strip vias and shield tracks, with the same merged
+geometry on every layer, and 314de09
+adds a substrate tie strip beside the pre-reference's XNV. The clean-clone `.ci/run` of
+2026-12-24 on commit 53a3c7a, with nothing else running, took 2432 s (40.5 minutes, 265 CPU
+minutes): 2237 s for signoff/assra.toml, of which 1835 s were the rows and 402 s the planted
+faults, and crossings.toml 1210 s beside it. CI misses its 20 minutes. The machine is busy throughout, ten simulations on eight cores, so the
 time is the simulation work: each extracted block adds its drawn resistor units as devices (the
 ladder alone has 210 rhigh units and 2182 capacitors). In the run on a1cad7b the trim bench's 33 runs took
 167 to 266 s each (6180 s in all, two power-up reads and a temperature sweep each), the window
